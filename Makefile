@@ -1,0 +1,35 @@
+# ----------------------------------------------------------------------------
+# Makefile  tests, benches and sign-off of lectern_bandgap
+# ----------------------------------------------------------------------------
+
+CONFIG  := signoff/lectern_bandgap.toml
+CORNER  ?= tt
+PYTHON  ?= python3
+BENCHES := dc supply noise psrr loop startup restart mismatch mismatch_schematic trim
+
+.PHONY: all main test signoff lock pending clean $(BENCHES)
+
+all: test
+
+# VREF and start-up at typical
+main: dc startup
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	signoff run $(CONFIG)
+
+# one bench at one corner, for example: make noise CORNER=slow_cold
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# refresh the project's copy of the locked limits
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

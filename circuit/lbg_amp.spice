@@ -1,0 +1,52 @@
+* ----------------------------------------------------------------------------
+* lbg_amp.spice  two-stage Miller error amplifier
+* ----------------------------------------------------------------------------
+
+.subckt lbg_amp vdd vss pbias tail x vref
+
+* tail
+* Ten copies of the 1 uA pbias unit give 10 uA in weak inversion. Multi-finger
+* devices would see other stress than the single-finger diode and mirror at a
+* different ratio, so every unit is its own instance.
+XM5_0   tail  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM5_1   tail  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM5_2   tail  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM5_3   tail  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM5_4   tail  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM5_5   tail  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM5_6   tail  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM5_7   tail  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM5_8   tail  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM5_9   tail  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+
+* stage 2
+XM6     vref  x     vss   vss   sky130_fd_pr__nfet_01v8 w=128 l=2 nf=8 as=20.88 ad=18.56 ps=171.2 pd=132.6 sa=0.29 sb=0.29 sd=0.28  ; weak inversion, 120 uS at 7 uA at fast_hot
+
+* stage-2 source
+* 20 uA covers the core, RB and at least 4 uA in M6 at fast_hot.
+XM7_0   vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM7_1   vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM7_2   vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM7_3   vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM7_4   vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM7_5   vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM7_6   vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM7_7   vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM7_8   vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM7_9   vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM7_10  vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM7_11  vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM7_12  vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM7_13  vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM7_14  vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM7_15  vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM7_16  vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM7_17  vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM7_18  vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+XM7_19  vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
+
+* compensation
+XCC     x     cz    sky130_fd_pr__cap_mim_m3_1 w=58 l=58        ; 6.8 pF for about 200 kHz crossover
+XRZ     cz    vref  vss   sky130_fd_pr__res_xhigh_po w=1.41 l=13.5  ; 20 kOhm
+
+.ends lbg_amp

@@ -1,0 +1,118 @@
+# ----------------------------------------------------------------------------
+# lbg_core.py  types out the matched core netlist
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+SIZES = dict(
+    unit_w=5.73, unit_l=10.0,      # 3.55 kOhm unit
+    tap_l=2.43,                    # quarter unit
+    n_r1=3, n_r2b=24, n_r2a_body=22,
+    cff_a=(27, 27), cff_b=(45, 45),
+    pair_w=1000, pair_l=4, pair_nf=20,
+    mir_w=160, mir_l=4, mir_nf=8,
+    deg_w=1.41, deg_l=7.5, n_deg=2,
+)
+
+
+def mos(name, d, g, s, b, model, w, l, nf, note=""):
+    wf = w / nf
+    ns = nf // 2 + 1 if nf % 2 == 0 else (nf + 1) // 2
+    nd = nf // 2 if nf % 2 == 0 else (nf + 1) // 2
+    a_s = ns * wf * 0.29
+    a_d = nd * wf * 0.29
+    p_s = ns * 2 * (wf + 0.29)
+    p_d = nd * 2 * (wf + 0.29)
+    line = (f"X{name:<7} {d:<5} {g:<5} {s:<5} {b:<5} sky130_fd_pr__{model} "
+            f"w={w:g} l={l:g} nf={nf} as={a_s:.4g} ad={a_d:.4g} ps={p_s:.4g} pd={p_d:.4g} "
+            f"sa=0.29 sb=0.29 sd=0.28")
+    if note:
+        line += f"  ; {note}"
+    return line
+
+
+def res(name, a, b, w, l, note=""):
+    line = f"X{name:<7} {a:<7} {b:<7} vss   sky130_fd_pr__res_xhigh_po w={w:g} l={l:g}"
+    if note:
+        line += f"  ; {note}"
+    return line
+
+
+lines = []
+emit = lines.append
+emit("* " + "-" * 76)
+emit("* lbg_core.spice  matched bandgap core and input pair")
+emit("* " + "-" * 76)
+emit("* Typed out by circuit/lbg_core.py; edit the script, not this file.")
+emit("")
+taps = " ".join(f"tap{k}" for k in range(16))
+emit(f".subckt lbg_core vss vref tail x {taps}")
+emit("")
+
+emit("* Q1 cell")
+emit("* Four devices a cell average the 1.66 % Is mismatch of each W0p68L0p68 device.")
+for i in range(4):
+    emit(f"XQ1_{i:<4} vss   vss   a     sky130_fd_pr__pnp_05v5_W0p68L0p68")
+emit("")
+emit("* Q8 cells")
+for i in range(32):
+    emit(f"XQ8_{i:<4} vss   vss   c     sky130_fd_pr__pnp_05v5_W0p68L0p68")
+emit("")
+
+unit_w, unit_l = SIZES["unit_w"], SIZES["unit_l"]
+emit("* R1")
+emit("* Every ratio resistor is a 3.55 kOhm unit (w 5.73, l 10) drawn as its own instance,")
+emit("* so the layout can interdigitate R1, R2a and R2b. R2/R1 is 8.0 for zero TC near 1.21 V.")
+nodes = ["b"] + [f"r1_{i}" for i in range(1, SIZES["n_r1"])] + ["c"]
+for i in range(SIZES["n_r1"]):
+    emit(res(f"R1_{i}", nodes[i], nodes[i + 1], unit_w, unit_l))
+emit("")
+emit("* R2b")
+n = SIZES["n_r2b"]
+nodes = ["vref"] + [f"r2b_{i}" for i in range(1, n)] + ["b"]
+for i in range(n):
+    emit(res(f"R2B_{i}", nodes[i], nodes[i + 1], unit_w, unit_l))
+emit("")
+emit("* R2a body")
+n = SIZES["n_r2a_body"]
+nodes = ["a"] + [f"r2a_{i}" for i in range(1, n)] + ["r2a_top"]
+for i in range(n):
+    emit(res(f"R2A_{i}", nodes[i], nodes[i + 1], unit_w, unit_l))
+emit("")
+emit("* R2a tap string")
+emit("* Segments are a quarter unit (0.89 kOhm, about 2.8 mV a code). The switch on tapK")
+emit("* shorts the segments beyond it, so VREF rises with K and the branches match at code 8.")
+nodes = ["r2a_top"] + [f"tap{k}" for k in range(15, -1, -1)]
+for i in range(16):
+    emit(res(f"RT_{i}", nodes[i], nodes[i + 1], unit_w, SIZES["tap_l"]))
+emit("")
+
+emit("* feed-forward capacitors")
+w, l = SIZES["cff_a"]
+emit(f"XCFA    vref  a     sky130_fd_pr__cap_mim_m3_1 w={w} l={l}  ; 1.5 pF, flattens the R2a divider")
+w, l = SIZES["cff_b"]
+emit(f"XCFB    vref  b     sky130_fd_pr__cap_mim_m3_1 w={w} l={l}  ; 4.1 pF, against the pair gate on node b")
+emit("")
+
+emit("* input pair")
+emit(mos("M1", "d1", "b", "tail", "tail", "pfet_01v8_lvt", SIZES["pair_w"], SIZES["pair_l"], SIZES["pair_nf"],
+      "5 uA a side, 4000 um2 for 2.5 mV at vref"))
+emit(mos("M2", "x", "a", "tail", "tail", "pfet_01v8_lvt", SIZES["pair_w"], SIZES["pair_l"], SIZES["pair_nf"],
+      "wells at tail"))
+emit("")
+emit("* load mirror")
+emit(mos("M3", "d1", "d1", "s3", "vss", "nfet_01v8_lvt", SIZES["mir_w"], SIZES["mir_l"], SIZES["mir_nf"],
+      "lvt keeps x below 0.5 V at fast_hot"))
+emit(mos("M4", "x", "d1", "s4", "vss", "nfet_01v8_lvt", SIZES["mir_w"], SIZES["mir_l"], SIZES["mir_nf"],
+      "640 um2 for low flicker"))
+emit("")
+emit("* mirror degeneration")
+emit("* 22 kOhm a side cuts the mirror's gm to a third of the pair's and drops 0.11 V.")
+for side in ("3", "4"):
+    n = SIZES["n_deg"]
+    nodes = [f"s{side}"] + [f"s{side}_{i}" for i in range(1, n)] + ["vss"]
+    for i in range(n):
+        emit(res(f"RS{side}_{i}", nodes[i], nodes[i + 1], SIZES["deg_w"], SIZES["deg_l"]))
+emit("")
+emit(".ends lbg_core")
+Path(__file__).with_suffix(".spice").write_text("\n".join(lines) + "\n")

@@ -1,0 +1,34 @@
+# ----------------------------------------------------------------------------
+# noise.py  noise contributors from an ngspice noise summary
+# ----------------------------------------------------------------------------
+
+
+def read_densities(path):
+    """The name = value lines that ngspice's print writes for one frequency."""
+    densities = {}
+    with open(path) as handle:
+        for line in handle:
+            if not line.strip():
+                continue
+            name, equals, value = line.partition("=")
+            if not equals:
+                raise ValueError(f"{path}: unparsed line {line.strip()!r}")
+            densities[name.strip()] = float(value)
+    if "onoise_spectrum" not in densities:
+        raise ValueError(f"{path}: no onoise_spectrum")
+    return densities
+
+
+def largest_contributors(densities, count=5):
+    """Devices ranked by output noise density, largest first.
+
+    Per-mechanism entries (a device name followed by _thermal, _1overf and
+    the like) are folded into the device's own total.
+    """
+    devices = {name[len("onoise_"):]: value for name, value in densities.items()
+               if name.startswith("onoise_") and name != "onoise_spectrum"}
+    totals = {name: value for name, value in devices.items()
+              if not any(name.startswith(other + "_") for other in devices if other != name)}
+    if not totals:
+        raise ValueError("the summary names no noise source")
+    return sorted(totals.items(), key=lambda item: item[1], reverse=True)[:count]

@@ -1,0 +1,240 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  tests of the bench measurements
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lbg.measure import box_tc_ppm, read_wrdata, settle_time, trim_steps
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+
+
+# ----------------------------------------------------------------------------
+# settle_time
+# ----------------------------------------------------------------------------
+
+def start_up(tau, start=1.2, final=1.2, ramp=10e-6, stop=200e-6):
+    t = np.linspace(0, stop, 20001)
+    vdd = 1.8 * np.clip(t / ramp, 0, 1)
+    after = np.clip(t - ramp, 0, None)
+    vref = final + (start - final) * np.exp(-after / tau)
+    return t, vdd, vref
+
+
+def test_settle_first_order_rise():
+    t, vdd, vref = start_up(tau=5e-6, start=0.0)
+    assert settle_time(t, vdd, vref) == pytest.approx(5e-6 * math.log(100), abs=0.02e-6)
+
+
+def test_settle_counts_from_supply_up():
+    # The supply is within 0.1 % of its final value 40 ns before the ramp ends.
+    t, vdd, vref = start_up(tau=5e-6, start=0.0, ramp=40e-6)
+    assert settle_time(t, vdd, vref) == pytest.approx(5e-6 * math.log(100) + 40e-9, abs=0.02e-6)
+
+
+def test_settle_first_order_fall():
+    t, vdd, vref = start_up(tau=5e-6, start=1.5)
+    assert settle_time(t, vdd, vref) == pytest.approx(5e-6 * math.log(25), abs=0.02e-6)
+
+
+def test_settle_tolerance():
+    t, vdd, vref = start_up(tau=5e-6, start=0.0)
+    assert settle_time(t, vdd, vref, tol=0.001) == pytest.approx(5e-6 * math.log(1000), abs=0.02e-6)
+
+
+def test_settle_takes_last_entry():
+    t, vdd, vref = start_up(tau=1e-6, start=0.0)
+    vref[(t >= 30e-6) & (t <= 31e-6)] = 1.1
+    assert settle_time(t, vdd, vref) == pytest.approx(21e-6, abs=0.1e-6)
+
+
+def test_settle_already_inside():
+    t, vdd, vref = start_up(tau=5e-6)
+    assert settle_time(t, vdd, vref) == 0.0
+
+
+@pytest.mark.parametrize("final", [0.2, 1.8])
+def test_settle_no_start(final):
+    t, vdd, vref = start_up(tau=5e-6, start=0.0, final=final)
+    with pytest.raises(ValueError, match="did not start"):
+        settle_time(t, vdd, vref)
+
+
+def test_settle_not_settled_in_record():
+    t, vdd, _ = start_up(tau=5e-6)
+    vref = np.linspace(1.0, 1.2, len(t))
+    with pytest.raises(ValueError, match="last 10 %"):
+        settle_time(t, vdd, vref)
+
+
+def test_settle_garbled_input():
+    t, vdd, vref = start_up(tau=5e-6, start=0.0)
+    with pytest.raises(ValueError):
+        settle_time([], [], [])
+    with pytest.raises(ValueError):
+        settle_time(t, vdd, vref[:-1])
+    with pytest.raises(ValueError):
+        settle_time(t[::-1], vdd, vref)
+    repeated = t.copy()
+    repeated[5] = repeated[4]
+    with pytest.raises(ValueError):
+        settle_time(repeated, vdd, vref)
+    vref[100] = np.nan
+    with pytest.raises(ValueError):
+        settle_time(t, vdd, vref)
+
+
+# ----------------------------------------------------------------------------
+# box_tc_ppm
+# ----------------------------------------------------------------------------
+
+TEMPS = np.arange(-40, 126, 5.0)
+
+
+@pytest.mark.parametrize("slope", [20e-6, -20e-6])
+def test_box_tc_linear(slope):
+    volts = 1.2 * (1 + slope * (TEMPS - 27))
+    assert box_tc_ppm(TEMPS, volts) == pytest.approx(20.0, rel=1e-9)
+
+
+def test_box_tc_parabola():
+    volts = 1.2 - 1e-6 * (TEMPS - 40) ** 2
+    nominal = 1.2 - 175e-6
+    assert box_tc_ppm(TEMPS, volts) == pytest.approx(85**2 * 1e-6 / (nominal * 165) * 1e6, rel=1e-9)
+
+
+def test_box_tc_uses_value_at_27():
+    assert box_tc_ppm([-40, 27, 125], [1.0, 2.0, 1.0]) == pytest.approx(1e6 / (2.0 * 165), rel=1e-12)
+    nominal = 1.3 + 0.7 * 0.7
+    assert box_tc_ppm([-40, 20, 30, 125], [1.0, 1.3, 2.0, 1.0]) == pytest.approx(1e6 / (nominal * 165), rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "temps, volts",
+    [
+        ([-40, 125], [1.2, 1.21]),
+        ([-40, 125, 27], [1.2, 1.21, 1.2]),
+        ([-40, 27, 27, 125], [1.2, 1.2, 1.2, 1.21]),
+        ([30, 80, 125], [1.2, 1.2, 1.21]),
+        ([-40, 0, 20], [1.2, 1.2, 1.21]),
+        ([-40, 27, 125], [1.2, np.nan, 1.21]),
+        ([-40, 27, 125], [1.2, 1.21]),
+        ([], []),
+    ],
+)
+def test_box_tc_garbled_input(temps, volts):
+    with pytest.raises(ValueError):
+        box_tc_ppm(temps, volts)
+
+
+# ----------------------------------------------------------------------------
+# trim_steps
+# ----------------------------------------------------------------------------
+
+CODES = np.arange(16)
+
+
+def test_trim_even_steps():
+    mean, steps, least, most = trim_steps(1.2 + 3e-3 * (CODES - 8))
+    assert mean == pytest.approx(3e-3, rel=1e-9)
+    assert steps == pytest.approx(np.full(15, 3e-3), rel=1e-9)
+    assert least == pytest.approx(3e-3, rel=1e-9)
+    assert most == pytest.approx(3e-3, rel=1e-9)
+
+
+def test_trim_reversed_pair():
+    volts = 1.2 + 3e-3 * (CODES - 8)
+    volts[[5, 6]] = volts[[6, 5]]
+    mean, steps, least, most = trim_steps(volts)
+    assert mean == pytest.approx(3e-3, rel=1e-9)
+    assert least == pytest.approx(-3e-3, rel=1e-9)
+    assert most == pytest.approx(6e-3, rel=1e-9)
+    assert steps[5] == pytest.approx(-3e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trim_least_and_most_in_both_orders(order):
+    steps = np.linspace(2e-3, 4e-3, 15)[::order]
+    volts = 1.2 + np.concatenate([[0.0], np.cumsum(steps)])
+    mean, found, least, most = trim_steps(volts)
+    assert mean == pytest.approx(3e-3, rel=1e-9)
+    assert found == pytest.approx(steps, rel=1e-9)
+    assert least == pytest.approx(2e-3, rel=1e-9)
+    assert most == pytest.approx(4e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("volts", [np.full(15, 1.2), np.full(17, 1.2), np.r_[np.full(15, 1.2), np.nan], []])
+def test_trim_garbled_input(volts):
+    with pytest.raises(ValueError):
+        trim_steps(volts)
+
+
+# ----------------------------------------------------------------------------
+# read_wrdata
+# ----------------------------------------------------------------------------
+
+def test_read_wrdata():
+    data = read_wrdata(CASES / "wrdata_settle.dat", ["time", "v(vref)", "v(vdd)"])
+    assert data["time"] == pytest.approx([0.0, 1e-6, 2e-6])
+    assert data["v(vdd)"] == pytest.approx([0.0, 1.8, 1.8])
+    assert data["v(vref)"] == pytest.approx([0.0, 0.6, 1.2])
+
+
+def test_read_wrdata_missing_file():
+    with pytest.raises(FileNotFoundError):
+        read_wrdata(CASES / "nosuch.dat", ["time"])
+
+
+def test_read_wrdata_missing_name():
+    with pytest.raises(ValueError, match="v\\(vbg\\)"):
+        read_wrdata(CASES / "wrdata_settle.dat", ["time", "v(vbg)"])
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.dat", "wrdata_short_row.dat", "wrdata_header_only.dat"])
+def test_read_wrdata_garbled(name):
+    with pytest.raises(ValueError):
+        read_wrdata(CASES / name, ["time", "v(vref)"])
+
+
+# ----------------------------------------------------------------------------
+# Start-up bench script
+# ----------------------------------------------------------------------------
+
+def run_settle(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "bench/settle.py"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def write_settle(folder, t, vdd, vref):
+    rows = "".join(f" {a: .8e}  {b: .8e}  {c: .8e} \n" for a, b, c in zip(t, vdd, vref))
+    (folder / "settle.dat").write_text(" time            v(vdd)          v(vref)\n" + rows)
+
+
+def test_settle_bench(tmp_path):
+    write_settle(tmp_path, *start_up(tau=5e-6, start=0.0))
+    result = run_settle(tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["settle_us"]) == pytest.approx(5 * math.log(100) + 0.01, abs=0.02)
+    assert float(printed["vref_final_v"]) == pytest.approx(1.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "no start"])
+def test_settle_bench_fails(tmp_path, case):
+    if case == "garbled":
+        (tmp_path / "settle.dat").write_text((CASES / "wrdata_garbled.dat").read_text())
+    if case == "no start":
+        write_settle(tmp_path, *start_up(tau=5e-6, start=0.0, final=0.2))
+    result = run_settle(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.startswith("settle: ")

@@ -1,0 +1,259 @@
+# ----------------------------------------------------------------------------
+# test_trim_bench.py  tests of the trim search command bench
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import re
+import stat
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "trim"
+
+spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "bench" / "trim.py")
+trim = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(trim)
+
+TEMPS = np.arange(-40.0, 126.0, 5.0)
+PROBES = trim.switch_probes(8)
+
+
+# ----------------------------------------------------------------------------
+# Made-up runs
+# ----------------------------------------------------------------------------
+
+def made_up_runs(best=5, jump=1e-3):
+    # VREF rises 3 mV a code, with one odd step from code 11 to 12, and each
+    # code's slope is 1.2 uV/C times 4 (code - best) + 1.
+    runs = []
+    for code in range(16):
+        offset = 3e-3 * (code - 8) + (jump if code >= 12 else 0.0)
+        slope = 1.2e-6 * (4 * (code - best) + 1)
+        runs.append({"v(vref)": 1.2 + offset + slope * (TEMPS - 27)})
+
+    # 5 uA through 200 Ohm at -40 C, rising 0.5 Ohm/C
+    middle = runs[8]
+    middle[PROBES[0]] = middle["v(vref)"] - 5e-6 * (200 + 0.5 * (TEMPS + 40))
+    middle[PROBES[1]] = np.full_like(TEMPS, 5e-6)
+    return runs
+
+
+def at(temp, code, best=5, jump=1e-3):
+    offset = 3e-3 * (code - 8) + (jump if code >= 12 else 0.0)
+    return 1.2 + offset + 1.2e-6 * (4 * (code - best) + 1) * (temp - 27)
+
+
+# ----------------------------------------------------------------------------
+# Deck text
+# ----------------------------------------------------------------------------
+
+def test_deck_text():
+    text = trim.deck(5, "/h.spice", "/n.spice", "/c.spice", 1.62)
+    lines = text.splitlines()
+    includes = [line for line in lines if line.startswith(".include")]
+    assert includes == ['.include "/h.spice"', '.include "/n.spice"', '.include "/c.spice"']
+    assert "trim" in lines[0] and not lines[0].startswith("*")
+    for line in ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "dc temp -40 125 5",
+                 "wrdata code05.dat v(vref)", "xdut vdd 0 vref trim3 trim2 trim1 trim0 lectern_bandgap"]:
+        assert line in lines
+    assert re.search(r"^vsupply supply 0 +1\.62$", text, re.M)
+    assert re.search(r"^rsupply supply vdd +1$", text, re.M)
+    assert re.search(r"^cload +vref +0 +5p$", text, re.M)
+    assert text.rstrip().endswith(".end")
+
+
+@pytest.mark.parametrize("code", range(16))
+def test_deck_pins_encode_code(code):
+    text = trim.deck(code, "/h", "/n", "/c", 1.8)
+    value = 0
+    for bit in range(4):
+        level = float(re.search(rf"^vtrim{bit} level{bit} 0 +(\S+)$", text, re.M).group(1))
+        assert level in (0.0, 1.8)
+        assert re.search(rf"^rtrim{bit} level{bit} trim{bit} 1k$", text, re.M)
+        value += (level > 0) << bit
+    assert value == code
+
+
+def test_deck_saves_switch_probes():
+    text = trim.deck(8, "/h", "/n", "/c", 1.8, PROBES)
+    vectors = " ".join(["v(vref)", *PROBES])
+    assert f"save {vectors}" in text.splitlines()
+    assert f"wrdata code08.dat {vectors}" in text.splitlines()
+    assert PROBES == ["v(xdut.tap8)", "@m.xdut.xtrim.xsw8.msky130_fd_pr__pfet_01v8_lvt[id]"]
+
+
+# ----------------------------------------------------------------------------
+# Reading a run
+# ----------------------------------------------------------------------------
+
+def test_read_code():
+    data = trim.read_code(CASES / "code03.dat")
+    assert data["v(vref)"] == pytest.approx(1.185 - 1e-6 * (TEMPS - 27), abs=1e-8)
+
+
+def test_read_code_with_probes():
+    data = trim.read_code(CASES / "code08.dat", PROBES)
+    ron = (data["v(vref)"] - data[PROBES[0]]) / data[PROBES[1]]
+    assert ron[0] == pytest.approx(200, rel=1e-5)
+    assert ron[-1] == pytest.approx(282.5, rel=1e-5)
+
+
+@pytest.mark.parametrize("name", ["code03_aborted.dat", "code03_coarse.dat", "code03_garbled.dat"])
+def test_read_code_bad_sweep(name):
+    with pytest.raises(ValueError):
+        trim.read_code(CASES / name)
+
+
+def test_read_code_missing():
+    with pytest.raises(ValueError, match="tap8"):
+        trim.read_code(CASES / "code08_no_tap.dat", PROBES)
+    with pytest.raises(FileNotFoundError):
+        trim.read_code(CASES / "code09.dat")
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("best", [5, 10])
+def test_figures_best_code(best):
+    results = trim.figures(made_up_runs(best=best), 27)
+    assert results["best_code"] == best
+    assert results["tc_ppm"] == pytest.approx(1.2 / at(27, best, best), rel=1e-9)
+
+
+@pytest.mark.parametrize("jump, least, most", [(1e-3, 2.9904, 3.9904), (-4e-3, -1.0096, 2.9904)])
+def test_figures_steps(jump, least, most):
+    results = trim.figures(made_up_runs(jump=jump), 27)
+    assert results["step_mv"] == pytest.approx(2.9904 + jump * 1e3 / 15, rel=1e-9)
+    assert results["step_least_mv"] == pytest.approx(least, rel=1e-9)
+    assert results["step_most_mv"] == pytest.approx(most, rel=1e-9)
+
+
+@pytest.mark.parametrize("corner_temp, sweep_temp", [(27, 25), (28, 30), (-40, -40), (125, 125)])
+def test_figures_at_nearest_sweep_point(corner_temp, sweep_temp):
+    results = trim.figures(made_up_runs(), corner_temp)
+    assert results["vref_code0_v"] == pytest.approx(at(sweep_temp, 0), rel=1e-12)
+    assert results["vref_code8_v"] == pytest.approx(at(sweep_temp, 8), rel=1e-12)
+    assert results["vref_code15_v"] == pytest.approx(at(sweep_temp, 15), rel=1e-12)
+    mean = (at(sweep_temp, 15) - at(sweep_temp, 0)) / 15
+    assert results["step_mv"] == pytest.approx(mean * 1e3, rel=1e-9)
+
+
+def test_figures_switch_resistance():
+    results = trim.figures(made_up_runs(), 27)
+    assert results["ron_cold_ohm"] == pytest.approx(200, rel=1e-9)
+    assert results["ron_hot_ohm"] == pytest.approx(282.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("volts", [0.4, 1.35])
+def test_figures_vref_out_of_range(volts):
+    runs = made_up_runs()
+    runs[3]["v(vref)"] = np.full_like(TEMPS, volts)
+    with pytest.raises(ValueError, match="code 3 "):
+        trim.figures(runs, 27)
+
+
+def test_figures_garbled_runs():
+    runs = made_up_runs()
+    runs[8][PROBES[1]] = np.zeros_like(TEMPS)
+    with pytest.raises(ValueError, match="current"):
+        trim.figures(runs, 27)
+    with pytest.raises(ValueError):
+        trim.figures(made_up_runs()[:15], 27)
+    runs = made_up_runs()
+    runs[2]["v(vref)"][7] = np.nan
+    with pytest.raises(ValueError):
+        trim.figures(runs, 27)
+
+
+# ----------------------------------------------------------------------------
+# Runs through a stand-in ngspice
+# ----------------------------------------------------------------------------
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    program = bin_folder / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{bin_folder}:/usr/bin:/bin")
+    work = tmp_path / "work"
+    work.mkdir()
+    return work
+
+
+def test_run_code_reads_output(tmp_path, monkeypatch):
+    work = fake_ngspice(tmp_path, monkeypatch, f"cp {CASES / 'code03.dat'} code03.dat\n")
+    data = trim.run_code(3, work, "/h", "/n", "/c", 1.8)
+    assert data["v(vref)"][0] == pytest.approx(1.185 + 67e-6, abs=1e-8)
+    assert (work / "code03.cir").is_file()
+
+
+@pytest.mark.parametrize(
+    "script, error",
+    [
+        ("exit 1\n", RuntimeError),
+        (f"cp {CASES / 'code03.dat'} code03.dat\necho 'Error: no such vector' >&2\n", RuntimeError),
+        ("exit 0\n", FileNotFoundError),
+        (f"cp {CASES / 'code03_aborted.dat'} code03.dat\n", ValueError),
+    ],
+)
+def test_run_code_failures(tmp_path, monkeypatch, script, error):
+    work = fake_ngspice(tmp_path, monkeypatch, script)
+    (work / "code03.dat").write_text((CASES / "code03.dat").read_text())
+    with pytest.raises(error):
+        trim.run_code(3, work, "/h", "/n", "/c", 1.8)
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    for name in ["header.spice", "netlist.spice"]:
+        (tmp_path / name).write_text("* made up\n")
+    monkeypatch.setattr(trim, "CIRCUIT", tmp_path / "header.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(trim.shutil, "which", lambda name: "/bin/" + name)
+    return tmp_path
+
+
+def test_main_prints_figures(corner, monkeypatch, capsys):
+    monkeypatch.setattr(trim, "simulate", lambda *arguments: made_up_runs())
+    trim.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == ["tc_ppm", "best_code", "step_mv", "step_least_mv", "step_most_mv",
+                             "vref_code0_v", "vref_code8_v", "vref_code15_v", "ron_cold_ohm", "ron_hot_ohm"]
+    assert printed["best_code"] == "5"
+    assert float(printed["step_mv"]) == pytest.approx(2.9904 + 1 / 15, rel=1e-5)
+    assert float(printed["ron_hot_ohm"]) == pytest.approx(282.5, rel=1e-5)
+
+
+def test_main_fails_on_simulation(corner, monkeypatch, capsys):
+    def broken(*arguments):
+        raise RuntimeError("ngspice of code 4 failed (exit 1)")
+    monkeypatch.setattr(trim, "simulate", broken)
+    with pytest.raises(SystemExit) as stop:
+        trim.main()
+    assert "code 4" in str(stop.value.code)
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_HEADER", "/nokit/header.spice"), ("SIGNOFF_VDD", "1.8V"),
+                                         ("SIGNOFF_NETLIST", "")])
+def test_main_fails_on_setting(corner, monkeypatch, name, value):
+    monkeypatch.setattr(trim, "simulate", lambda *arguments: made_up_runs())
+    monkeypatch.setenv(name, value)
+    with pytest.raises(SystemExit) as stop:
+        trim.main()
+    assert stop.value.code not in (0, None)
