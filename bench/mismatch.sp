@@ -13,11 +13,12 @@ Rsup  sup  vdd  1
 set num_threads=1
 op
 let vref_mv = v(vref)*1000
+let x_v = v(xdut.x)
 
-if vref_mv > 1100 & vref_mv < 1300
+if vref_mv > 1100 & vref_mv < 1300 & x_v > 0.2 & x_v < 1.0
   echo "vref_mv = $&vref_mv"
 else
-  echo "error: vref is $&vref_mv mV, not near 1.2 V; no figure is taken"
+  echo "error: vref is $&vref_mv mV and x $&x_v V, not a working point; no figure is taken"
 end
 .endc
 .end

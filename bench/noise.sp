@@ -14,14 +14,13 @@ set num_threads=1
 op
 let vref_op = v(vref)
 
-* One point at 1 kHz with its device summary. The default sparse solver is
-* kept, because KLU breaks the noise analysis.
-noise v(vref) vsup lin 1 1k 1k 1
-setplot noise1
-print all > noise_1k.txt
-let vref_noise_nv = onoise_spectrum[0]*1e9
-
 if vref_op > 1.1 & vref_op < 1.3
+  * One point at 1 kHz with its device summary. The default sparse solver
+  * is kept, because KLU breaks the noise analysis.
+  noise v(vref) vsup lin 1 1k 1k 1
+  setplot noise1
+  print all > noise_1k.txt
+  let vref_noise_nv = onoise_spectrum*1e9
   echo "vref_noise_nv = $&vref_noise_nv"
 else
   echo "error: vref is $&vref_op V, not near 1.2 V; no figure is taken"

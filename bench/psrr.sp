@@ -13,14 +13,13 @@ Rsup  sup  vdd  1
 set num_threads=1
 op
 let vref_op = v(vref)
-ac dec 20 10 10meg
-
-meas ac vref_db find vdb(vref) at=1k
-let psrr_1k_db = -vref_db
-meas ac worst_db max vdb(vref) from=10 to=1meg
-let psrr_worst_db = -worst_db
 
 if vref_op > 1.1 & vref_op < 1.3
+  ac dec 20 10 10meg
+  meas ac vref_db find vdb(vref) at=1k
+  meas ac worst_db max vdb(vref) from=10 to=1meg
+  let psrr_1k_db = -vref_db
+  let psrr_worst_db = -worst_db
   echo "psrr_1k_db = $&psrr_1k_db"
   echo "psrr_worst_to_1meg_db = $&psrr_worst_db"
 else

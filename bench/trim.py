@@ -3,8 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import os
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,17 +12,18 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lbg.measure import box_tc_ppm, read_wrdata, trim_steps
+from lbg.spice import OPERATING_POINT, corner_environment, run_deck
 
 CIRCUIT = Path("circuit/lectern_bandgap.spice")
-TEMPS = np.arange(-40.0, 126.0, 5.0)
+# 15 C steps, with the typical corner's 27 C among them
+TEMPS = np.array([-40.0, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125])
 VREF_RANGE = (1.1, 1.3)
+BANDGAP = (1.0, 1.4)
 MIDDLE_CODE = 8
-PARALLEL_RUNS = 2
+PARALLEL_RUNS = 4
 
-# The sweep is bounded by its 34 points and the iteration counts below. The
-# time-out only guards against a hung process.
+# A run is bounded by its 13 temperatures and these iteration counts.
 ITERATIONS = ".options itl1=200 itl2=100"
-CRASH_GUARD_S = 600
 
 # The switch resistance is read through these names. TAP_NET and SWITCH must
 # match the nets and instances of circuit/lectern_bandgap.spice and lbg_trim.
@@ -75,8 +74,19 @@ def deck(code, header, netlist, circuit, vdd, probes=()):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {vectors}",
-        f"dc temp {TEMPS[0]:g} {TEMPS[-1]:g} {TEMPS[1] - TEMPS[0]:g}",
-        f"wrdata code{code:02d}.dat {vectors}",
+        "set appendwrite",
+        OPERATING_POINT,
+        "",
+        "* One operating point a temperature, each a transient from the zero state.",
+        "* In ngspice's HSPICE mode a continued sweep falls into false solutions of",
+        "* the behavioural res_xhigh_po bodies.",
+        f"foreach temperature {' '.join(f'{temp:g}' for temp in TEMPS)}",
+        "  option temp=$temperature",
+        "  op",
+        "  let op_temp = $temperature",
+        f"  wrdata code{code:02d}.dat op_temp {vectors}",
+        "  unset wr_vecnames",
+        "end",
         ".endc",
         ".end",
         "",
@@ -88,8 +98,8 @@ def deck(code, header, netlist, circuit, vdd, probes=()):
 # ----------------------------------------------------------------------------
 
 def read_code(path, probes=()):
-    data = read_wrdata(path, ["temp-sweep", "v(vref)", *probes])
-    temps = data.pop("temp-sweep")
+    data = read_wrdata(path, ["op_temp", "v(vref)", *probes])
+    temps = data.pop("op_temp")
     if len(temps) != len(TEMPS) or np.any(np.abs(temps - TEMPS) > 1e-6):
         raise ValueError(f"{path}: sweep has {len(temps)} of {len(TEMPS)} temperatures, -40 to 125 C")
     return data
@@ -98,26 +108,12 @@ def read_code(path, probes=()):
 def run_code(code, folder, header, netlist, circuit, vdd):
     probes = switch_probes(code) if code == MIDDLE_CODE else []
     name = f"code{code:02d}"
-    (folder / f"{name}.cir").write_text(deck(code, header, netlist, circuit, vdd, probes))
     (folder / f"{name}.dat").unlink(missing_ok=True)
+    run_deck(folder, name, deck(code, header, netlist, circuit, vdd, probes))
 
-    log = folder / f"{name}.log"
-    messages = folder / f"{name}.err"
-    with open(log, "w") as stdout, open(messages, "w") as stderr:
-        try:
-            result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, stdout=stdout,
-                                    stderr=stderr, timeout=CRASH_GUARD_S)
-        except subprocess.TimeoutExpired:
-            raise RuntimeError(f"ngspice of code {code} hung, stopped after {CRASH_GUARD_S} s") from None
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice of code {code} failed (exit {result.returncode}), see {messages}")
-
-    # A sweep point that fails to converge can leave exit 0 behind, so any
-    # error message fails the run.
-    errors = [line for line in messages.read_text().splitlines() if "error" in line.lower()]
-    if errors:
-        raise RuntimeError(f"ngspice of code {code}: {errors[0].strip()}")
-
+    # Error messages are not judged here: the res_xhigh_po body raises them
+    # during gmin stepping and ngspice recovers. A sweep that stopped early
+    # is caught by its length instead.
     return read_code(folder / f"{name}.dat", probes)
 
 
@@ -140,7 +136,12 @@ def figures(runs, corner_temp):
     if vref.shape != (16, len(TEMPS)):
         raise ValueError(f"expected 16 codes of {len(TEMPS)} temperatures, got {vref.shape}")
 
-    # check the operating point
+    # A false operating point at one sweep point would only spoil that code's
+    # TC, so every point must hold a bandgap output, not just the corner's.
+    odd = [f"code {code} {TEMPS[index]:g} C {vref[code, index]:.4g} V"
+           for code, index in zip(*np.nonzero((vref < BANDGAP[0]) | (vref > BANDGAP[1])))]
+    if odd:
+        raise ValueError(f"VREF outside {BANDGAP[0]} to {BANDGAP[1]} V: {', '.join(odd[:4])}")
     corner = int(np.argmin(np.abs(TEMPS - corner_temp)))
     at_corner = vref[:, corner]
     low, high = VREF_RANGE
@@ -176,25 +177,10 @@ def figures(runs, corner_temp):
 # ----------------------------------------------------------------------------
 
 def main():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit(f"trim: {', '.join(missing)} not set")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner_temp = float(os.environ["SIGNOFF_TEMP"])
-    except ValueError as error:
-        sys.exit(f"trim: {error}")
-
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    folder, header, netlist, vdd, corner_temp = corner_environment("trim")
     circuit = CIRCUIT.resolve()
-    for path in (folder, header, netlist, circuit):
-        if not path.exists():
-            sys.exit(f"trim: {path} is missing")
-    if shutil.which("ngspice") is None:
-        sys.exit("trim: ngspice is not on PATH")
+    if not circuit.exists():
+        sys.exit(f"trim: {circuit} is missing")
 
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     try:

@@ -7,11 +7,11 @@ from pathlib import Path
 SIZES = dict(
     unit_w=5.73, unit_l=10.0,      # 3.55 kOhm unit
     tap_l=2.43,                    # quarter unit
-    n_r1=3, n_r2b=24, n_r2a_body=22,
+    r1_series=9, r1_strings=3, n_r2b=24, n_r2a_body=22,
     cff_a=(27, 27), cff_b=(45, 45),
     pair_w=1000, pair_l=4, pair_nf=20,
     mir_w=160, mir_l=4, mir_nf=8,
-    deg_w=1.41, deg_l=7.5, n_deg=2,
+    n_deg=6,
 )
 
 
@@ -63,9 +63,13 @@ unit_w, unit_l = SIZES["unit_w"], SIZES["unit_l"]
 emit("* R1")
 emit("* Every ratio resistor is a 3.55 kOhm unit (w 5.73, l 10) drawn as its own instance,")
 emit("* so the layout can interdigitate R1, R2a and R2b. R2/R1 is 8.0 for zero TC near 1.21 V.")
-nodes = ["b"] + [f"r1_{i}" for i in range(1, SIZES["n_r1"])] + ["c"]
-for i in range(SIZES["n_r1"]):
-    emit(res(f"R1_{i}", nodes[i], nodes[i + 1], unit_w, unit_l))
+emit("* R1 is three strings of nine units, 1540 um2, because its ratio error reaches vref")
+emit("* at 0.46 V per unit change: 0.12 % a sigma, 0.55 mV.")
+for string in range(SIZES["r1_strings"]):
+    count = SIZES["r1_series"]
+    nodes = ["b"] + [f"r1_{string}_{i}" for i in range(1, count)] + ["c"]
+    for i in range(count):
+        emit(res(f"R1_{string}_{i}", nodes[i], nodes[i + 1], unit_w, unit_l))
 emit("")
 emit("* R2b")
 n = SIZES["n_r2b"]
@@ -107,12 +111,14 @@ emit(mos("M4", "x", "d1", "s4", "vss", "nfet_01v8_lvt", SIZES["mir_w"], SIZES["m
       "640 um2 for low flicker"))
 emit("")
 emit("* mirror degeneration")
-emit("* 22 kOhm a side cuts the mirror's gm to a third of the pair's and drops 0.11 V.")
+emit("* Six units, 21 kOhm a side, cut the mirror's gm to a third of the pair's and drop")
+emit("* 0.11 V. The mirror's current then follows the resistor ratio, so each side has")
+emit("* 340 um2: 0.25 % a sigma, 1 mV at vref through the loop's gain of 10.")
+emit("* One element a side: ngspice runs each body as a behavioural element, and a node")
+emit("* between two bodies can settle at 1e15 V, where the card's voltage coefficient turns")
+emit("* them negative. LVS merges the layout's series units.")
 for side in ("3", "4"):
-    n = SIZES["n_deg"]
-    nodes = [f"s{side}"] + [f"s{side}_{i}" for i in range(1, n)] + ["vss"]
-    for i in range(n):
-        emit(res(f"RS{side}_{i}", nodes[i], nodes[i + 1], SIZES["deg_w"], SIZES["deg_l"]))
+    emit(res(f"RS{side}", f"s{side}", "vss", unit_w, SIZES["n_deg"] * unit_l))
 emit("")
 emit(".ends lbg_core")
 Path(__file__).with_suffix(".spice").write_text("\n".join(lines) + "\n")

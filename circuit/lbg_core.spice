@@ -49,9 +49,35 @@ XQ8_31   vss   vss   c     sky130_fd_pr__pnp_05v5_W0p68L0p68
 * R1
 * Every ratio resistor is a 3.55 kOhm unit (w 5.73, l 10) drawn as its own instance,
 * so the layout can interdigitate R1, R2a and R2b. R2/R1 is 8.0 for zero TC near 1.21 V.
-XR1_0    b       r1_1    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
-XR1_1    r1_1    r1_2    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
-XR1_2    r1_2    c       vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+* R1 is three strings of nine units, 1540 um2, because its ratio error reaches vref
+* at 0.46 V per unit change: 0.12 % a sigma, 0.55 mV.
+XR1_0_0  b       r1_0_1  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_0_1  r1_0_1  r1_0_2  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_0_2  r1_0_2  r1_0_3  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_0_3  r1_0_3  r1_0_4  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_0_4  r1_0_4  r1_0_5  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_0_5  r1_0_5  r1_0_6  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_0_6  r1_0_6  r1_0_7  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_0_7  r1_0_7  r1_0_8  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_0_8  r1_0_8  c       vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_1_0  b       r1_1_1  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_1_1  r1_1_1  r1_1_2  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_1_2  r1_1_2  r1_1_3  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_1_3  r1_1_3  r1_1_4  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_1_4  r1_1_4  r1_1_5  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_1_5  r1_1_5  r1_1_6  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_1_6  r1_1_6  r1_1_7  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_1_7  r1_1_7  r1_1_8  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_1_8  r1_1_8  c       vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_2_0  b       r1_2_1  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_2_1  r1_2_1  r1_2_2  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_2_2  r1_2_2  r1_2_3  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_2_3  r1_2_3  r1_2_4  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_2_4  r1_2_4  r1_2_5  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_2_5  r1_2_5  r1_2_6  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_2_6  r1_2_6  r1_2_7  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_2_7  r1_2_7  r1_2_8  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_2_8  r1_2_8  c       vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 
 * R2b
 XR2B_0   vref    r2b_1   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
@@ -136,10 +162,13 @@ XM3      d1    d1    s3    vss   sky130_fd_pr__nfet_01v8_lvt w=160 l=4 nf=8 as=2
 XM4      x     d1    s4    vss   sky130_fd_pr__nfet_01v8_lvt w=160 l=4 nf=8 as=29 ad=23.2 ps=202.9 pd=162.3 sa=0.29 sb=0.29 sd=0.28  ; 640 um2 for low flicker
 
 * mirror degeneration
-* 22 kOhm a side cuts the mirror's gm to a third of the pair's and drops 0.11 V.
-XRS3_0   s3      s3_1    vss   sky130_fd_pr__res_xhigh_po w=1.41 l=7.5
-XRS3_1   s3_1    vss     vss   sky130_fd_pr__res_xhigh_po w=1.41 l=7.5
-XRS4_0   s4      s4_1    vss   sky130_fd_pr__res_xhigh_po w=1.41 l=7.5
-XRS4_1   s4_1    vss     vss   sky130_fd_pr__res_xhigh_po w=1.41 l=7.5
+* Six units, 21 kOhm a side, cut the mirror's gm to a third of the pair's and drop
+* 0.11 V. The mirror's current then follows the resistor ratio, so each side has
+* 340 um2: 0.25 % a sigma, 1 mV at vref through the loop's gain of 10.
+* One element a side: ngspice runs each body as a behavioural element, and a node
+* between two bodies can settle at 1e15 V, where the card's voltage coefficient turns
+* them negative. LVS merges the layout's series units.
+XRS3     s3      vss     vss   sky130_fd_pr__res_xhigh_po w=5.73 l=60
+XRS4     s4      vss     vss   sky130_fd_pr__res_xhigh_po w=5.73 l=60
 
 .ends lbg_core

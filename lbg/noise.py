@@ -22,13 +22,17 @@ def read_densities(path):
 def largest_contributors(densities, count=5):
     """Devices ranked by output noise density, largest first.
 
-    Per-mechanism entries (a device name followed by _thermal, _1overf and
-    the like) are folded into the device's own total.
+    ngspice names a device's total onoise_NAME or onoise.NAME, and each of its
+    mechanisms NAME_thermal, NAME.id and the like; mechanisms are dropped in
+    favour of the device's own total.
     """
     devices = {name[len("onoise_"):]: value for name, value in densities.items()
-               if name.startswith("onoise_") and name != "onoise_spectrum"}
-    totals = {name: value for name, value in devices.items()
-              if not any(name.startswith(other + "_") for other in devices if other != name)}
+               if name.startswith(("onoise_", "onoise.")) and name != "onoise_spectrum"}
+    def is_mechanism(name):
+        return any(base != name and base in devices
+                   for base in (name.rsplit(".", 1)[0], name.rsplit("_", 1)[0]))
+
+    totals = {name: value for name, value in devices.items() if not is_mechanism(name)}
     if not totals:
         raise ValueError("the summary names no noise source")
     return sorted(totals.items(), key=lambda item: item[1], reverse=True)[:count]

@@ -8,6 +8,7 @@ import stat
 from pathlib import Path
 
 import numpy as np
+from lbg import spice
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,7 +18,7 @@ spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "bench" / "tr
 trim = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(trim)
 
-TEMPS = np.arange(-40.0, 126.0, 5.0)
+TEMPS = np.array([-40.0, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125])
 PROBES = trim.switch_probes(8)
 
 
@@ -56,8 +57,10 @@ def test_deck_text():
     includes = [line for line in lines if line.startswith(".include")]
     assert includes == ['.include "/h.spice"', '.include "/n.spice"', '.include "/c.spice"']
     assert "trim" in lines[0] and not lines[0].startswith("*")
-    for line in ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "dc temp -40 125 5",
-                 "wrdata code05.dat v(vref)", "xdut vdd 0 vref trim3 trim2 trim1 trim0 lectern_bandgap"]:
+    temps = " ".join(f"{temp:g}" for temp in TEMPS)
+    for line in ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"foreach temperature {temps}",
+                 "  option temp=$temperature", "  op", "  wrdata code05.dat op_temp v(vref)",
+                 "xdut vdd 0 vref trim3 trim2 trim1 trim0 lectern_bandgap"]:
         assert line in lines
     assert re.search(r"^vsupply supply 0 +1\.62$", text, re.M)
     assert re.search(r"^rsupply supply vdd +1$", text, re.M)
@@ -81,7 +84,7 @@ def test_deck_saves_switch_probes():
     text = trim.deck(8, "/h", "/n", "/c", 1.8, PROBES)
     vectors = " ".join(["v(vref)", *PROBES])
     assert f"save {vectors}" in text.splitlines()
-    assert f"wrdata code08.dat {vectors}" in text.splitlines()
+    assert f"  wrdata code08.dat op_temp {vectors}" in text.splitlines()
     assert PROBES == ["v(xdut.tap8)", "@m.xdut.xtrim.xsw8.msky130_fd_pr__pfet_01v8_lvt[id]"]
 
 
@@ -125,15 +128,15 @@ def test_figures_best_code(best):
     assert results["tc_ppm"] == pytest.approx(1.2 / at(27, best, best), rel=1e-9)
 
 
-@pytest.mark.parametrize("jump, least, most", [(1e-3, 2.9904, 3.9904), (-4e-3, -1.0096, 2.9904)])
+@pytest.mark.parametrize("jump, least, most", [(1e-3, 3.0, 4.0), (-4e-3, -1.0, 3.0)])
 def test_figures_steps(jump, least, most):
     results = trim.figures(made_up_runs(jump=jump), 27)
-    assert results["step_mv"] == pytest.approx(2.9904 + jump * 1e3 / 15, rel=1e-9)
+    assert results["step_mv"] == pytest.approx(3.0 + jump * 1e3 / 15, rel=1e-9)
     assert results["step_least_mv"] == pytest.approx(least, rel=1e-9)
     assert results["step_most_mv"] == pytest.approx(most, rel=1e-9)
 
 
-@pytest.mark.parametrize("corner_temp, sweep_temp", [(27, 25), (28, 30), (-40, -40), (125, 125)])
+@pytest.mark.parametrize("corner_temp, sweep_temp", [(27, 27), (30, 27), (32, 35), (-40, -40), (125, 125)])
 def test_figures_at_nearest_sweep_point(corner_temp, sweep_temp):
     results = trim.figures(made_up_runs(), corner_temp)
     assert results["vref_code0_v"] == pytest.approx(at(sweep_temp, 0), rel=1e-12)
@@ -193,13 +196,20 @@ def test_run_code_reads_output(tmp_path, monkeypatch):
     assert (work / "code03.cir").is_file()
 
 
+def test_run_code_recovered_message(tmp_path, monkeypatch):
+    # ngspice prints an error for a failed iteration and then recovers; a
+    # complete sweep is kept, a short one is caught by its length.
+    script = f"cp {CASES / 'code03.dat'} code03.dat\necho 'Error: 2.5e+232 out of range for ^' >&2\n"
+    work = fake_ngspice(tmp_path, monkeypatch, script)
+    assert len(trim.run_code(3, work, "/h", "/n", "/c", 1.8)["v(vref)"]) == len(TEMPS)
+
+
 @pytest.mark.parametrize(
     "script, error",
     [
         ("exit 1\n", RuntimeError),
-        (f"cp {CASES / 'code03.dat'} code03.dat\necho 'Error: no such vector' >&2\n", RuntimeError),
         ("exit 0\n", FileNotFoundError),
-        (f"cp {CASES / 'code03_aborted.dat'} code03.dat\n", ValueError),
+        (f"cp {CASES / 'code03_aborted.dat'} code03.dat\necho 'Error: iteration limit' >&2\n", ValueError),
     ],
 )
 def test_run_code_failures(tmp_path, monkeypatch, script, error):
@@ -224,7 +234,7 @@ def corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setattr(trim.shutil, "which", lambda name: "/bin/" + name)
+    monkeypatch.setattr(spice.shutil, "which", lambda name: "/bin/" + name)
     return tmp_path
 
 
@@ -235,7 +245,7 @@ def test_main_prints_figures(corner, monkeypatch, capsys):
     assert list(printed) == ["tc_ppm", "best_code", "step_mv", "step_least_mv", "step_most_mv",
                              "vref_code0_v", "vref_code8_v", "vref_code15_v", "ron_cold_ohm", "ron_hot_ohm"]
     assert printed["best_code"] == "5"
-    assert float(printed["step_mv"]) == pytest.approx(2.9904 + 1 / 15, rel=1e-5)
+    assert float(printed["step_mv"]) == pytest.approx(3.0 + 1 / 15, rel=1e-5)
     assert float(printed["ron_hot_ohm"]) == pytest.approx(282.5, rel=1e-5)
 
 

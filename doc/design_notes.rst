@@ -1,0 +1,131 @@
+============
+Design notes
+============
+
+Each note records a failure met while the circuit was built, its cause and
+its fix. Figures are from the schematic unless a note says otherwise.
+
+1. Kit and simulator
+====================
+
+1.1 res_xhigh_po loses its temperature coefficient and its noise
+----------------------------------------------------------------
+
+The one-resistor test (``tests/kit/res_xhigh_po.sp``, run by
+``tests/test_kit_resistor.py``) holds a w 1.41, l 60 resistor at 1 uA. Its
+resistance is 88671, 88675 and 88651 Ohm at -40, 25 and 125 C, where the
+card's body coefficients (tc1 -2.47e-3/K, tc2 2.7e-6/K2) give 103764, 88539
+and 69060 Ohm on a plain control resistor in the same deck. Its `.noise`
+density is 1.50 nV/rtHz, the 4kTR of the two 68 Ohm heads alone, against
+38.2 nV/rtHz for the whole resistor.
+
+The cause is the body's value, an expression of its own voltage, which
+ngspice turns into a behavioural source: the ``.model resbody`` coefficients
+and the thermal noise are not applied to it. Only the heads keep both.
+
+Every figure of this revision is therefore taken without the body's
+temperature coefficient and without its thermal noise. The trim search's
+best code and TC, the noise rows and the model's inputs say so where they
+are quoted. Restoring both in the benches is open work, listed in
+``signoff/pending``.
+
+1.2 False operating points of the behavioural resistor bodies
+-------------------------------------------------------------
+
+The card's voltage coefficient (bp2 -0.1228) makes the body's resistance fall
+with the voltage across it and turn negative beyond about 50 V on a 10 um
+unit. Newton, gmin stepping and source stepping from all nodes at zero
+reached such solutions: in 7 of 30 mismatch samples, and in several trim
+codes and temperatures, one node between two bodies settled near 1e15 V
+while vref sat at 1.76 V or below zero. Nodesets and a shunt conductance
+on every node did not remove them, and merging every series string into
+one element made ngspice overflow on the nominal operating point.
+
+Fix: every operating point is found by ngspice's transient operating point
+(``optran 0 0 0 1u 100u 0``), a 100 us transient from the zero state with
+the supply up. This is the restart case of the start-up, so the operating
+point also depends on the start-up working. The two mirror degeneration
+strings, whose middle nodes took part in the false solutions, are one
+element a side; the layout's units are merged by LVS.
+
+1.3 Stress terms on multi-finger copies
+---------------------------------------
+
+M5 and M7 were first drawn as ten- and twenty-finger devices with
+sa = sb = 0.29 um against a one-finger diode in lbg_bias. The BSIM4 stress
+terms raised their |Vth| by about 70 mV, so M7 gave 5.7 uA instead of 20,
+and the loop settled at VREF 0.70 V on 2 uA. Fix: M5 and M7 are separate
+one-finger copies of the diode's unit.
+
+1.4 pfet_01v8 at w 0.42, l 20
+-----------------------------
+
+The start-up's first pull-up (w 0.42, l 20) stopped ngspice at the ss
+corner with "Pclm is not positive" in the selected bin. Fix: w 2, l 4.
+
+2. Core and amplifier
+=====================
+
+2.1 Input pair near triode at fast_hot
+--------------------------------------
+
+With the first load mirror (w 40, l 4, 30 kOhm degeneration) the mirror's
+diode sat at 0.586 V at ff, 1.98 V and 125 C, leaving M1 0.125 V, and VREF
+fell to 1.168 V. Fix: the mirror is four times wider (w 160, l 4) with
+21 kOhm of degeneration, and M6 is a standard-threshold device so that x
+tracks the mirror's diode. M1 keeps 0.26 V at fast_hot.
+
+2.2 Spread of VREF from the mirror's degeneration
+-------------------------------------------------
+
+The first mismatch run gave 8.5 mV at one sigma against the specification's
+6 mV. The degenerated mirror's current follows its resistor ratio, and each
+side was 21 um2 of res_xhigh_po (1.0 % a sigma), about 4 mV at VREF through
+the loop's offset gain of 10.2. R1, three units (171 um2), added 1.6 mV.
+Fix: six 3.55 kOhm units (340 um2) a side for the degeneration, and R1 as
+three strings of nine units (1540 um2). The mismatch run then gave 4.1 to
+5.0 mV.
+
+2.3 Offset gain of the loop
+---------------------------
+
+A hand estimate put the loop's gain from the pair's offset to VREF at 16.
+Taking both pnp branches' dynamic resistance as VT/I (Q8's is not a
+ninth of Q1's: the current, not the area, sets it) gives
+
+    dVREF/dVos = (R2 + re) (1 + (R1 + re)/R2) / R1 = 10.2
+
+with re = 4.9 kOhm at 5.3 uA, which the spread budget uses.
+
+3. Start-up
+===========
+
+3.1 Kick too strong for the x clamp
+-----------------------------------
+
+The first start-up pulled pbias with a w 1, l 1 device. M5's tail current
+then overwhelmed the x clamp, x rose to 1.2 to 1.5 V, M6 sank M7's current,
+and VREF stayed at 0.43 to 0.47 V at tt and ff with the kick still on.
+Fix: the pbias pull-down is w 0.42, l 8, a few microamps, and the x clamp is
+w 4, l 0.5.
+
+3.2 Release point
+-----------------
+
+While VREF is below a Q1 base-emitter voltage at nanoamps, nodes A and B
+both follow VREF and the pair sees only its own offset. The sense inverter
+was made to release at 0.60 to 0.97 V over the corners (weak long NMOS
+against a PMOS whose gate is also on VREF), which lies above that voltage at
+every corner and below 1.1 V. The offset case is a row of its own
+(``settle_offset``).
+
+4. Trim
+=======
+
+4.1 Switch leakage at low supply
+--------------------------------
+
+An off switch's gate sits only vdd - VREF above its source. At L 0.35 and
+W 40 one switch leaked 2.0 nA at ff, 1.62 V and 125 C with 85 mV across it.
+Fix: L 0.5 and W 60, which gives 0.31 nA there with the same on-resistance
+(166 Ohm at ss and -40 C).

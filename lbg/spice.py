@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# spice.py  ngspice runs for the command benches
+# ----------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+# A run is bounded by its analysis and iteration counts. The time-out only
+# guards against a hung process.
+CRASH_GUARD_S = 600
+
+# An operating point is a 100 us transient from the zero state with the
+# supply up, which the start-up must resolve: Newton, gmin and source stepping
+# from zero land on false solutions of the behavioural res_xhigh_po bodies.
+OPERATING_POINT = "optran 0 0 0 1u 100u 0"
+
+
+def corner_environment(bench):
+    """Folder, header, netlist, supply and temperature that sign-off hands over."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"{bench}: {', '.join(missing)} not set")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except ValueError as error:
+        sys.exit(f"{bench}: {error}")
+
+    paths = [Path(os.environ[name]).resolve() for name in names[:3]]
+    for path in paths:
+        if not path.exists():
+            sys.exit(f"{bench}: {path} is missing")
+    if shutil.which("ngspice") is None:
+        sys.exit(f"{bench}: ngspice is not on PATH")
+    return (*paths, vdd, temp)
+
+
+def run_deck(folder, name, text):
+    """Write NAME.cir into folder and run it; raises unless ngspice exits 0."""
+    (folder / f"{name}.cir").write_text(text)
+    with open(folder / f"{name}.log", "w") as stdout, open(folder / f"{name}.err", "w") as stderr:
+        try:
+            result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, stdout=stdout,
+                                    stderr=stderr, timeout=CRASH_GUARD_S)
+        except subprocess.TimeoutExpired:
+            raise RuntimeError(f"ngspice of {name} hung, stopped after {CRASH_GUARD_S} s") from None
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice of {name} failed (exit {result.returncode}), see {folder / (name + '.err')}")
