@@ -7,9 +7,12 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := dc supply noise psrr loop startup restart mismatch mismatch_schematic trim
 
-.PHONY: all main test signoff lock pending clean $(BENCHES)
+.PHONY: all setup main test signoff plots lock pending clean $(BENCHES)
 
 all: test
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # VREF and start-up at typical
 main: dc startup
@@ -19,6 +22,10 @@ test:
 
 signoff:
 	signoff run $(CONFIG)
+
+# datasheet curves, from the files of the last sign-off run
+plots:
+	$(PYTHON) doc/plots.py
 
 # one bench at one corner, for example: make noise CORNER=slow_cold
 $(BENCHES):

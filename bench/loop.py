@@ -3,14 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lbg.loop import margins, read_ac, return_ratio
-from lbg.spice import OPERATING_POINT, corner_environment, run_deck
+from lbg.spice import OPERATING_POINT, corner_environment, edit_once, run_deck
 
 CIRCUIT = Path(__file__).resolve().parents[1] / "circuit" / "lectern_bandgap.spice"
 FIXTURE = Path(__file__).resolve().parent / "fixture.spice"
@@ -22,12 +21,10 @@ def broken_top(text):
     Every path around the loop passes the amplifier's output, so the probe
     there breaks the error loop and the bias loop through lbg_bias together.
     """
-    header = re.compile(r"^\.subckt\s+lectern_bandgap\s+(.*)$", re.MULTILINE)
-    amplifier = re.compile(r"^(X\w+\s+vdd\s+vss\s+pbias\s+tail\s+x\s+)vref(\s+lbg_amp\s*)$", re.MULTILINE)
-    if len(header.findall(text)) != 1 or len(amplifier.findall(text)) != 1:
-        raise ValueError("top has not exactly one lectern_bandgap subcircuit and one lbg_amp instance")
-    text = header.sub(r".subckt lectern_bandgap \1 drive", text)
-    return amplifier.sub(r"\1drive\2", text)
+    return edit_once(text, [
+        (r"^\.subckt\s+lectern_bandgap\s+(.*)$", r".subckt lectern_bandgap \1 drive"),
+        (r"^(X\w+\s+vdd\s+vss\s+pbias\s+tail\s+x\s+)vref(\s+lbg_amp\s*)$", r"\1drive\2"),
+    ])
 
 
 def deck(header, netlist, loop_top):

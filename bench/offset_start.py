@@ -3,14 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lbg.measure import read_wrdata, settle_time
-from lbg.spice import corner_environment, run_deck
+from lbg.spice import corner_environment, edit_once, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUIT = ROOT / "circuit" / "lectern_bandgap.spice"
@@ -24,12 +23,10 @@ RAMP_S = 1e-3
 
 def offset_netlist(text, offset):
     """The cells with a source in series with M2's gate, raising node a's side."""
-    gate = re.compile(r"^(XM2\s+x\s+)a(\s+tail\s+tail\s)", re.MULTILINE)
-    end = re.compile(r"^\.ends lbg_core\b", re.MULTILINE)
-    if len(gate.findall(text)) != 1 or len(end.findall(text)) != 1:
-        raise ValueError("the netlist has not exactly one lbg_core with an input device XM2 on node a")
-    text = gate.sub(r"\1a_offset\2", text)
-    return end.sub(f"Voffset a_offset a dc {offset:.6g}\n.ends lbg_core", text)
+    return edit_once(text, [
+        (r"^(XM2\s+x\s+)a(\s+tail\s+tail\s)", r"\1a_offset\2"),
+        (r"^\.ends lbg_core\b", f"Voffset a_offset a dc {offset:.6g}\n.ends lbg_core"),
+    ])
 
 
 def deck(header, netlist, start):

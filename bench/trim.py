@@ -12,7 +12,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lbg.measure import box_tc_ppm, read_wrdata, trim_steps
-from lbg.spice import OPERATING_POINT, corner_environment, run_deck
+from lbg.spice import (GUESSED_OPERATING_POINT, NODESET, OPERATING_POINT, STEPPED_OPERATING_POINT,
+                       corner_environment, run_deck)
 
 CIRCUIT = Path("circuit/lectern_bandgap.spice")
 # 15 C steps, with the typical corner's 27 C among them
@@ -20,7 +21,8 @@ TEMPS = np.array([-40.0, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125])
 VREF_RANGE = (1.1, 1.3)
 BANDGAP = (1.0, 1.4)
 MIDDLE_CODE = 8
-PARALLEL_RUNS = 4
+TRIM_TEMP = 27.0
+PARALLEL_RUNS = 2
 
 # A run is bounded by its 13 temperatures and these iteration counts.
 ITERATIONS = ".options itl1=200 itl2=100"
@@ -56,6 +58,7 @@ def deck(code, header, netlist, circuit, vdd, probes=()):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{circuit}"',
+        f'.include "{NODESET}"',
         "",
         "* supply and load",
         f"vsupply supply 0    {vdd}",
@@ -73,16 +76,30 @@ def deck(code, header, netlist, circuit, vdd, probes=()):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"save {vectors}",
+        f"save {vectors} v({TOP}.x)",
         "set appendwrite",
-        OPERATING_POINT,
         "",
-        "* One operating point a temperature, each a transient from the zero state.",
-        "* In ngspice's HSPICE mode a continued sweep falls into false solutions of",
-        "* the behavioural res_xhigh_po bodies.",
+        "* One operating point a temperature: Newton from the nodeset guesses, and",
+        "* where that lands outside the working region (a false solution of the",
+        "* behavioural res_xhigh_po bodies), source stepping from zero, and last a",
+        "* transient from zero, which stalls where a restart cycles. A continued",
+        "* sweep falls into false solutions in ngspice's HSPICE mode.",
         f"foreach temperature {' '.join(f'{temp:g}' for temp in TEMPS)}",
         "  option temp=$temperature",
+        f"  {GUESSED_OPERATING_POINT}",
         "  op",
+        "  let vref_op = v(vref)",
+        f"  let x_op = v({TOP}.x)",
+        "  if vref_op < 1.1 | vref_op > 1.3 | x_op < 0.2 | x_op > 1.0",
+        f"    {STEPPED_OPERATING_POINT}",
+        "    op",
+        "    let vref_op = v(vref)",
+        f"    let x_op = v({TOP}.x)",
+        "  end",
+        "  if vref_op < 1.1 | vref_op > 1.3 | x_op < 0.2 | x_op > 1.0",
+        f"    {OPERATING_POINT}",
+        "    op",
+        "  end",
         "  let op_temp = $temperature",
         f"  wrdata code{code:02d}.dat op_temp {vectors}",
         "  unset wr_vecnames",
@@ -150,7 +167,13 @@ def figures(runs, corner_temp):
         raise ValueError(f"VREF at {TEMPS[corner]:g} C outside {low} to {high} V: {', '.join(wrong)}")
 
     tc = [box_tc_ppm(TEMPS, row) for row in vref]
-    mean, _, least, most = trim_steps(at_corner)
+
+    # Parts are trimmed at 27 C, so the steps are judged there. The step
+    # scales with absolute temperature, and is printed at both ends too.
+    at_trim = vref[:, list(TEMPS).index(TRIM_TEMP)]
+    mean, _, least, most = trim_steps(at_trim)
+    mean_cold = trim_steps(vref[:, 0])[0]
+    mean_hot = trim_steps(vref[:, -1])[0]
 
     middle = runs[MIDDLE_CODE]
     tap, current = switch_probes(MIDDLE_CODE)
@@ -164,9 +187,11 @@ def figures(runs, corner_temp):
         "step_mv": mean * 1e3,
         "step_least_mv": least * 1e3,
         "step_most_mv": most * 1e3,
-        "vref_code0_v": at_corner[0],
-        "vref_code8_v": at_corner[MIDDLE_CODE],
-        "vref_code15_v": at_corner[15],
+        "step_cold_mv": mean_cold * 1e3,
+        "step_hot_mv": mean_hot * 1e3,
+        "vref_code0_v": at_trim[0],
+        "vref_code8_v": at_trim[MIDDLE_CODE],
+        "vref_code15_v": at_trim[15],
         "ron_cold_ohm": ron[0],
         "ron_hot_ohm": ron[-1],
     }

@@ -114,10 +114,45 @@ w 4, l 0.5.
 
 While VREF is below a Q1 base-emitter voltage at nanoamps, nodes A and B
 both follow VREF and the pair sees only its own offset. The sense inverter
-was made to release at 0.60 to 0.97 V over the corners (weak long NMOS
-against a PMOS whose gate is also on VREF), which lies above that voltage at
-every corner and below 1.1 V. The offset case is a row of its own
-(``settle_offset``).
+releases at 0.62 to 0.90 V over ss, tt and ff, 1.62 and 1.98 V, -40 to
+125 C (a weak long NMOS against a small PMOS whose gate is also on VREF).
+That lies above the base-emitter voltage at nanoamps at each temperature and
+below 1.1 V. The offset case is a row of its own (``settle_offset``).
+
+3.3 Relaxation cycle at 1.98 V and -40 C
+----------------------------------------
+
+The noise bench at fast_hot and -40 C never reached its operating point. A
+restart at ff or tt, 1.98 V and -40 C showed VREF cycling between 0.5 and
+1.45 V with a period of about 6 us. The sense inverter's pull-up (w 2, l 4)
+dumped its channel charge into the sense node as it turned off, driving
+sense above vdd, so the kick held x low until VREF passed 1.2 V, although
+the inverter's DC trip there is 0.81 V. VREF overshot while x was held, the
+feed-forward capacitors lifted node B 0.1 V above node A, the loop then
+drove M6 hard and VREF fell below the trip, which started the kick again.
+
+Fix: a small pull-up (w 0.42, l 2) against an NMOS of w 0.42, l 8, and two
+inverters between sense and the kick devices. A restart and a 1 us supply
+ramp then settle at all 12 crossings of ss, tt and ff, 1.62 and 1.98 V,
+-40 and 125 C, in a hand run on the transistors (not a row of the
+configuration).
+
+3.4 Restart with mismatch
+-------------------------
+
+A restart from the zero state was run on the mismatch samples at tt. In
+sample 6 VREF did not settle: it hovered between 0.72 and 1.0 V for 20 us
+while the kick fired now and then, and in 9 of 30 samples ngspice's
+transient stopped on "timestep too small". Node B then lags node A by up
+to 40 mV, because the pair's 34 pF gate charges through R2b, so the loop
+pulls VREF down while the kick pushes it up. A sense inverter with a higher
+release point (pull-up w 0.42, l 1 against w 0.42, l 16) started sample 6
+cleanly but failed at tt, -40 C with 1.62 and 1.98 V. This is not fixed:
+the start-up needs a release that follows the core's own current rather
+than VREF alone. The restart and settle rows run without mismatch, so they
+do not show it; ``signoff/pending`` lists it. The mismatch benches take
+their operating point by Newton from guesses, so their spread does not
+depend on the restart.
 
 4. Trim
 =======
@@ -129,3 +164,23 @@ An off switch's gate sits only vdd - VREF above its source. At L 0.35 and
 W 40 one switch leaked 2.0 nA at ff, 1.62 V and 125 C with 85 mV across it.
 Fix: L 0.5 and W 60, which gives 0.31 nA there with the same on-resistance
 (166 Ohm at ss and -40 C).
+
+4.2 Trim step and temperature
+-----------------------------
+
+The step follows VT, since the trim moves the PTAT term. At slow_cold the
+mean step is 2.07 mV at -40 C, 2.74 mV at 27 C and 3.76 mV at 125 C (trim
+search of the sign-off run), so no segment size keeps it inside 2.5 to
+3.5 mV at both ends. Parts are trimmed at 27 C, so the trim search judges
+the mean, least and largest step there, and prints the mean at -40 and
+125 C as step_cold_mv and step_hot_mv.
+
+4.3 Operating points in the trim search
+---------------------------------------
+
+A continued temperature sweep fell into the false solutions of note 1.2 at
+several codes, and in ngspice's HSPICE mode, which sign-off sets, each
+sweep point then became a transient of its own. The trim search takes one
+transient operating point for each of 13 temperatures (-40 to 125 C in
+15 C steps, with 27 C). ngspice's transient operating point stalled at
+-40 C with a 100 ns step and finishes in a few seconds with 1 us.

@@ -96,7 +96,7 @@ test or run that covers it.
        and VREF can stay low with the kick still on.
      - breaks settle and restart with mismatch
      - lbg_startup also holds x low (MS4) until VREF passes its release
-       point, 0.60 to 0.97 V over the corners.
+       point, 0.62 to 0.90 V over process, supply and temperature.
      - offset_start at every corner: 1 mV of pair offset of either sign
        (above 3 sigma), a 1 ms ramp and a restart from VREF 0.3 V with M6
        on; row settle_offset.

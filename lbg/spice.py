@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -16,6 +17,15 @@ CRASH_GUARD_S = 600
 # supply up, which the start-up must resolve: Newton, gmin and source stepping
 # from zero land on false solutions of the behavioural res_xhigh_po bodies.
 OPERATING_POINT = "optran 0 0 0 1u 100u 0"
+
+# Newton from the nodeset file's guesses, then source stepping, and the
+# transient last: where a restart cycles, the transient alone never settles.
+GUESSED_OPERATING_POINT = "optran 1 0 1 1u 100u 0"
+
+# Source stepping from zero, with the transient only where it fails, for a
+# second try where Newton from the guesses lands on a false solution.
+STEPPED_OPERATING_POINT = "optran 0 0 1 1u 100u 0"
+NODESET = Path(__file__).resolve().parents[1] / "bench" / "nodeset.spice"
 
 
 def corner_environment(bench):
@@ -50,3 +60,12 @@ def run_deck(folder, name, text):
             raise RuntimeError(f"ngspice of {name} hung, stopped after {CRASH_GUARD_S} s") from None
     if result.returncode != 0:
         raise RuntimeError(f"ngspice of {name} failed (exit {result.returncode}), see {folder / (name + '.err')}")
+
+
+def edit_once(text, edits):
+    """Apply (pattern, replacement) pairs to a netlist, each matching exactly once."""
+    for pattern, replacement in edits:
+        text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+        if count != 1:
+            raise ValueError(f"{pattern!r} matched {count} times in the netlist, not once")
+    return text

@@ -55,7 +55,8 @@ def test_deck_text():
     text = trim.deck(5, "/h.spice", "/n.spice", "/c.spice", 1.62)
     lines = text.splitlines()
     includes = [line for line in lines if line.startswith(".include")]
-    assert includes == ['.include "/h.spice"', '.include "/n.spice"', '.include "/c.spice"']
+    assert includes == ['.include "/h.spice"', '.include "/n.spice"', '.include "/c.spice"',
+                        f'.include "{spice.NODESET}"']
     assert "trim" in lines[0] and not lines[0].startswith("*")
     temps = " ".join(f"{temp:g}" for temp in TEMPS)
     for line in ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"foreach temperature {temps}",
@@ -83,7 +84,7 @@ def test_deck_pins_encode_code(code):
 def test_deck_saves_switch_probes():
     text = trim.deck(8, "/h", "/n", "/c", 1.8, PROBES)
     vectors = " ".join(["v(vref)", *PROBES])
-    assert f"save {vectors}" in text.splitlines()
+    assert f"save {vectors} v(xdut.x)" in text.splitlines()
     assert f"  wrdata code08.dat op_temp {vectors}" in text.splitlines()
     assert PROBES == ["v(xdut.tap8)", "@m.xdut.xtrim.xsw8.msky130_fd_pr__pfet_01v8_lvt[id]"]
 
@@ -136,14 +137,20 @@ def test_figures_steps(jump, least, most):
     assert results["step_most_mv"] == pytest.approx(most, rel=1e-9)
 
 
-@pytest.mark.parametrize("corner_temp, sweep_temp", [(27, 27), (30, 27), (32, 35), (-40, -40), (125, 125)])
-def test_figures_at_nearest_sweep_point(corner_temp, sweep_temp):
+@pytest.mark.parametrize("corner_temp", [27, -40, 125])
+def test_figures_at_trim_temperature(corner_temp):
     results = trim.figures(made_up_runs(), corner_temp)
-    assert results["vref_code0_v"] == pytest.approx(at(sweep_temp, 0), rel=1e-12)
-    assert results["vref_code8_v"] == pytest.approx(at(sweep_temp, 8), rel=1e-12)
-    assert results["vref_code15_v"] == pytest.approx(at(sweep_temp, 15), rel=1e-12)
-    mean = (at(sweep_temp, 15) - at(sweep_temp, 0)) / 15
-    assert results["step_mv"] == pytest.approx(mean * 1e3, rel=1e-9)
+    assert results["vref_code0_v"] == pytest.approx(at(27, 0), rel=1e-12)
+    assert results["vref_code8_v"] == pytest.approx(at(27, 8), rel=1e-12)
+    assert results["vref_code15_v"] == pytest.approx(at(27, 15), rel=1e-12)
+    assert results["step_mv"] == pytest.approx(3.0 + 1 / 15, rel=1e-9)
+
+
+def test_figures_steps_at_the_ends():
+    results = trim.figures(made_up_runs(), 27)
+    # the slopes differ by 4.8 uV/C a code: 0.32 mV less at -40 C, 0.47 mV more at 125 C
+    assert results["step_cold_mv"] == pytest.approx(3.0 + 1 / 15 - 4.8e-3 * 67, rel=1e-9)
+    assert results["step_hot_mv"] == pytest.approx(3.0 + 1 / 15 + 4.8e-3 * 98, rel=1e-9)
 
 
 def test_figures_switch_resistance():
@@ -243,7 +250,7 @@ def test_main_prints_figures(corner, monkeypatch, capsys):
     trim.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert list(printed) == ["tc_ppm", "best_code", "step_mv", "step_least_mv", "step_most_mv",
-                             "vref_code0_v", "vref_code8_v", "vref_code15_v", "ron_cold_ohm", "ron_hot_ohm"]
+                             "step_cold_mv", "step_hot_mv", "vref_code0_v", "vref_code8_v", "vref_code15_v", "ron_cold_ohm", "ron_hot_ohm"]
     assert printed["best_code"] == "5"
     assert float(printed["step_mv"]) == pytest.approx(3.0 + 1 / 15, rel=1e-5)
     assert float(printed["ron_hot_ohm"]) == pytest.approx(282.5, rel=1e-5)

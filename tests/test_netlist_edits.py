@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------------------
+# test_netlist_edits.py  netlist surgery of the loop and offset benches
+# ----------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from lbg.spice import edit_once
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def bench(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "bench" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_edit_once_needs_exactly_one_match():
+    assert edit_once("a b\nc d\n", [(r"^c", "e")]) == "a b\ne d\n"
+    with pytest.raises(ValueError):
+        edit_once("a b\n", [(r"^c", "e")])
+    with pytest.raises(ValueError):
+        edit_once("c b\nc d\n", [(r"^c", "e")])
+
+
+def test_loop_cut_moves_only_the_amplifier_output():
+    text = (ROOT / "circuit" / "lectern_bandgap.spice").read_text()
+    cut = bench("loop").broken_top(text)
+    assert ".subckt lectern_bandgap vdd vss vref trim3 trim2 trim1 trim0 drive" in cut
+    amplifier = [line for line in cut.splitlines() if line.rstrip().endswith("lbg_amp")]
+    assert amplifier and amplifier[0].split()[1:7] == ["vdd", "vss", "pbias", "tail", "x", "drive"]
+    assert cut.count(" vref ") == text.count(" vref ") - 1
+
+
+def test_offset_source_sits_on_m2_gate():
+    cells = (ROOT / "circuit" / "lbg_core.spice").read_text()
+    edited = bench("offset_start").offset_netlist(cells, -1e-3)
+    assert "Voffset a_offset a dc -0.001\n.ends lbg_core" in edited
+    gate = [line for line in edited.splitlines() if line.startswith("XM2")][0].split()
+    assert gate[1:5] == ["x", "a_offset", "tail", "tail"]
+    with pytest.raises(ValueError):
+        bench("offset_start").offset_netlist(cells.replace("XM2 ", "XM9 "), 1e-3)
