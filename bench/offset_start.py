@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lbg.measure import read_wrdata, settle_time
+from lbg.measure import NotSettled, read_wrdata, settle_time
 from lbg.spice import corner_environment, edit_once, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -76,7 +76,11 @@ def main():
                 (folder / f"{start}.dat").unlink(missing_ok=True)
                 run_deck(folder, name, deck(header, cells, start))
                 data = read_wrdata(folder / f"{start}.dat", ["time", "v(vdd)", "v(vref)"])
-                settle = settle_time(data["time"], data["v(vdd)"], data["v(vref)"])
+                try:
+                    settle = settle_time(data["time"], data["v(vdd)"], data["v(vref)"])
+                except NotSettled as error:
+                    print(f"{name}: {error}; the record after the supply is up is printed as a lower bound")
+                    settle = error.lower_bound
                 results.append((name, settle))
     except (OSError, ValueError, RuntimeError) as error:
         sys.exit(f"offset_start at corner {corner}: {error}")

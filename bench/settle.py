@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lbg.measure import read_wrdata, settle_time
+from lbg.measure import NotSettled, read_wrdata, settle_time
 
 
 def main():
@@ -19,6 +19,9 @@ def main():
     try:
         data = read_wrdata(Path(folder) / "settle.dat", ["time", "v(vdd)", "v(vref)"])
         settle = settle_time(data["time"], data["v(vdd)"], data["v(vref)"])
+    except NotSettled as error:
+        settle = error.lower_bound
+        print(f"settle: {error}; the record after the supply is up, {settle * 1e6:.6g} us, is printed as a lower bound")
     except (OSError, ValueError) as error:
         sys.exit(f"settle: {error}")
 

@@ -41,12 +41,16 @@ while vref sat at 1.76 V or below zero. Nodesets and a shunt conductance
 on every node did not remove them, and merging every series string into
 one element made ngspice overflow on the nominal operating point.
 
-Fix: every operating point is found by ngspice's transient operating point
-(``optran 0 0 0 1u 100u 0``), a 100 us transient from the zero state with
-the supply up. This is the restart case of the start-up, so the operating
-point also depends on the start-up working. The two mirror degeneration
-strings, whose middle nodes took part in the false solutions, are one
-element a side; the layout's units are merged by LVS.
+Fix: the dc, noise, psrr and loop benches take ngspice's transient
+operating point (``optran 0 0 0 1u 100u 0``), a 100 us transient from the
+zero state with the supply up, which is the start-up's restart case. The
+mismatch and trim benches start Newton from the guesses in
+``bench/nodeset.spice``, then fall back to source stepping and last to the
+transient, and the trim search checks every point it keeps. The two mirror
+degeneration strings, whose middle nodes took part in the false solutions,
+are one element a side; the layout's units are merged by LVS. A 10 GOhm
+shunt on every node (0.12 nA at VREF) keeps the unselected tap segments
+defined.
 
 1.3 Stress terms on multi-finger copies
 ---------------------------------------
@@ -170,8 +174,8 @@ Fix: L 0.5 and W 60, which gives 0.31 nA there with the same on-resistance
 
 The step follows VT, since the trim moves the PTAT term. At slow_cold the
 mean step is 2.07 mV at -40 C, 2.74 mV at 27 C and 3.76 mV at 125 C (trim
-search of the sign-off run), so no segment size keeps it inside 2.5 to
-3.5 mV at both ends. Parts are trimmed at 27 C, so the trim search judges
+search run alone at slow_cold, schematic), so no segment size keeps it
+inside 2.5 to 3.5 mV at both ends. Parts are trimmed at 27 C, so the trim search judges
 the mean, least and largest step there, and prints the mean at -40 and
 125 C as step_cold_mv and step_hot_mv.
 
@@ -180,7 +184,9 @@ the mean, least and largest step there, and prints the mean at -40 and
 
 A continued temperature sweep fell into the false solutions of note 1.2 at
 several codes, and in ngspice's HSPICE mode, which sign-off sets, each
-sweep point then became a transient of its own. The trim search takes one
-transient operating point for each of 13 temperatures (-40 to 125 C in
-15 C steps, with 27 C). ngspice's transient operating point stalled at
--40 C with a 100 ns step and finishes in a few seconds with 1 us.
+sweep point then became a transient of its own. A transient from zero at
+every point stalled for 600 s at code 0 and 27 C, and at code 15 and
+-25 C, where the restart cycles (note 3.4). The trim search now takes one
+operating point for each of 13 temperatures (-40 to 125 C in 15 C steps,
+with 27 C): Newton from the nodeset guesses, then source stepping, then the
+transient, each only where the one before lands outside the working region.

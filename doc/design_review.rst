@@ -6,7 +6,9 @@ The plan was reviewed twice before and during the build. The first review
 worked cases by hand from the kit's model cards (DR1 to DR8); the second
 read the plan against the specification (SR1 and SR2). Each finding below
 changed the plan or the circuit. The last column names the bench or run that
-covers it, and says plainly where nothing covers it yet.
+covers it, and says plainly where nothing covers it yet. Figures come from
+the sign-off run of this revision on the schematic, unless a cell names a
+hand run of one block.
 
 1. Findings and their fixes
 ===========================
@@ -78,7 +80,7 @@ test or run that covers it.
        gain at 1 kHz of 30 to 41 dB.
      - costs psrr_1k margin
      - M6 w 128, l 2 in weak inversion, 124 to 230 uS. The loop gain at
-       1 kHz is still 33.5 to 39.8 dB against the 44 dB budget: the pair's
+       1 kHz is still 33.2 to 39.1 dB against the 44 dB budget: the pair's
        output conductance and the 43 kOhm load on vref set it.
      - loop prints loop_gain_1k_db; psrr at every corner. The 44 dB budget
        is not met; psrr_1k keeps its limit (67.7 dB at tt).

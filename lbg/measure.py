@@ -27,6 +27,17 @@ def _arrays(*columns):
 # Settling after the supply ramp
 # ----------------------------------------------------------------------------
 
+class NotSettled(ValueError):
+    """A well-formed record in which vref never settles: a measured failure.
+
+    lower_bound is the record's length after the supply is up, which the
+    settling time exceeds.
+    """
+
+    def __init__(self, message, lower_bound):
+        super().__init__(message)
+        self.lower_bound = lower_bound
+
 def settle_time(t, vdd, vref, tol=0.01):
     t, vdd, vref = _arrays(t, vdd, vref)
     if len(t) < 2:
@@ -40,7 +51,8 @@ def settle_time(t, vdd, vref, tol=0.01):
 
     vref_final = vref[-1]
     if not 1.0 <= vref_final <= 1.4:
-        raise ValueError(f"final vref {vref_final:.4g} V is no bandgap output, the circuit did not start")
+        raise NotSettled(f"final vref {vref_final:.4g} V is no bandgap output, the circuit did not start",
+                         float(t[-1] - t[supply_up]))
 
     # last sample outside the band
     excess = np.abs(vref - vref_final) - tol * vref_final
@@ -49,7 +61,8 @@ def settle_time(t, vdd, vref, tol=0.01):
         return 0.0
     last = outside[-1]
     if t[last] >= t[0] + 0.9 * (t[-1] - t[0]):
-        raise ValueError("vref is still outside the band in the last 10 % of the record")
+        raise NotSettled("vref is still outside the band in the last 10 % of the record",
+                         float(t[-1] - t[supply_up]))
 
     # Interpolate the band edge between the last sample outside and the first
     # one inside, so the figure does not step with the simulator's time grid.

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lbg.measure import box_tc_ppm, read_wrdata, settle_time, trim_steps
+from lbg.measure import NotSettled, box_tc_ppm, read_wrdata, settle_time, trim_steps
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -64,14 +64,14 @@ def test_settle_already_inside():
 @pytest.mark.parametrize("final", [0.2, 1.8])
 def test_settle_no_start(final):
     t, vdd, vref = start_up(tau=5e-6, start=0.0, final=final)
-    with pytest.raises(ValueError, match="did not start"):
+    with pytest.raises(NotSettled, match="did not start"):
         settle_time(t, vdd, vref)
 
 
 def test_settle_not_settled_in_record():
     t, vdd, _ = start_up(tau=5e-6)
     vref = np.linspace(1.0, 1.2, len(t))
-    with pytest.raises(ValueError, match="last 10 %"):
+    with pytest.raises(NotSettled, match="last 10 %"):
         settle_time(t, vdd, vref)
 
 
@@ -228,13 +228,33 @@ def test_settle_bench(tmp_path):
     assert float(printed["vref_final_v"]) == pytest.approx(1.2, abs=1e-6)
 
 
-@pytest.mark.parametrize("case", ["missing", "garbled", "no start"])
+def test_settle_bench_prints_a_lower_bound_when_vref_never_starts(tmp_path):
+    t, vdd, vref = start_up(tau=5e-6, start=0.0, final=0.2)
+    write_settle(tmp_path, t, vdd, vref)
+    result = run_settle(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["settle_us"]) > 100
+    assert "lower bound" in result.stdout
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled"])
 def test_settle_bench_fails(tmp_path, case):
     if case == "garbled":
         (tmp_path / "settle.dat").write_text((CASES / "wrdata_garbled.dat").read_text())
-    if case == "no start":
-        write_settle(tmp_path, *start_up(tau=5e-6, start=0.0, final=0.2))
     result = run_settle(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert result.stderr.startswith("settle: ")
+
+
+def test_unsettled_record_carries_its_length_after_supply_up():
+    t = np.linspace(0, 100e-6, 1001)
+    vdd = np.minimum(t / 10e-6, 1.0) * 1.8
+    vref = np.full_like(t, 0.01)
+    with pytest.raises(NotSettled) as caught:
+        settle_time(t, vdd, vref)
+    assert caught.value.lower_bound == pytest.approx(90e-6, rel=1e-6)
+    with pytest.raises(ValueError) as garbled:
+        settle_time(t[::-1], vdd, vref)
+    assert not isinstance(garbled.value, NotSettled)

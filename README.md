@@ -54,7 +54,65 @@ The pins of `lectern_bandgap` are listed below.
 
 ## 3. Results
 
-RESULTS_TABLE
+Every figure below comes from the sign-off run of this revision
+(`make signoff`, which runs `signoff run signoff/lectern_bandgap.toml`),
+simulated on the schematic; no layout is drawn or extracted yet. The run
+ends SIGNOFF OPEN: every row that was built is met, and the rest stand in
+`signoff/pending`. ngspice runs the res_xhigh_po bodies without their
+temperature coefficient and without thermal noise (doc/design_notes.rst,
+note 1.1), so the noise, TC and trim figures lack both.
+
+The table gives each row of the specification, its limit and the worst
+figure over the corners.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Output noise at 1 kHz | at most 400 nV/rtHz | 253.2 nV/rtHz | slow_cold, 125 C | schematic, no body noise |
+| TC after trim, box, -40 to 125 C | at most 50 ppm/C | 21.8 ppm/C | slow_cold | schematic, no body TC |
+| Spread of VREF before trim, 1 sigma, 30 samples | at most 6 mV | 4.88 mV | tt | schematic |
+| Spread, stretch | at most 3 mV | 4.88 mV, missed | tt | schematic |
+| PSRR at 1 kHz | at least 45 dB | 53.4 dB | slow_cold | schematic |
+| Phase margin, 5 pF load | at least 55 deg | 93.5 deg | fast_hot | schematic |
+| Settling to 1 %, 1 us and 1 ms ramps | at most 100 us | 7.2 us | slow_cold, 1 us | schematic |
+| Restart from the zero state | at most 100 us | 8.3 us | slow_cold | schematic |
+| Supply current | at most 50 uA | 31.1 uA | tt | schematic |
+| VREF at code 8, typical | 1.17 to 1.23 V | 1.2069 V | tt | schematic |
+| VREF at code 8, corners | 1.14 to 1.26 V | 1.2005 to 1.2071 V | fast_hot, slow_cold | schematic |
+| Mean trim step at 27 C | 2.5 to 3.5 mV | 2.741 mV | slow_cold | schematic, no body TC |
+| Least of the 15 steps (own row) | at least 2.5 mV | 2.545 mV | slow_cold | schematic |
+| Largest of the 15 steps (own row) | at most 3.5 mV | 3.028 mV | fast_hot | schematic |
+| Settling with 1 mV pair offset (own row) | at most 100 us | 4.80 us | tt | schematic |
+| 0.1 to 10 Hz noise, stretch | at most 20 uVrms | not built | | model |
+| Model noise against transistors | at most 1.5 dB | not built | | model |
+| lde alpha, placement VREF | | not built | | layout |
+| Decoder logic and flow rows | | not built | | logic |
+
+The benches also print figures of the project's own, listed below for the
+three corners (same run).
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Pair drain-source, M1 / M2 (V) | 0.613 / 0.615 | 0.882 / 0.857 | 0.257 / 0.299 |
+| Tail drain-source (V) | 0.661 | 0.169 | 1.256 |
+| x (V) | 0.525 | 0.594 | 0.424 |
+| Unity-gain frequency (kHz) | 215 | 174 | 223 |
+| Gain margin (dB) | 25.5 | 26.9 | 20.6 |
+| Loop gain at 1 kHz (dB) | 39.0 | 39.1 | 33.2 |
+| Best trim code | 13 | 15 | 12 |
+| VREF at codes 0, 8, 15, 27 C (V) | 1.1856, 1.2069, 1.2271 | 1.1850, 1.2061, 1.2262 | 1.1865, 1.2081, 1.2285 |
+| Mean step at -40 / 125 C (mV) | 2.09 / 3.81 | 2.07 / 3.75 | 2.11 / 3.86 |
+| Switch on-resistance at -40 / 125 C (Ohm) | 140 / 186 | 163 / 205 | 125 / 172 |
+
+At tt and 27 C the five largest noise contributors are the pair devices
+(112.5 nV/rtHz each), the load mirror (51 and 50 nV/rtHz) and each Q1
+device (41 nV/rtHz). Figure `doc/vref_temperature.png` shows VREF over
+temperature at four codes, and `doc/startup.png` the start-up from a 1 us
+ramp, both at tt from the same run (`make plots`).
+
+Two figures are known to move once the kit's resistor coefficient is
+restored in the benches: the best code, which must then lie in codes 3 to
+12, and the TC at it. A restart from the zero state does not settle in some
+mismatch samples (doc/design_notes.rst, note 3.4), which no row shows yet.
 
 ## 4. Use
 
