@@ -60,28 +60,28 @@ for i in range(32):
 emit("")
 
 unit_w, unit_l = SIZES["unit_w"], SIZES["unit_l"]
+
+
+def unit_string(name, start, end, count, middle):
+    """count units in series from start to end, middle nodes middle_1, middle_2, ..."""
+    nodes = [start] + [f"{middle}_{i}" for i in range(1, count)] + [end]
+    for i in range(count):
+        emit(res(f"{name}_{i}", nodes[i], nodes[i + 1], unit_w, unit_l))
+
+
 emit("* R1")
 emit("* Every ratio resistor is a 3.55 kOhm unit (w 5.73, l 10) drawn as its own instance,")
 emit("* so the layout can interdigitate R1, R2a and R2b. R2/R1 is 8.0 for zero TC near 1.21 V.")
 emit("* R1 is three strings of nine units, 1540 um2, because its ratio error reaches vref")
 emit("* at 0.46 V per unit change: 0.12 % a sigma, 0.55 mV.")
 for string in range(SIZES["r1_strings"]):
-    count = SIZES["r1_series"]
-    nodes = ["b"] + [f"r1_{string}_{i}" for i in range(1, count)] + ["c"]
-    for i in range(count):
-        emit(res(f"R1_{string}_{i}", nodes[i], nodes[i + 1], unit_w, unit_l))
+    unit_string(f"R1_{string}", "b", "c", SIZES["r1_series"], f"r1_{string}")
 emit("")
 emit("* R2b")
-n = SIZES["n_r2b"]
-nodes = ["vref"] + [f"r2b_{i}" for i in range(1, n)] + ["b"]
-for i in range(n):
-    emit(res(f"R2B_{i}", nodes[i], nodes[i + 1], unit_w, unit_l))
+unit_string("R2B", "vref", "b", SIZES["n_r2b"], "r2b")
 emit("")
 emit("* R2a body")
-n = SIZES["n_r2a_body"]
-nodes = ["a"] + [f"r2a_{i}" for i in range(1, n)] + ["r2a_top"]
-for i in range(n):
-    emit(res(f"R2A_{i}", nodes[i], nodes[i + 1], unit_w, unit_l))
+unit_string("R2A", "a", "r2a_top", SIZES["n_r2a_body"], "r2a")
 emit("")
 emit("* R2a tap string")
 emit("* Segments are a quarter unit (0.89 kOhm, about 2.8 mV a code). The switch on tapK")

@@ -15,7 +15,7 @@ The one-resistor test (``tests/kit/res_xhigh_po.sp``, run by
 ``tests/test_kit_resistor.py``) holds a w 1.41, l 60 resistor at 1 uA. Its
 resistance is 88671, 88675 and 88651 Ohm at -40, 25 and 125 C, where the
 card's body coefficients (tc1 -2.47e-3/K, tc2 2.7e-6/K2) give 103764, 88539
-and 69060 Ohm on a plain control resistor in the same deck. Its `.noise`
+and 69060 Ohm on a plain control resistor in the same deck. Its ``.noise``
 density is 1.50 nV/rtHz, the 4kTR of the two 68 Ohm heads alone, against
 38.2 nV/rtHz for the whole resistor.
 
@@ -24,9 +24,8 @@ ngspice turns into a behavioural source: the ``.model resbody`` coefficients
 and the thermal noise are not applied to it. Only the heads keep both.
 
 Every figure of this revision is therefore taken without the body's
-temperature coefficient and without its thermal noise. The trim search's
-best code and TC, the noise rows and the model's inputs say so where they
-are quoted. Restoring both in the benches is open work, listed in
+temperature coefficient and without its thermal noise, and the README's
+results say so beside the noise, TC and trim figures. Restoring both in the benches is open work, listed in
 ``signoff/pending``.
 
 1.2 False operating points of the behavioural resistor bodies

@@ -20,26 +20,33 @@ layout-dependent stress of paired devices; that layout is not built yet.
 
 ## 1. Block diagram
 
-The top cell `lectern_bandgap` only wires the five leaf blocks.
+The top cell `lectern_bandgap` only wires the five leaf blocks; the supplies
+are left out of the drawing.
 
 ```
-      vdd ──────────┬───────────────────┬───────────────────┬──────────────┐
-                    │                   │                   │              │
-             ┌──────┴──────┐     ┌──────┴──────┐     ┌──────┴──────┐ ┌─────┴──────┐
- trim[3:0] ─►│  lbg_trim   │     │   lbg_amp   │◄────┤  lbg_bias   │ │lbg_startup │
-             │ decoder and │     │ M5 tail, M6,│pbias│ RB, mirror, │ │ sense, kick│
-             │ 16 switches │     │ M7, Cc, Rz  │◄──┬─┤ pbias diode │ │ pbias and x│
-             └──────┬──────┘     └─┬────┬───┬──┘   │ └──────┬──────┘ └──┬───┬─────┘
-               tap[15:0]       tail│   x│   │vref  └────────┼───────────┘   │
-                    │              │    │◄──┼───────────────┼───────────────┘
-             ┌──────┴──────────────┴────┴┐  │               │
-             │         lbg_core          │  │               │
-             │ Q1 and Q8 (4 and 32 pnp), │◄─┴───────────────┴──────► vref (5 pF)
-             │ R1, R2a with tap string,  │
-             │ R2b, lvt pair, mirror     │
-             └───────────────────────────┘
-      vss ────────────────────────────────────────────────────────────────────
+            ┌────────────┐ tap[15:0] ┌────────────┐  tail, x  ┌────────────┐
+ trim[3:0]─►│  lbg_trim  ├──────────►│  lbg_core  │◄─────────►│  lbg_amp   ├──┬──► vref
+            └─────▲──────┘           └─────▲──────┘           └─────▲──────┘  │  (5 pF)
+                  │ vref                   │ vref                   │ pbias   │
+                  └────────────────────────┴───────┐          ┌─────┴──────┐  │
+                                                   └──────────┤  lbg_bias  │◄─┤
+                                                              └─────▲──────┘  │
+                                                                    │ pbias   │
+                                                              ┌─────┴──────┐  │
+                                                   x clamp ◄──┤lbg_startup │◄─┘
+                                                              └────────────┘
 ```
+
+The nets between the blocks are listed below; each carries an estimated
+wire load in the top cell.
+
+| Net | From | To | Function |
+|---|---|---|---|
+| vref | lbg_amp (M6, M7) | lbg_core, lbg_bias, lbg_startup, lbg_trim | output and feedback |
+| tail | lbg_amp (M5) | lbg_core | input pair's sources and wells |
+| x | lbg_core (M4) | lbg_amp (M6, Cc), lbg_startup | first-stage output, held low during start-up |
+| pbias | lbg_bias | lbg_amp (M5, M7), lbg_startup | PMOS bias, pulled down during start-up |
+| tap0 .. tap15 | lbg_core (R2a string) | lbg_trim (switches) | trim taps, one closed |
 
 ## 2. Pins
 
@@ -152,4 +159,4 @@ The repository holds the following.
 | lbg/ | measurements: settling, box TC, trim steps, loop margins, noise contributors |
 | signoff/ | sign-off configuration, the locked limits, and the pending list |
 | tests/ | unit tests, the res_xhigh_po kit check, test inputs and planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, and the datasheet curves with their script (`make plots`) |
