@@ -5,7 +5,7 @@
 CONFIG  := signoff/lectern_bandgap.toml
 CORNER  ?= tt
 PYTHON  ?= python3
-BENCHES := dc supply noise psrr loop startup restart mismatch mismatch_schematic trim
+BENCHES := dc supply noise psrr loop startup restart restart_mismatch offset_start mismatch mismatch_schematic trim
 
 .PHONY: all setup main test signoff plots lock pending clean $(BENCHES)
 

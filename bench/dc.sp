@@ -9,15 +9,13 @@ lectern_bandgap dc: vref and headroom at code 8
 Vsup  sup  0    {vdd}
 Rsup  sup  vdd  1
 
-.control
-set num_threads=1
-op
+.include bench/op_search.spice
 
+.control
 let vref_v    = v(vref)
 let vds_pair1 = v(xdut.tail) - v(xdut.xcore.d1)
 let vds_pair2 = v(xdut.tail) - v(xdut.x)
 let vds_tail  = v(vdd) - v(xdut.tail)
-let vds_m6    = v(vref)
 let x_v       = v(xdut.x)
 
 if vref_v > 1.1 & vref_v < 1.3

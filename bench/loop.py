@@ -9,10 +9,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lbg.loop import margins, read_ac, return_ratio
-from lbg.spice import OPERATING_POINT, corner_environment, edit_once, run_deck
+from lbg.spice import corner_environment, edit_once, run_deck
 
 CIRCUIT = Path(__file__).resolve().parents[1] / "circuit" / "lectern_bandgap.spice"
 FIXTURE = Path(__file__).resolve().parent / "fixture.spice"
+OP_SEARCH = Path(__file__).resolve().parent / "op_search.spice"
 
 
 def broken_top(text):
@@ -48,13 +49,10 @@ def deck(header, netlist, loop_top):
         "vprobe vref  drive dc 0 ac 0",
         "iprobe 0     drive dc 0 ac 0",
         "",
+        OP_SEARCH.read_text().replace("bench/nodeset.spice", str(OP_SEARCH.parent / "nodeset.spice")),
         ".control",
-        "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        OPERATING_POINT,
-        "op",
-        "let vref_op = v(vref)",
         "if vref_op > 1.1 & vref_op < 1.3",
         "  alter vprobe acmag=1",
         "  ac dec 20 10 100meg",

@@ -9,15 +9,9 @@ lectern_bandgap mismatch: vref at code 8, one sample
 Vsup  sup  0    {vdd}
 Rsup  sup  vdd  1
 
-* The operating point starts Newton from the working point's guesses, then
-* tries source stepping and a transient from zero. A transient alone stalls
-* in samples whose restart cycles (design notes 3.4).
-.include bench/nodeset.spice
+.include bench/op_search.spice
 
 .control
-set num_threads=1
-optran 1 0 1 1u 100u 0
-op
 let vref_mv = v(vref)*1000
 let x_v = v(xdut.x)
 

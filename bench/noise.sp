@@ -9,10 +9,9 @@ lectern_bandgap noise: output noise density at 1 kHz
 Vsup  sup  0    {vdd} ac 1
 Rsup  sup  vdd  1
 
+.include bench/op_search.spice
+
 .control
-set num_threads=1
-op
-let vref_op = v(vref)
 
 if vref_op > 1.1 & vref_op < 1.3
   * One point at 1 kHz with its device summary. The default sparse solver

@@ -39,7 +39,9 @@ def deck(header, netlist, start):
     else:
         supply = "vsup  sup  0  {vdd}"
         analysis = ".tran 20n 400u 0 0.5u uic"
-        initial = ".ic v(vref)=0.3 v(xdut.x)=1.0 v(xdut.tail)=0 v(xdut.pbias)={vdd}"
+        # With no current in the core, nodes a and b sit at VREF too.
+        initial = (".ic v(vref)=0.3 v(xdut.xcore.a)=0.3 v(xdut.xcore.b)=0.3 v(xdut.x)=1.0"
+                   " v(xdut.tail)=0 v(xdut.pbias)={vdd}")
     return "\n".join([
         f"lectern_bandgap start-up with offset, {start}",
         f'.include "{header}"',

@@ -8,7 +8,7 @@ SIZES = dict(
     unit_w=5.73, unit_l=10.0,      # 3.55 kOhm unit
     tap_l=2.43,                    # quarter unit
     r1_series=9, r1_strings=3, n_r2b=24, n_r2a_body=22,
-    cff_a=(27, 27), cff_b=(45, 45),
+    cff_a=(27, 27), cff_b=(27, 27),
     pair_w=1000, pair_l=4, pair_nf=20,
     mir_w=160, mir_l=4, mir_nf=8,
     n_deg=6,
@@ -92,10 +92,14 @@ for i in range(16):
 emit("")
 
 emit("* feed-forward capacitors")
+emit("* Equal on both branches. While VREF rises from zero the pnp carry nanoamps, so")
+emit("* each node follows VREF through its capacitor against the pair's 34 pF of gate;")
+emit("* a larger capacitor on node b lifted it over node a, and the loop pulled VREF back")
+emit("* into the start-up in some mismatch samples.")
 w, l = SIZES["cff_a"]
 emit(f"XCFA    vref  a     sky130_fd_pr__cap_mim_m3_1 w={w} l={l}  ; 1.5 pF, flattens the R2a divider")
 w, l = SIZES["cff_b"]
-emit(f"XCFB    vref  b     sky130_fd_pr__cap_mim_m3_1 w={w} l={l}  ; 4.1 pF, against the pair gate on node b")
+emit(f"XCFB    vref  b     sky130_fd_pr__cap_mim_m3_1 w={w} l={l}  ; 1.5 pF, as on node a")
 emit("")
 
 emit("* input pair")

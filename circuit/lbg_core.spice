@@ -150,8 +150,12 @@ XRT_14   tap2    tap1    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.43
 XRT_15   tap1    tap0    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.43
 
 * feed-forward capacitors
+* Equal on both branches. While VREF rises from zero the pnp carry nanoamps, so
+* each node follows VREF through its capacitor against the pair's 34 pF of gate;
+* a larger capacitor on node b lifted it over node a, and the loop pulled VREF back
+* into the start-up in some mismatch samples.
 XCFA    vref  a     sky130_fd_pr__cap_mim_m3_1 w=27 l=27  ; 1.5 pF, flattens the R2a divider
-XCFB    vref  b     sky130_fd_pr__cap_mim_m3_1 w=45 l=45  ; 4.1 pF, against the pair gate on node b
+XCFB    vref  b     sky130_fd_pr__cap_mim_m3_1 w=27 l=27  ; 1.5 pF, as on node a
 
 * input pair
 XM1      d1    b     tail  tail  sky130_fd_pr__pfet_01v8_lvt w=1000 l=4 nf=20 as=159.5 ad=145 ps=1106 pd=1006 sa=0.29 sb=0.29 sd=0.28  ; 5 uA a side, 4000 um2 for 2.5 mV at vref

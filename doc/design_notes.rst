@@ -40,16 +40,24 @@ while vref sat at 1.76 V or below zero. Nodesets and a shunt conductance
 on every node did not remove them, and merging every series string into
 one element made ngspice overflow on the nominal operating point.
 
-Fix: the dc, noise, psrr and loop benches take ngspice's transient
-operating point (``optran 0 0 0 1u 100u 0``), a 100 us transient from the
-zero state with the supply up, which is the start-up's restart case. The
-mismatch and trim benches start Newton from the guesses in
-``bench/nodeset.spice``, then fall back to source stepping and last to the
-transient, and the trim search checks every point it keeps. The two mirror
-degeneration strings, whose middle nodes took part in the false solutions,
-are one element a side; the layout's units are merged by LVS. A 10 GOhm
-shunt on every node (0.12 nA at VREF) keeps the unselected tap segments
-defined.
+Fix: every bench that needs an operating point includes
+``bench/op_search.spice``. Newton starts from the guesses of
+``bench/nodeset.spice``; where it lands outside the working region, source
+stepping follows, and last ngspice's transient operating point, a 100 us
+transient from the zero state with the supply up. The transient alone
+stalled for minutes in some runs (with a 100 ns step at -40 C, with a 1 us
+step at fast_hot and 27 C), so it is the last resort. The trim search does
+the same at each temperature and checks every point it keeps. The two
+mirror degeneration strings, whose middle nodes took part in the false
+solutions, are one element a side; the layout's units are merged by LVS. A
+10 GOhm shunt on every node (0.12 nA at VREF) keeps the unselected tap
+segments defined.
+
+A restart can meet the same solutions. The offset bench's restart from
+VREF at 0.3 V ended at slow_cold with VREF at 2.46 V, above the 1.62 V
+supply, when only VREF, x, tail and pbias had initial values and nodes a
+and b started at 0 V. With no current in the core they sit at VREF, and
+starting them there gives a restart that settles in 8.7 us.
 
 1.3 Stress terms on multi-finger copies
 ---------------------------------------
@@ -143,19 +151,21 @@ configuration).
 3.4 Restart with mismatch
 -------------------------
 
-A restart from the zero state was run on the mismatch samples at tt. In
+A restart from the zero state was run on the 30 mismatch samples at tt. In
 sample 6 VREF did not settle: it hovered between 0.72 and 1.0 V for 20 us
 while the kick fired now and then, and in 9 of 30 samples ngspice's
-transient stopped on "timestep too small". Node B then lags node A by up
-to 40 mV, because the pair's 34 pF gate charges through R2b, so the loop
-pulls VREF down while the kick pushes it up. A sense inverter with a higher
-release point (pull-up w 0.42, l 1 against w 0.42, l 16) started sample 6
-cleanly but failed at tt, -40 C with 1.62 and 1.98 V. This is not fixed:
-the start-up needs a release that follows the core's own current rather
-than VREF alone. The restart and settle rows run without mismatch, so they
-do not show it; ``signoff/pending`` lists it. The mismatch benches take
-their operating point by Newton from guesses, so their spread does not
-depend on the restart.
+transient stopped on "timestep too small". Node B stood 40 mV above node A.
+While VREF rises from zero the pnp carry nanoamps, so each node follows VREF
+through its feed-forward capacitor against the pair's 34 pF of gate, and
+the 4.1 pF on node B against 1.5 pF on node A lifted B over A. The loop took
+that for a VREF above its target and pulled it back into the start-up.
+
+Fix: both feed-forward capacitors are 1.5 pF. All 30 samples then restart
+in 2.5 to 2.9 us (hand run of the restart bench on mismatch), and the phase
+margin at tt falls from 106 to 89 degrees. The case is a row of its own
+(``restart_mismatch``). A release point set higher instead (pull-up w 0.42,
+l 1 against w 0.42, l 16) started sample 6 but failed at tt, -40 C with 1.62
+and 1.98 V, and was not kept.
 
 4. Trim
 =======

@@ -71,8 +71,9 @@ test or run that covers it.
      - 20 to 35 pF of pair gate on node B and the mirror's pole leave 36 to
        58 degrees at a 300 kHz crossover; M6 starves at fast_hot.
      - breaks phase_margin
-     - Feed-forward 1.5 pF across R2a and 4.1 pF across R2b, Cc 6.8 pF with
-       Rz 20 kOhm, M7 twenty units (20 uA); 106 degrees at 215 kHz at tt.
+     - Feed-forward 1.5 pF across each of R2a and R2b (equal, for the
+       start-up; design notes 3.4), Cc 6.8 pF with Rz 20 kOhm, M7 twenty
+       units (20 uA).
      - loop at every corner (phase_margin), with gain margin, unity-gain
        frequency and loop gain at 1 kHz.
    * - DR7
@@ -101,7 +102,9 @@ test or run that covers it.
        point, 0.62 to 0.90 V over process, supply and temperature.
      - offset_start at every corner: 1 mV of pair offset of either sign
        (above 3 sigma), a 1 ms ramp and a restart from VREF 0.3 V with M6
-       on; row settle_offset.
+       on; row settle_offset. restart_mismatch restarts all 30 mismatch
+       samples at tt, which first showed the feed-forward fault of design
+       notes 3.4.
    * - SR2
      - The mean step (V15 - V0)/15 passes with the trim bits reversed or
        inner taps swapped, which jumps about 39 mV against the trim

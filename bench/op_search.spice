@@ -1,0 +1,28 @@
+* ----------------------------------------------------------------------------
+* op_search.spice  operating point search, top instance xdut
+* ----------------------------------------------------------------------------
+
+* Newton starts from the guesses of the nodeset file; source stepping and
+* then a transient from zero follow only where the step before lands outside
+* the working region. The setting that succeeds stays in force, so the
+* analyses of the deck that includes this find the same point.
+.include bench/nodeset.spice
+
+.control
+set num_threads=1
+optran 1 0 1 1u 100u 0
+op
+let vref_op = v(vref)
+let x_op = v(xdut.x)
+if vref_op < 1.1 | vref_op > 1.3 | x_op < 0.2 | x_op > 1.0
+  optran 0 0 1 1u 100u 0
+  op
+  let vref_op = v(vref)
+  let x_op = v(xdut.x)
+end
+if vref_op < 1.1 | vref_op > 1.3 | x_op < 0.2 | x_op > 1.0
+  optran 0 0 0 1u 100u 0
+  op
+  let vref_op = v(vref)
+end
+.endc

@@ -118,8 +118,7 @@ ramp, both at tt from the same run (`make plots`).
 
 Two figures are known to move once the kit's resistor coefficient is
 restored in the benches: the best code, which must then lie in codes 3 to
-12, and the TC at it. A restart from the zero state does not settle in some
-mismatch samples (doc/design_notes.rst, note 3.4), which no row shows yet.
+12, and the TC at it.
 
 ## 4. Use
 
