@@ -162,7 +162,7 @@ that for a VREF above its target and pulled it back into the start-up.
 
 Fix: both feed-forward capacitors are 1.5 pF. All 30 samples then restart
 in 2.5 to 2.9 us (hand run of the restart bench on mismatch), and the phase
-margin at tt falls from 106 to 89 degrees. The case is a row of its own
+margin at tt falls from 106 to 88 degrees (79 at fast_hot). The case is a row of its own
 (``restart_mismatch``). A release point set higher instead (pull-up w 0.42,
 l 1 against w 0.42, l 16) started sample 6 but failed at tt, -40 C with 1.62
 and 1.98 V, and was not kept.

@@ -74,21 +74,22 @@ figure over the corners.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Output noise at 1 kHz | at most 400 nV/rtHz | 253.2 nV/rtHz | slow_cold, 125 C | schematic, no body noise |
+| Output noise at 1 kHz | at most 400 nV/rtHz | 253.6 nV/rtHz | slow_cold, 125 C | schematic, no body noise |
 | TC after trim, box, -40 to 125 C | at most 50 ppm/C | 21.8 ppm/C | slow_cold | schematic, no body TC |
 | Spread of VREF before trim, 1 sigma, 30 samples | at most 6 mV | 4.88 mV | tt | schematic |
 | Spread, stretch | at most 3 mV | 4.88 mV, missed | tt | schematic |
 | PSRR at 1 kHz | at least 45 dB | 53.4 dB | slow_cold | schematic |
-| Phase margin, 5 pF load | at least 55 deg | 93.5 deg | fast_hot | schematic |
-| Settling to 1 %, 1 us and 1 ms ramps | at most 100 us | 7.2 us | slow_cold, 1 us | schematic |
-| Restart from the zero state | at most 100 us | 8.3 us | slow_cold | schematic |
+| Phase margin, 5 pF load | at least 55 deg | 78.9 deg | fast_hot | schematic |
+| Settling to 1 %, 1 us and 1 ms ramps | at most 100 us | 6.0 us | slow_cold, 1 us | schematic |
+| Restart from the zero state | at most 100 us | 6.8 us | slow_cold | schematic |
+| Restart, each of 30 mismatch samples (own row) | at most 100 us | 8.3 us | tt, sample 23 | schematic |
 | Supply current | at most 50 uA | 31.1 uA | tt | schematic |
 | VREF at code 8, typical | 1.17 to 1.23 V | 1.2069 V | tt | schematic |
 | VREF at code 8, corners | 1.14 to 1.26 V | 1.2005 to 1.2071 V | fast_hot, slow_cold | schematic |
 | Mean trim step at 27 C | 2.5 to 3.5 mV | 2.741 mV | slow_cold | schematic, no body TC |
 | Least of the 15 steps (own row) | at least 2.5 mV | 2.545 mV | slow_cold | schematic |
 | Largest of the 15 steps (own row) | at most 3.5 mV | 3.028 mV | fast_hot | schematic |
-| Settling with 1 mV pair offset (own row) | at most 100 us | 4.80 us | tt | schematic |
+| Settling with 1 mV pair offset (own row) | at most 100 us | 8.7 us | slow_cold | schematic |
 | 0.1 to 10 Hz noise, stretch | at most 20 uVrms | not built | | model |
 | Model noise against transistors | at most 1.5 dB | not built | | model |
 | lde alpha, placement VREF | | not built | | layout |
@@ -102,8 +103,9 @@ three corners (same run).
 | Pair drain-source, M1 / M2 (V) | 0.613 / 0.615 | 0.882 / 0.857 | 0.257 / 0.299 |
 | Tail drain-source (V) | 0.661 | 0.169 | 1.256 |
 | x (V) | 0.525 | 0.594 | 0.424 |
-| Unity-gain frequency (kHz) | 215 | 174 | 223 |
-| Gain margin (dB) | 25.5 | 26.9 | 20.6 |
+| Unity-gain frequency (kHz) | 187 | 149 | 208 |
+| Gain margin (dB) | 22.7 | 29.2 | 13.8 |
+| Phase margin (deg) | 88.3 | 92.4 | 78.9 |
 | Loop gain at 1 kHz (dB) | 39.0 | 39.1 | 33.2 |
 | Best trim code | 13 | 15 | 12 |
 | VREF at codes 0, 8, 15, 27 C (V) | 1.1856, 1.2069, 1.2271 | 1.1850, 1.2061, 1.2262 | 1.1865, 1.2081, 1.2285 |
