@@ -13,18 +13,14 @@ from pathlib import Path
 # guards against a hung process.
 CRASH_GUARD_S = 600
 
-# An operating point is a 100 us transient from the zero state with the
-# supply up, which the start-up must resolve: Newton, gmin and source stepping
-# from zero land on false solutions of the behavioural res_xhigh_po bodies.
-OPERATING_POINT = "optran 0 0 0 1u 100u 0"
-
-# Newton from the nodeset file's guesses, then source stepping, and the
-# transient last: where a restart cycles, the transient alone never settles.
+# The three steps of bench/op_search.spice, for the trim search's loop over
+# temperature: Newton from the nodeset guesses, then source stepping, then a
+# 100 us transient from the zero state with the supply up. Each runs only
+# where the one before lands outside the working region; the transient is
+# last because it stalls in some runs (design notes 1.2).
 GUESSED_OPERATING_POINT = "optran 1 0 1 1u 100u 0"
-
-# Source stepping from zero, with the transient only where it fails, for a
-# second try where Newton from the guesses lands on a false solution.
 STEPPED_OPERATING_POINT = "optran 0 0 1 1u 100u 0"
+OPERATING_POINT = "optran 0 0 0 1u 100u 0"
 NODESET = Path(__file__).resolve().parents[1] / "bench" / "nodeset.spice"
 
 
