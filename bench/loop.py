@@ -9,11 +9,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lbg.loop import margins, read_ac, return_ratio
-from lbg.spice import corner_environment, edit_once, run_deck
+from lbg.spice import corner_environment, edit_once, op_search_deck, run_deck
 
 CIRCUIT = Path(__file__).resolve().parents[1] / "circuit" / "lectern_bandgap.spice"
 FIXTURE = Path(__file__).resolve().parent / "fixture.spice"
-OP_SEARCH = Path(__file__).resolve().parent / "op_search.spice"
 
 
 def broken_top(text):
@@ -49,7 +48,7 @@ def deck(header, netlist, loop_top):
         "vprobe vref  drive dc 0 ac 0",
         "iprobe 0     drive dc 0 ac 0",
         "",
-        OP_SEARCH.read_text().replace("bench/nodeset.spice", str(OP_SEARCH.parent / "nodeset.spice")),
+        op_search_deck(),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -12,8 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lbg.measure import box_tc_ppm, read_wrdata, trim_steps
-from lbg.spice import (GUESSED_OPERATING_POINT, NODESET, OPERATING_POINT, STEPPED_OPERATING_POINT,
-                       corner_environment, run_deck)
+from lbg.spice import NODESET, corner_environment, op_search_commands, run_deck
 
 CIRCUIT = Path("circuit/lectern_bandgap.spice")
 # 15 C steps, with the typical corner's 27 C among them
@@ -84,20 +83,7 @@ def deck(code, header, netlist, circuit, vdd, probes=()):
         "* res_xhigh_po bodies in ngspice's HSPICE mode.",
         f"foreach temperature {' '.join(f'{temp:g}' for temp in TEMPS)}",
         "  option temp=$temperature",
-        f"  {GUESSED_OPERATING_POINT}",
-        "  op",
-        "  let vref_op = v(vref)",
-        f"  let x_op = v({TOP}.x)",
-        "  if vref_op < 1.1 | vref_op > 1.3 | x_op < 0.2 | x_op > 1.0",
-        f"    {STEPPED_OPERATING_POINT}",
-        "    op",
-        "    let vref_op = v(vref)",
-        f"    let x_op = v({TOP}.x)",
-        "  end",
-        "  if vref_op < 1.1 | vref_op > 1.3 | x_op < 0.2 | x_op > 1.0",
-        f"    {OPERATING_POINT}",
-        "    op",
-        "  end",
+        *[f"  {line}" for line in op_search_commands()],
         "  let op_temp = $temperature",
         f"  wrdata code{code:02d}.dat op_temp {vectors}",
         "  unset wr_vecnames",
@@ -127,8 +113,8 @@ def run_code(code, folder, header, netlist, circuit, vdd):
     run_deck(folder, name, deck(code, header, netlist, circuit, vdd, probes))
 
     # Error messages are not judged here: the res_xhigh_po body raises them
-    # during gmin stepping and ngspice recovers. A sweep that stopped early
-    # is caught by its length instead.
+    # during the operating-point search and ngspice recovers. A run that
+    # stopped early is caught by its length instead.
     return read_code(folder / f"{name}.dat", probes)
 
 

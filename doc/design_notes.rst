@@ -167,6 +167,17 @@ margin at tt falls from 106 to 88 degrees (79 at fast_hot). The case is a row of
 l 1 against w 0.42, l 16) started sample 6 but failed at tt, -40 C with 1.62
 and 1.98 V, and was not kept.
 
+3.5 A start-up that never came was no figure
+---------------------------------------------
+
+The planted fault that removes the x clamp left VREF at 0.01 V, and the
+settling script then stopped with an error. Sign-off counts a bench that
+gives no value as a crash, not a catch, so the fault failed. A well-formed
+record in which VREF never settles is a measured failure: the script now
+prints the record's length after the supply is up as a lower bound on the
+settling time, with a line that says so, and still fails on a missing or
+garbled record.
+
 4. Trim
 =======
 

@@ -13,15 +13,24 @@ from pathlib import Path
 # guards against a hung process.
 CRASH_GUARD_S = 600
 
-# The three steps of bench/op_search.spice, for the trim search's loop over
-# temperature: Newton from the nodeset guesses, then source stepping, then a
-# 100 us transient from the zero state with the supply up. Each runs only
-# where the one before lands outside the working region; the transient is
-# last because it stalls in some runs (design notes 1.2).
-GUESSED_OPERATING_POINT = "optran 1 0 1 1u 100u 0"
-STEPPED_OPERATING_POINT = "optran 0 0 1 1u 100u 0"
-OPERATING_POINT = "optran 0 0 0 1u 100u 0"
+# Operating points are searched as bench/op_search.spice writes out: Newton
+# from the nodeset guesses, then source stepping, then a transient from zero.
+OP_SEARCH = Path(__file__).resolve().parents[1] / "bench" / "op_search.spice"
 NODESET = Path(__file__).resolve().parents[1] / "bench" / "nodeset.spice"
+
+
+def op_search_deck():
+    """bench/op_search.spice for a deck run outside the project's root."""
+    return OP_SEARCH.read_text().replace("bench/nodeset.spice", str(NODESET))
+
+
+def op_search_commands():
+    """The search's control lines, for a loop that repeats it."""
+    control = OP_SEARCH.read_text().split(".control\n", 1)[1].split(".endc", 1)[0]
+    commands = [line for line in control.splitlines() if line and line != "set num_threads=1"]
+    if not any(line.startswith("optran") for line in commands):
+        raise ValueError(f"{OP_SEARCH} holds no operating-point search")
+    return commands
 
 
 def corner_environment(bench):

@@ -44,3 +44,15 @@ def test_offset_source_sits_on_m2_gate():
     assert gate[1:5] == ["x", "a_offset", "tail", "tail"]
     with pytest.raises(ValueError):
         bench("offset_start").offset_netlist(cells.replace("XM2 ", "XM9 "), 1e-3)
+
+
+def test_op_search_steps_in_order(tmp_path, monkeypatch):
+    from lbg import spice
+    steps = [line for line in spice.op_search_commands() if line.strip().startswith("optran")]
+    assert [step.split()[1:4] for step in steps] == [["1", "0", "1"], ["0", "0", "1"], ["0", "0", "0"]]
+    assert str(spice.NODESET) in spice.op_search_deck()
+    empty = tmp_path / "op_search.spice"
+    empty.write_text("* no search\n.control\nop\n.endc\n")
+    monkeypatch.setattr(spice, "OP_SEARCH", empty)
+    with pytest.raises(ValueError):
+        spice.op_search_commands()
