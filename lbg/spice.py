@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from lbg.resistor import ALL_BODIES_FILE, NAMED_BODIES_FILE, corrected_deck, verify
+
 # A run is bounded by its analysis and iteration counts. The time-out only
 # guards against a hung process.
 CRASH_GUARD_S = 600
@@ -55,7 +57,11 @@ def corner_environment(bench):
 
 
 def run_deck(folder, name, text):
-    """Write NAME.cir into folder and run it; raises unless ngspice exits 0."""
+    """Write NAME.cir into folder, with the res_xhigh_po correction, and run
+    it; raises unless ngspice exits 0 and built one body a correction."""
+    for listing in (ALL_BODIES_FILE, NAMED_BODIES_FILE):
+        (folder / listing.format(stem=name)).unlink(missing_ok=True)
+    text, bodies = corrected_deck(text, folder, name)
     (folder / f"{name}.cir").write_text(text)
     with open(folder / f"{name}.log", "w") as stdout, open(folder / f"{name}.err", "w") as stderr:
         try:
@@ -65,6 +71,7 @@ def run_deck(folder, name, text):
             raise RuntimeError(f"ngspice of {name} hung, stopped after {CRASH_GUARD_S} s") from None
     if result.returncode != 0:
         raise RuntimeError(f"ngspice of {name} failed (exit {result.returncode}), see {folder / (name + '.err')}")
+    verify(folder, bodies, name)
 
 
 def edit_once(text, edits):

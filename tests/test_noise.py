@@ -4,7 +4,7 @@
 
 import pytest
 
-from lbg.noise import largest_contributors, read_densities
+from lbg.noise import corrections_of, element_of, grouped_contributors, largest_contributors, read_densities
 
 
 def test_summary_of_resistor_divider():
@@ -50,3 +50,54 @@ def test_missing_and_garbled_summaries_fail(tmp_path):
         read_densities(no_total)
     with pytest.raises(ValueError):
         largest_contributors({"onoise_spectrum": 1e-9})
+
+
+# ----------------------------------------------------------------------------
+# Grouping by schematic element
+# ----------------------------------------------------------------------------
+
+DECK = """lectern_bandgap noise
+rcorr0 xdut.xcore.xr1_0_0.t1 xdut.xcore.xr1_0_0.t2 rcorr_body r={rcorr_w5p73_l10}
+rcorr1 xdut.xcore.xr1_2_8.t1 xdut.xcore.xr1_2_8.t2 rcorr_body r={rcorr_w5p73_l10}
+rcorr2 xdut.xcore.xrs3.t1 xdut.xcore.xrs3.t2 rcorr_body r={rcorr_w5p73_l60}
+"""
+
+
+def test_corrections_map_to_their_bodies():
+    assert corrections_of(DECK) == {
+        "rcorr0": "xdut.xcore.xr1_0_0",
+        "rcorr1": "xdut.xcore.xr1_2_8",
+        "rcorr2": "xdut.xcore.xrs3",
+    }
+
+
+def test_elements_of_devices():
+    corrections = corrections_of(DECK)
+    assert element_of("rcorr1", corrections) == "xdut.xcore.xr1"
+    assert element_of("r.xdut.xcore.xr1_0_0.rend1", corrections) == "xdut.xcore.xr1"
+    assert element_of("m.xdut.xcore.xm1_13.msky130_fd_pr__pfet_01v8_lvt", corrections) == "xdut.xcore.xm1"
+    assert element_of("r.xdut.xamp.xrz.x0.rend2", corrections) == "xdut.xamp.xrz"
+    assert element_of("rcorr2", corrections) == "xdut.xcore.xrs3"
+
+
+def test_a_string_of_units_ranks_as_one():
+    # Two R1 units of 3 and 4 nV/rtHz make 5 nV/rtHz as one string, above a
+    # single 4.5 nV/rtHz pair device, though each unit alone is below it.
+    densities = {
+        "onoise_spectrum": 7.0e-9,
+        "onoise_rcorr0": 3.0e-9,
+        "onoise_rcorr1": 4.0e-9,
+        "onoise_m.xdut.xcore.xm1_0.msky130_fd_pr__pfet_01v8_lvt": 4.5e-9,
+    }
+    ranked = grouped_contributors(densities, corrections_of(DECK))
+    assert ranked[0] == ("xdut.xcore.xr1", pytest.approx(5.0e-9))
+    assert ranked[1] == ("xdut.xcore.xm1", pytest.approx(4.5e-9))
+
+
+def test_grouping_holds_in_either_order():
+    corrections = corrections_of(DECK)
+    small_first = {"onoise_spectrum": 1.0, "onoise_rcorr2": 0.1, "onoise_rcorr0": 0.3}
+    large_first = {"onoise_spectrum": 1.0, "onoise_rcorr0": 0.3, "onoise_rcorr2": 0.1}
+    for densities in (small_first, large_first):
+        assert [name for name, _ in grouped_contributors(densities, corrections)] == [
+            "xdut.xcore.xr1", "xdut.xcore.xrs3"]

@@ -191,6 +191,11 @@ def fake_ngspice(tmp_path, monkeypatch, script):
     program.write_text("#!/bin/sh\n" + script)
     program.chmod(program.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{bin_folder}:/usr/bin:/bin")
+
+    # The stand-in simulator builds no circuit, so the resistor correction
+    # and its listing (tests/test_resistor_correction.py) are left out.
+    monkeypatch.setattr(spice, "corrected_deck", lambda text, folder, stem: (text, []))
+    monkeypatch.setattr(spice, "verify", lambda folder, bodies, stem: None)
     work = tmp_path / "work"
     work.mkdir()
     return work
