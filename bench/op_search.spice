@@ -14,15 +14,21 @@ optran 1 0 1 1u 100u 0
 op
 let vref_op = v(vref)
 let x_op = v(xdut.x)
-if vref_op < 1.1 | vref_op > 1.3 | x_op < 0.2 | x_op > 1.0
+let tap_op = v(xdut.tap0)
+if vref_op < 1.1 | vref_op > 1.3 | x_op < 0.2 | x_op > 1.0 | tap_op < 0.5 | tap_op > 1.5
   optran 0 0 1 1u 100u 0
   op
   let vref_op = v(vref)
   let x_op = v(xdut.x)
+  let tap_op = v(xdut.tap0)
 end
-if vref_op < 1.1 | vref_op > 1.3 | x_op < 0.2 | x_op > 1.0
+if vref_op < 1.1 | vref_op > 1.3 | x_op < 0.2 | x_op > 1.0 | tap_op < 0.5 | tap_op > 1.5
   optran 0 0 0 1u 100u 0
   op
   let vref_op = v(vref)
+  let tap_op = v(xdut.tap0)
+end
+if tap_op < 0.5 | tap_op > 1.5
+  echo "error: the tap string's end is at $&tap_op V, a false operating point"
 end
 .endc

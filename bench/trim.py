@@ -33,6 +33,11 @@ TAP_NET = "tap{code}"
 SWITCH = "xtrim.xsw{code}"
 KIT_PFET = "msky130_fd_pr__pfet_01v8_lvt"
 
+# The dead end of the tap string, which a false operating point throws far
+# outside the supply (design note 1.5).
+TAP_END = f"v({TOP}.tap0)"
+TAP_END_RANGE = (0.5, 1.5)
+
 
 # ----------------------------------------------------------------------------
 # Decks
@@ -107,7 +112,7 @@ def read_code(path, probes=()):
 
 
 def run_code(code, folder, header, netlist, circuit, vdd):
-    probes = switch_probes(code) if code == MIDDLE_CODE else []
+    probes = [TAP_END] + (switch_probes(code) if code == MIDDLE_CODE else [])
     name = f"code{code:02d}"
     (folder / f"{name}.dat").unlink(missing_ok=True)
     run_deck(folder, name, deck(code, header, netlist, circuit, vdd, probes))
@@ -115,7 +120,12 @@ def run_code(code, folder, header, netlist, circuit, vdd):
     # Error messages are not judged here: the res_xhigh_po body raises them
     # during the operating-point search and ngspice recovers. A run that
     # stopped early is caught by its length instead.
-    return read_code(folder / f"{name}.dat", probes)
+    data = read_code(folder / f"{name}.dat", probes)
+    low, high = TAP_END_RANGE
+    false = [f"{temp:g} C" for temp, volts in zip(TEMPS, data[TAP_END]) if not low <= volts <= high]
+    if false:
+        raise ValueError(f"code {code}: tap0 outside {low} to {high} V at {', '.join(false)}, a false operating point")
+    return data
 
 
 def simulate(folder, header, netlist, circuit, vdd):

@@ -6,10 +6,10 @@ from pathlib import Path
 
 SIZES = dict(
     unit_w=5.73, unit_l=10.0,      # 3.55 kOhm unit
-    tap_l=2.43,                    # quarter unit
-    r1_series=9, r1_strings=3, n_r2b=24, n_r2a_body=22,
+    tap_l=2.6,                     # about a quarter unit, 2.8 mV a code
+    r1_series=9, r1_strings=3, n_r2b=24, n_r2a_body=23, n_r2a_fine=1,
     cff_a=(27, 27), cff_b=(27, 27),
-    pair_w=1000, pair_l=4, pair_nf=20,
+    pair_w=1000, pair_l=4, pair_nf=40,  # 25 um fingers keep the p-diffusion within 15 um of the n-tap ring (LU.3)
     mir_w=160, mir_l=4, mir_nf=8,
     n_deg=6,
 )
@@ -81,11 +81,17 @@ emit("* R2b")
 unit_string("R2B", "vref", "b", SIZES["n_r2b"], "r2b")
 emit("")
 emit("* R2a body")
-unit_string("R2A", "a", "r2a_top", SIZES["n_r2a_body"], "r2a")
+emit("* 23 units and one tap segment put the best code near 8 with the body's")
+emit("* temperature coefficient in place. With the 22 units of a plain ratio, where")
+emit("* the branches match at code 8, the best code was 1 to 4 (design note 1.6).")
+unit_string("R2A", "a", "r2a_fine", SIZES["n_r2a_body"], "r2a")
+fine = ["r2a_fine"] + [f"r2a_fine_{i}" for i in range(1, SIZES["n_r2a_fine"])] + ["r2a_top"]
+for i in range(SIZES["n_r2a_fine"]):
+    emit(res(f"RF_{i}", fine[i], fine[i + 1], unit_w, SIZES["tap_l"]))
 emit("")
 emit("* R2a tap string")
-emit("* Segments are a quarter unit (0.89 kOhm, about 2.8 mV a code). The switch on tapK")
-emit("* shorts the segments beyond it, so VREF rises with K and the branches match at code 8.")
+emit("* Segments of 0.95 kOhm with their heads give about 2.8 mV a code. The switch on tapK")
+emit("* shorts the segments beyond it, so VREF rises with K.")
 nodes = ["r2a_top"] + [f"tap{k}" for k in range(15, -1, -1)]
 for i in range(16):
     emit(res(f"RT_{i}", nodes[i], nodes[i + 1], unit_w, SIZES["tap_l"]))

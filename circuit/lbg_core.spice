@@ -106,6 +106,9 @@ XR2B_22  r2b_22  r2b_23  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR2B_23  r2b_23  b       vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 
 * R2a body
+* 23 units and one tap segment put the best code near 8 with the body's
+* temperature coefficient in place. With the 22 units of a plain ratio, where
+* the branches match at code 8, the best code was 1 to 4 (design note 1.6).
 XR2A_0   a       r2a_1   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR2A_1   r2a_1   r2a_2   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR2A_2   r2a_2   r2a_3   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
@@ -127,27 +130,29 @@ XR2A_17  r2a_17  r2a_18  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR2A_18  r2a_18  r2a_19  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR2A_19  r2a_19  r2a_20  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR2A_20  r2a_20  r2a_21  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
-XR2A_21  r2a_21  r2a_top vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR2A_21  r2a_21  r2a_22  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR2A_22  r2a_22  r2a_fine vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XRF_0    r2a_fine r2a_top vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
 
 * R2a tap string
-* Segments are a quarter unit (0.89 kOhm, about 2.8 mV a code). The switch on tapK
-* shorts the segments beyond it, so VREF rises with K and the branches match at code 8.
-XRT_0    r2a_top tap15   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.43
-XRT_1    tap15   tap14   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.43
-XRT_2    tap14   tap13   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.43
-XRT_3    tap13   tap12   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.43
-XRT_4    tap12   tap11   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.43
-XRT_5    tap11   tap10   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.43
-XRT_6    tap10   tap9    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.43
-XRT_7    tap9    tap8    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.43
-XRT_8    tap8    tap7    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.43
-XRT_9    tap7    tap6    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.43
-XRT_10   tap6    tap5    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.43
-XRT_11   tap5    tap4    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.43
-XRT_12   tap4    tap3    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.43
-XRT_13   tap3    tap2    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.43
-XRT_14   tap2    tap1    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.43
-XRT_15   tap1    tap0    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.43
+* Segments of 0.95 kOhm with their heads give about 2.8 mV a code. The switch on tapK
+* shorts the segments beyond it, so VREF rises with K.
+XRT_0    r2a_top tap15   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
+XRT_1    tap15   tap14   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
+XRT_2    tap14   tap13   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
+XRT_3    tap13   tap12   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
+XRT_4    tap12   tap11   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
+XRT_5    tap11   tap10   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
+XRT_6    tap10   tap9    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
+XRT_7    tap9    tap8    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
+XRT_8    tap8    tap7    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
+XRT_9    tap7    tap6    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
+XRT_10   tap6    tap5    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
+XRT_11   tap5    tap4    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
+XRT_12   tap4    tap3    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
+XRT_13   tap3    tap2    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
+XRT_14   tap2    tap1    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
+XRT_15   tap1    tap0    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
 
 * feed-forward capacitors
 * Equal on both branches. While VREF rises from zero the pnp carry nanoamps, so
@@ -158,8 +163,8 @@ XCFA    vref  a     sky130_fd_pr__cap_mim_m3_1 w=27 l=27  ; 1.5 pF, flattens the
 XCFB    vref  b     sky130_fd_pr__cap_mim_m3_1 w=27 l=27  ; 1.5 pF, as on node a
 
 * input pair
-XM1      d1    b     tail  tail  sky130_fd_pr__pfet_01v8_lvt w=1000 l=4 nf=20 as=159.5 ad=145 ps=1106 pd=1006 sa=0.29 sb=0.29 sd=0.28  ; 5 uA a side, 4000 um2 for 2.5 mV at vref
-XM2      x     a     tail  tail  sky130_fd_pr__pfet_01v8_lvt w=1000 l=4 nf=20 as=159.5 ad=145 ps=1106 pd=1006 sa=0.29 sb=0.29 sd=0.28  ; wells at tail
+XM1      d1    b     tail  tail  sky130_fd_pr__pfet_01v8_lvt w=1000 l=4 nf=40 as=152.2 ad=145 ps=1062 pd=1012 sa=0.29 sb=0.29 sd=0.28  ; 5 uA a side, 4000 um2 for 2.5 mV at vref
+XM2      x     a     tail  tail  sky130_fd_pr__pfet_01v8_lvt w=1000 l=4 nf=40 as=152.2 ad=145 ps=1062 pd=1012 sa=0.29 sb=0.29 sd=0.28  ; wells at tail
 
 * load mirror
 XM3      d1    d1    s3    vss   sky130_fd_pr__nfet_01v8_lvt w=160 l=4 nf=8 as=29 ad=23.2 ps=202.9 pd=162.3 sa=0.29 sb=0.29 sd=0.28  ; lvt keeps x below 0.5 V at fast_hot

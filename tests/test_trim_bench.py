@@ -208,6 +208,12 @@ def test_run_code_reads_output(tmp_path, monkeypatch):
     assert (work / "code03.cir").is_file()
 
 
+def test_run_code_refuses_a_false_tap_string(tmp_path, monkeypatch):
+    work = fake_ngspice(tmp_path, monkeypatch, f"cp {CASES / 'code03_false_tap.dat'} code03.dat\n")
+    with pytest.raises(ValueError, match="27 C, a false operating point"):
+        trim.run_code(3, work, "/h", "/n", "/c", 1.8)
+
+
 def test_run_code_recovered_message(tmp_path, monkeypatch):
     # ngspice prints an error for a failed iteration and then recovers; a
     # complete sweep is kept, a short one is caught by its length.
