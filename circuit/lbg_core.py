@@ -83,7 +83,7 @@ emit("")
 emit("* R2a body")
 emit("* 23 units and one tap segment put the best code near 8 with the body's")
 emit("* temperature coefficient in place. With the 22 units of a plain ratio, where")
-emit("* the branches match at code 8, the best code was 1 to 4 (design note 1.6).")
+emit("* the branches match at code 8, the best code was 1 to 4 (design note 4.4).")
 unit_string("R2A", "a", "r2a_fine", SIZES["n_r2a_body"], "r2a")
 fine = ["r2a_fine"] + [f"r2a_fine_{i}" for i in range(1, SIZES["n_r2a_fine"])] + ["r2a_top"]
 for i in range(SIZES["n_r2a_fine"]):

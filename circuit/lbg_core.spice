@@ -108,7 +108,7 @@ XR2B_23  r2b_23  b       vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 * R2a body
 * 23 units and one tap segment put the best code near 8 with the body's
 * temperature coefficient in place. With the 22 units of a plain ratio, where
-* the branches match at code 8, the best code was 1 to 4 (design note 1.6).
+* the branches match at code 8, the best code was 1 to 4 (design note 4.4).
 XR2A_0   a       r2a_1   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR2A_1   r2a_1   r2a_2   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR2A_2   r2a_2   r2a_3   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10

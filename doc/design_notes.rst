@@ -23,10 +23,22 @@ The cause is the body's value, an expression of its own voltage, which
 ngspice turns into a behavioural source: the ``.model resbody`` coefficients
 and the thermal noise are not applied to it. Only the heads keep both.
 
-Every figure of this revision is therefore taken without the body's
-temperature coefficient and without its thermal noise, and the README's
-results say so beside the noise, TC and trim figures. Restoring both in the benches is open work, listed in
-``signoff/pending``.
+The cause is the body's value, an expression of its own voltage, which
+ngspice turns into a behavioural source: the ``.model resbody`` coefficients
+and the thermal noise are not applied to it. Only the heads keep both.
+
+Fix: every run adds a correction beside each body, written by
+``lbg/resistor.py`` from the very netlist it simulates. A plain resistor of
+the card's nominal body value, with the body's tc1, tc2 and tnom, sits
+between the body's inner nodes, and a noiseless source takes its nominal
+current back, so the kit's body keeps its voltage coefficient and its
+mismatch draw. Each run lists the bodies that ngspice built and fails when
+their number differs from the corrections or a corrected path holds no body
+(``tests/test_resistor_correction.py`` plants both). The corrected w 1.41,
+l 60 resistor reads 103896, 88238 and 69173 Ohm at -40, 27 and 125 C,
+within 0.1 % of the card, and its noise is 4kTR within 0.1 dB. At tt the
+noise at 1 kHz rose from 203.9 to 261.3 nV/rtHz at 27 C (noise bench,
+schematic), and R1's 27 units became the largest contributor.
 
 1.2 False operating points of the behavioural resistor bodies
 -------------------------------------------------------------
@@ -178,6 +190,18 @@ prints the record's length after the supply is up as a lower bound on the
 settling time, with a line that says so, and still fails on a missing or
 garbled record.
 
+1.5 A false root of the corrected tap string
+--------------------------------------------
+
+With the correction in place, code 10 read 1.7 mV high at 27 C and code 14
+above code 15. The segments below the closed switch carry no current, and
+Newton left them at -3484 and -6970 V: far out on the card's voltage
+coefficient the body's resistance turns negative, and there its current
+cancels the correction's, a solution the bare body does not have. Fix: the
+nodeset file starts every tap node at 1.2 V, the operating-point search
+treats tap0 outside 0.5 to 1.5 V as outside the working region, and the
+trim search refuses any point with tap0 there.
+
 4. Trim
 =======
 
@@ -210,3 +234,16 @@ every point stalled for 600 s at code 0 and 27 C, and at code 15 and
 operating point for each of 13 temperatures (-40 to 125 C in 15 C steps,
 with 27 C): Newton from the nodeset guesses, then source stepping, then the
 transient, each only where the one before lands outside the working region.
+
+4.4 Best code with the body's coefficient
+-----------------------------------------
+
+With the body's temperature coefficient restored the core's current rises
+faster with temperature, so less PTAT voltage gives zero TC. The best code
+fell from 13, 15 and 12 to 3, 4 and 1 (tt, slow_cold, fast_hot; trim
+search on the schematic), with mismatch of about five codes at 3 sigma
+still to come. Fix: R2a gets a 23rd unit and one tap-sized segment, which
+lowers VREF at code 8 by about 14 mV, and the tap segments grow from
+l 2.43 to 2.6 um so the least step stays above 2.5 mV. The best code is now
+8, 10 and 7, and the project's row trim_centre holds it within codes 5 to
+11.
