@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -22,11 +23,13 @@ RAMP_S = 1e-3
 
 
 def offset_netlist(text, offset):
-    """The cells with a source in series with M2's gate, raising node a's side."""
-    return edit_once(text, [
-        (r"^(XM2\s+x\s+)a(\s+tail\s+tail\s)", r"\1a_offset\2"),
-        (r"^\.ends lbg_core\b", f"Voffset a_offset a dc {offset:.6g}\n.ends lbg_core"),
-    ])
+    """The cells with a source in series with the gates of M2's fingers,
+    raising node a's side."""
+    fingers = len(re.findall(r"^XM2_\d+\s", text, flags=re.MULTILINE))
+    text, count = re.subn(r"^(XM2_\d+\s+x\s+)a(\s+tail\s+tail\s)", r"\1a_offset\2", text, flags=re.MULTILINE)
+    if count == 0 or count != fingers:
+        raise ValueError(f"{count} of {fingers} M2 fingers have their gate on node a")
+    return edit_once(text, [(r"^\.ends lbg_core\b", f"Voffset a_offset a dc {offset:.6g}\n.ends lbg_core")])
 
 
 def deck(header, netlist, start):

@@ -2,7 +2,12 @@
 # lbg_core.py  types out the matched core netlist
 # ----------------------------------------------------------------------------
 
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from layout import lde  # noqa: E402
 
 SIZES = dict(
     unit_w=5.73, unit_l=10.0,      # 3.55 kOhm unit
@@ -13,22 +18,6 @@ SIZES = dict(
     mir_w=160, mir_l=4, mir_nf=8,
     n_deg=6,
 )
-
-
-def mos(name, d, g, s, b, model, w, l, nf, note=""):
-    wf = w / nf
-    ns = nf // 2 + 1 if nf % 2 == 0 else (nf + 1) // 2
-    nd = nf // 2 if nf % 2 == 0 else (nf + 1) // 2
-    a_s = ns * wf * 0.29
-    a_d = nd * wf * 0.29
-    p_s = ns * 2 * (wf + 0.29)
-    p_d = nd * 2 * (wf + 0.29)
-    line = (f"X{name:<7} {d:<5} {g:<5} {s:<5} {b:<5} sky130_fd_pr__{model} "
-            f"w={w:g} l={l:g} nf={nf} as={a_s:.4g} ad={a_d:.4g} ps={p_s:.4g} pd={p_d:.4g} "
-            f"sa=0.29 sb=0.29 sd=0.28")
-    if note:
-        line += f"  ; {note}"
-    return line
 
 
 def res(name, a, b, w, l, note=""):
@@ -108,17 +97,21 @@ w, l = SIZES["cff_b"]
 emit(f"XCFB    vref  b     sky130_fd_pr__cap_mim_m3_1 w={w} l={l}  ; 1.5 pF, as on node a")
 emit("")
 
+placement = lde.core(SIZES)
+pair_lines = lde.finger_lines(placement, ("M1", "M2"))
 emit("* input pair")
-emit(mos("M1", "d1", "b", "tail", "tail", "pfet_01v8_lvt", SIZES["pair_w"], SIZES["pair_l"], SIZES["pair_nf"],
-      "5 uA a side, 4000 um2 for 2.5 mV at vref"))
-emit(mos("M2", "x", "a", "tail", "tail", "pfet_01v8_lvt", SIZES["pair_w"], SIZES["pair_l"], SIZES["pair_nf"],
-      "wells at tail"))
+emit("* 5 uA a side and 4000 um2 for 2.5 mV at vref, wells at tail. Every finger is its")
+emit("* own instance with the sa, sb and junctions of its place on the strip, as")
+emit(f"* layout/lde.py places it ({placement.pair_kept.name} order). BSIM4's own sum")
+emit("* over nf would assume equal spacing.")
+for line in pair_lines:
+    emit(line)
 emit("")
 emit("* load mirror")
-emit(mos("M3", "d1", "d1", "s3", "vss", "nfet_01v8_lvt", SIZES["mir_w"], SIZES["mir_l"], SIZES["mir_nf"],
-      "lvt keeps x below 0.5 V at fast_hot"))
-emit(mos("M4", "x", "d1", "s4", "vss", "nfet_01v8_lvt", SIZES["mir_w"], SIZES["mir_l"], SIZES["mir_nf"],
-      "640 um2 for low flicker"))
+emit("* lvt keeps x below 0.5 V at fast_hot, and 640 um2 keeps the flicker low. One strip")
+emit("* a device, placed M3 M4 M4 M3, one instance a finger as for the pair.")
+for line in lde.finger_lines(placement, ("M3", "M4")):
+    emit(line)
 emit("")
 emit("* mirror degeneration")
 emit("* Six units, 21 kOhm a side, cut the mirror's gm to a third of the pair's and drop")

@@ -163,12 +163,110 @@ XCFA    vref  a     sky130_fd_pr__cap_mim_m3_1 w=27 l=27  ; 1.5 pF, flattens the
 XCFB    vref  b     sky130_fd_pr__cap_mim_m3_1 w=27 l=27  ; 1.5 pF, as on node a
 
 * input pair
-XM1      d1    b     tail  tail  sky130_fd_pr__pfet_01v8_lvt w=1000 l=4 nf=40 as=152.2 ad=145 ps=1062 pd=1012 sa=0.29 sb=0.29 sd=0.28  ; 5 uA a side, 4000 um2 for 2.5 mV at vref
-XM2      x     a     tail  tail  sky130_fd_pr__pfet_01v8_lvt w=1000 l=4 nf=40 as=152.2 ad=145 ps=1062 pd=1012 sa=0.29 sb=0.29 sd=0.28  ; wells at tail
+* 5 uA a side and 4000 um2 for 2.5 mV at vref, wells at tail. Every finger is its
+* own instance with the sa, sb and junctions of its place on the strip, as
+* layout/lde.py places it (balanced ABBABAAB order). BSIM4's own sum
+* over nf would assume equal spacing.
+XM1_0   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=8.85 sb=346.97
+XM1_1   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=13.13 sb=342.69
+XM1_2   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=34.53 sb=321.29
+XM1_3   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=38.81 sb=317.01
+XM1_4   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=51.65 sb=304.17
+XM1_5   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=55.93 sb=299.89
+XM1_6   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=60.21 sb=295.61
+XM1_7   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=64.49 sb=291.33
+XM1_8   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=77.33 sb=278.49
+XM1_9   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=81.61 sb=274.21
+XM1_10  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=103.01 sb=252.81
+XM1_11  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=107.29 sb=248.53
+XM1_12  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=120.13 sb=235.69
+XM1_13  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=124.41 sb=231.41
+XM1_14  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=128.69 sb=227.13
+XM1_15  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=132.97 sb=222.85
+XM1_16  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=145.81 sb=210.01
+XM1_17  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=150.09 sb=205.73
+XM1_18  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=171.49 sb=184.33
+XM1_19  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=175.77 sb=180.05
+XM1_20  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=188.61 sb=167.21
+XM1_21  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=192.89 sb=162.93
+XM1_22  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=197.17 sb=158.65
+XM1_23  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=201.45 sb=154.37
+XM1_24  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=214.29 sb=141.53
+XM1_25  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=218.57 sb=137.25
+XM1_26  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=239.97 sb=115.85
+XM1_27  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=244.25 sb=111.57
+XM1_28  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=257.09 sb=98.73
+XM1_29  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=261.37 sb=94.45
+XM1_30  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=265.65 sb=90.17
+XM1_31  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=269.93 sb=85.89
+XM1_32  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=282.77 sb=73.05
+XM1_33  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=287.05 sb=68.77
+XM1_34  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=308.45 sb=47.37
+XM1_35  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=312.73 sb=43.09
+XM1_36  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=325.57 sb=30.25
+XM1_37  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=329.85 sb=25.97
+XM1_38  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=334.13 sb=21.69
+XM1_39  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=338.41 sb=17.41
+XM2_0   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=17.41 sb=338.41
+XM2_1   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=21.69 sb=334.13
+XM2_2   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=25.97 sb=329.85
+XM2_3   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=30.25 sb=325.57
+XM2_4   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=43.09 sb=312.73
+XM2_5   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=47.37 sb=308.45
+XM2_6   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=68.77 sb=287.05
+XM2_7   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=73.05 sb=282.77
+XM2_8   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=85.89 sb=269.93
+XM2_9   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=90.17 sb=265.65
+XM2_10  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=94.45 sb=261.37
+XM2_11  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=98.73 sb=257.09
+XM2_12  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=111.57 sb=244.25
+XM2_13  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=115.85 sb=239.97
+XM2_14  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=137.25 sb=218.57
+XM2_15  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=141.53 sb=214.29
+XM2_16  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=154.37 sb=201.45
+XM2_17  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=158.65 sb=197.17
+XM2_18  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=162.93 sb=192.89
+XM2_19  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=167.21 sb=188.61
+XM2_20  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=180.05 sb=175.77
+XM2_21  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=184.33 sb=171.49
+XM2_22  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=205.73 sb=150.09
+XM2_23  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=210.01 sb=145.81
+XM2_24  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=222.85 sb=132.97
+XM2_25  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=227.13 sb=128.69
+XM2_26  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=231.41 sb=124.41
+XM2_27  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=235.69 sb=120.13
+XM2_28  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=248.53 sb=107.29
+XM2_29  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=252.81 sb=103.01
+XM2_30  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=274.21 sb=81.61
+XM2_31  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=278.49 sb=77.33
+XM2_32  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=291.33 sb=64.49
+XM2_33  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=295.61 sb=60.21
+XM2_34  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=299.89 sb=55.93
+XM2_35  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=304.17 sb=51.65
+XM2_36  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=317.01 sb=38.81
+XM2_37  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=321.29 sb=34.53
+XM2_38  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=342.69 sb=13.13
+XM2_39  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=346.97 sb=8.85
 
 * load mirror
-XM3      d1    d1    s3    vss   sky130_fd_pr__nfet_01v8_lvt w=160 l=4 nf=8 as=29 ad=23.2 ps=202.9 pd=162.3 sa=0.29 sb=0.29 sd=0.28  ; lvt keeps x below 0.5 V at fast_hot
-XM4      x     d1    s4    vss   sky130_fd_pr__nfet_01v8_lvt w=160 l=4 nf=8 as=29 ad=23.2 ps=202.9 pd=162.3 sa=0.29 sb=0.29 sd=0.28  ; 640 um2 for low flicker
+* lvt keeps x below 0.5 V at fast_hot, and 640 um2 keeps the flicker low. One strip
+* a device, placed M3 M4 M4 M3, one instance a finger as for the pair.
+XM3_0   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=8.85 sb=21.69
+XM3_1   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=13.13 sb=17.41
+XM3_2   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=17.41 sb=13.13
+XM3_3   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=21.69 sb=8.85
+XM3_4   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=8.85 sb=21.69
+XM3_5   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=13.13 sb=17.41
+XM3_6   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=17.41 sb=13.13
+XM3_7   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=21.69 sb=8.85
+XM4_0   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=8.85 sb=21.69
+XM4_1   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=13.13 sb=17.41
+XM4_2   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=17.41 sb=13.13
+XM4_3   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=21.69 sb=8.85
+XM4_4   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=8.85 sb=21.69
+XM4_5   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=13.13 sb=17.41
+XM4_6   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=17.41 sb=13.13
+XM4_7   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=21.69 sb=8.85
 
 * mirror degeneration
 * Six units, 21 kOhm a side, cut the mirror's gm to a third of the pair's and drop

@@ -40,10 +40,15 @@ def test_offset_source_sits_on_m2_gate():
     cells = (ROOT / "circuit" / "lbg_core.spice").read_text()
     edited = bench("offset_start").offset_netlist(cells, -1e-3)
     assert "Voffset a_offset a dc -0.001\n.ends lbg_core" in edited
-    gate = [line for line in edited.splitlines() if line.startswith("XM2")][0].split()
-    assert gate[1:5] == ["x", "a_offset", "tail", "tail"]
+    fingers = [line.split() for line in edited.splitlines() if line.startswith("XM2_")]
+    assert len(fingers) == len([line for line in cells.splitlines() if line.startswith("XM2_")]) > 1
+    assert all(finger[1:5] == ["x", "a_offset", "tail", "tail"] for finger in fingers)
     with pytest.raises(ValueError):
-        bench("offset_start").offset_netlist(cells.replace("XM2 ", "XM9 "), 1e-3)
+        bench("offset_start").offset_netlist(cells.replace("XM2_", "XM9_"), 1e-3)
+    one_left = cells.replace("XM2_3   x    a ", "XM2_3   x    b ", 1)
+    assert one_left != cells
+    with pytest.raises(ValueError):
+        bench("offset_start").offset_netlist(one_left, 1e-3)
 
 
 def test_op_search_steps_in_order(tmp_path, monkeypatch):

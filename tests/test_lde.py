@@ -1,0 +1,232 @@
+# ----------------------------------------------------------------------------
+# test_lde.py  tests of the order comparison and placement netlist
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from layout import lde
+from layout.stack import stack
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "lde"
+SMALL = lde.read_sizes(CASES / "sizes_small.txt")
+
+
+def bench(name):
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "bench" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def test_mismatch_known_answer():
+    # |100 - 98| / 99 = 2.0202 %
+    assert lde.mismatch_pct(100.0, 98.0) == pytest.approx(2.020202, abs=1e-6)
+    assert lde.mismatch_pct(98.0, 100.0) == pytest.approx(2.020202, abs=1e-6)
+
+
+@pytest.mark.parametrize("pair", [(0.0, 1.0), (1.0, -2.0)])
+def test_mismatch_of_no_alpha_fails(pair):
+    with pytest.raises(ValueError):
+        lde.mismatch_pct(*pair)
+
+
+def test_alpha_over_two_strips():
+    # one finger bare (SA = SB = 0.29) and one between single dummies
+    # (SA = SB = 1.57), l 1: Inv_sa = (1/0.79 + 1/2.07) / 2 = 0.874457,
+    # SA = 1/0.874457 - 0.5 = 0.643566 = alpha
+    bare = stack("nfet_01v8_lvt", 1.0, 1.0, 1, 0, devices={"M3": ("d", "g", "s")})
+    padded = stack("nfet_01v8_lvt", 1.0, 1.0, 1, 1, devices={"M3": ("d", "g", "s")})
+    value, sa, sb = lde.alpha([bare, padded], "M3")
+    assert sa == pytest.approx(0.643566, abs=1e-6)
+    assert sb == pytest.approx(0.643566, abs=1e-6)
+    assert value == pytest.approx(0.643566, abs=1e-6)
+
+
+def option(difference, centroid):
+    return SimpleNamespace(difference_pct=difference, centroid_um=centroid)
+
+
+def test_choose_prefers_centroid_within_target():
+    near = option(0.1, 5.0)
+    exact = option(0.0, 10.0)
+    far = option(1.5, 0.0)
+    for options in ([near, exact, far], [far, exact, near]):
+        kept, best = lde.choose(options)
+        assert kept is near
+        assert best is exact
+
+
+def test_choose_least_difference_within_limit():
+    smaller, larger = option(1.0, 3.0), option(1.5, 0.0)
+    for options in ([smaller, larger], [larger, smaller]):
+        assert lde.choose(options) == (smaller, smaller)
+
+
+def test_choose_keeps_nothing_beyond_limit():
+    smaller, larger = option(2.5, 0.0), option(9.0, 0.0)
+    for options in ([smaller, larger], [larger, smaller]):
+        assert lde.choose(options) == (None, smaller)
+
+
+# ----------------------------------------------------------------------------
+# Orders of the core
+# ----------------------------------------------------------------------------
+
+def test_core_keeps_balanced_order():
+    core = lde.core(SMALL)
+    assert core.pair_kept.name == "balanced ABBABAAB"
+    assert core.pair_kept.centroid_um == pytest.approx(0.0, abs=1e-9)
+    assert core.alpha_mismatch_pct() < 1e-9
+    # the end-heavy common centroid order is reported but not kept
+    ends = [item for item in core.pair if item.name == "common centroid ABBA"][0]
+    assert ends.difference_pct > lde.TARGET_PCT
+
+
+def test_every_order_has_its_units():
+    for count in (3, 4, 10):
+        for order in lde.pair_orders(count).values():
+            assert order.count("A") == order.count("B") == count
+
+
+def test_dummies_at_one_end_give_failing_figure():
+    core = lde.core(SMALL, dummies=(2 * lde.DUMMIES, 0))
+    assert core.pair_kept is None
+    assert core.alpha_mismatch_pct() == pytest.approx(core.pair_best.difference_pct)
+    assert core.alpha_mismatch_pct() > lde.LIMIT_PCT
+    with pytest.raises(ValueError, match="no order"):
+        core.strips("pair")
+
+
+def test_bench_prints_failing_figure():
+    figures = bench("lde").figures(lde.core(SMALL, dummies=(2 * lde.DUMMIES, 0)))
+    assert figures["alpha_mismatch_pct"] > lde.LIMIT_PCT
+    assert figures["pair_kept_orders"] == 0
+    assert figures["mirror_kept_orders"] == 1
+
+
+def test_odd_pair_refused():
+    with pytest.raises(ValueError, match="odd"):
+        lde.core(dict(SMALL, pair_nf=7))
+
+
+# ----------------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------------
+
+def test_sizes_of_the_core_script():
+    sizes = lde.read_sizes()
+    assert sizes["pair_w"] > 0 and sizes["mir_nf"] >= 1
+
+
+@pytest.mark.parametrize("name, error", [
+    ("sizes_without_pair_nf.txt", "SIZES has no pair_nf"),
+    ("sizes_missing.txt", "holds no SIZES"),
+    ("sizes_garbled.txt", None),
+    ("no_such_file.txt", None),
+])
+def test_bench_fails_on_bad_sizes(name, error, monkeypatch, capsys):
+    module = bench("lde")
+    monkeypatch.setattr(lde, "CORE_SCRIPT", CASES / name)
+    with pytest.raises(SystemExit) as stop:
+        module.main()
+    assert stop.value.code not in (0, None)
+    if error:
+        assert error in str(stop.value.code)
+    assert "alpha_mismatch_pct" not in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Per-finger values and lines
+# ----------------------------------------------------------------------------
+
+def test_finger_lines_reproduce_the_sums():
+    core = lde.core(SMALL)
+    lines = lde.finger_lines(core)
+    assert len(lines) == 2 * SMALL["pair_nf"] + 2 * SMALL["mir_nf"]
+    assert not [line for line in lines if " m=" in line or " nf=1 " not in line]
+    strip = core.pair_kept.strips[0]
+    for name in ("M1", "M2"):
+        rows = [line for line in lines if line.startswith(f"X{name}_")]
+        sa = [float(re.search(r" sa=(\S+)", line).group(1)) for line in rows]
+        sb = [float(re.search(r" sb=(\S+)", line).group(1)) for line in rows]
+        assert sum(1 / (value + strip.l / 2) for value in sa) / len(sa) == pytest.approx(strip.inv_sa(name), rel=1e-4)
+        assert sum(1 / (value + strip.l / 2) for value in sb) / len(sb) == pytest.approx(strip.inv_sb(name), rel=1e-4)
+
+
+def test_values_by_nets_either_way_round():
+    core = lde.core(SMALL)
+    straight = core.by_nets("d1", "d1", "s3", "vss")
+    turned = core.by_nets("s3", "d1", "d1", "vss")
+    assert len(straight) == SMALL["mir_nf"]
+    for one, other in zip(straight, turned):
+        assert (one["as_"], one["ps"]) == (other["ad"], other["pd"])
+        assert one["sa"] == other["sa"]
+    with pytest.raises(KeyError):
+        core.by_nets("d1", "b", "tail", "vss")
+
+
+# ----------------------------------------------------------------------------
+# Placement netlist
+# ----------------------------------------------------------------------------
+
+SCHEMATIC = (ROOT / "circuit" / "lbg_core.spice").read_text()
+
+
+def test_placement_replaces_every_device():
+    core = lde.core(SMALL)
+    _, subckt, _ = lde.split_subckt(SCHEMATIC, "lbg_core")
+    placed = lde.placement_core(subckt, core)
+    for name, count in (("M1", 8), ("M2", 8), ("M3", 4), ("M4", 4)):
+        assert len(re.findall(rf"^X{name}_\d+ ", placed, re.MULTILINE)) == count
+        assert not re.search(rf"^X{name}\s", placed, re.MULTILINE)
+    assert placed.rstrip().endswith(".ends lbg_core")
+
+
+def test_placement_refuses_other_nets():
+    core = lde.core(SMALL)
+    _, subckt, _ = lde.split_subckt(SCHEMATIC, "lbg_core")
+    swapped = re.sub(r"^(XM2\S*\s+x\s+)a\b", r"\1b", subckt, flags=re.MULTILINE)
+    with pytest.raises(ValueError, match="connects"):
+        lde.placement_core(swapped, core)
+    without = "\n".join(line for line in subckt.splitlines() if not re.match(r"XM3\b|XM3_", line))
+    with pytest.raises(ValueError, match="no M3"):
+        lde.placement_core(without, core)
+
+
+def test_split_subckt_needs_one_definition():
+    with pytest.raises(ValueError, match="2 times"):
+        lde.split_subckt(SCHEMATIC + SCHEMATIC, "lbg_core")
+    with pytest.raises(ValueError, match="0 times"):
+        lde.split_subckt(SCHEMATIC, "lbg_amp")
+
+
+def test_placement_cells_drop_the_schematic_core():
+    cells = ".subckt lbg_amp a b\nR1 a b 1\n.ends lbg_amp\n" + SCHEMATIC
+    text = bench("placement").placement_cells(cells, lde.core(SMALL))
+    assert len(re.findall(r"^\.subckt lbg_core\b", text, re.MULTILINE)) == 1
+    assert ".subckt lbg_amp a b" in text
+    assert re.search(r"^XM1_0 ", text, re.MULTILINE)
+
+
+@pytest.mark.parametrize("log, value", [
+    ("noise\nvref_op = 1.192071206e+00\n", 1.192071206),
+    ("vref is 0.2 V, not near 1.2 V\n", None),
+    ("vref_op = 1.19\nvref_op = 1.20\n", None),
+])
+def test_vref_of_the_log(log, value):
+    module = bench("placement")
+    if value is None:
+        with pytest.raises(ValueError):
+            module.vref_of(log, "placement")
+    else:
+        assert module.vref_of(log, "placement") == pytest.approx(value)
