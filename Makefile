@@ -5,9 +5,10 @@
 CONFIG  := signoff/lectern_bandgap.toml
 CORNER  ?= tt
 PYTHON  ?= python3
-BENCHES := dc supply noise psrr loop startup restart restart_mismatch offset_start mismatch mismatch_schematic trim
+BENCHES := dc supply noise psrr loop startup restart restart_mismatch offset_start mismatch mismatch_schematic trim \
+           lde placement
 
-.PHONY: all setup main test signoff plots lock pending clean $(BENCHES)
+.PHONY: all setup main test signoff plots lock pending clean layout extract $(BENCHES)
 
 all: test
 
@@ -22,6 +23,14 @@ test:
 
 signoff:
 	signoff run $(CONFIG)
+
+# drawn core, then its extraction with the fingers' sa and sb
+layout:
+	$(PYTHON) layout/lbg_core.py
+
+extract: layout
+	signoff extract signoff/lbg_core.toml lbg_core
+	$(PYTHON) layout/annotate.py
 
 # datasheet curves, from the files of the last sign-off run
 plots:

@@ -1,0 +1,1001 @@
+# ----------------------------------------------------------------------------
+# lbg_core.py  draws the matched core lbg_core
+# ----------------------------------------------------------------------------
+
+import json
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from layout import lde  # noqa: E402
+
+KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
+PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W0p68L0p68"
+OUTPUT = ROOT / "build" / "layout" / "lbg_core.gds"
+FINGERS = ROOT / "build" / "layout" / "lbg_core_fingers.json"
+
+LAYERS = {
+    "nwell":   (64, 20),
+    "tap":     (65, 44),
+    "psdm":    (94, 20),
+    "poly":    (66, 20),
+    "polyres": (66, 13),
+    "urpm":    (79, 20),
+    "npc":     (95, 20),
+    "licon":   (66, 44),
+    "li":      (67, 20),
+    "mcon":    (67, 44),
+    "met1":    (68, 20),
+    "via1":    (68, 44),
+    "met2":    (69, 20),
+    "via2":    (69, 44),
+    "met3":    (70, 20),
+    "via3":    (70, 44),
+    "met4":    (71, 20),
+    "capm":    (89, 44),
+}
+LABEL_PURPOSE = 5
+CUTS = {"licon", "mcon", "via1", "via2", "via3"}
+
+# ----------------------------------------------------------------------------
+# Rules and pitches, um
+# ----------------------------------------------------------------------------
+
+WIRE        = 0.32     # met1 and met2 wires, equal to the via1 pads
+WIRE3       = 0.40     # met3 wires
+TRACK       = 0.70     # met1 and met2 track pitch
+TRACK3      = 1.00     # met3 track pitch
+
+PNP_PITCH   = 3.98     # the kit cell's outline
+PNP_SIDE    = 8        # devices a side, dummy ring included
+
+UNIT_GAP    = 0.80     # poly to poly between resistor strips
+HEAD        = 2.08     # poly beyond the body at each end
+SLOT        = (0.19, 2.00)
+SLOT_PITCH  = 0.71
+SLOT_MARGIN = 0.285
+URPM_ENCL   = 0.20
+PSDM_ENCL   = 0.11
+NPC_ENCL    = 0.095
+CHANNEL_MIN = 1.60     # poly to poly between resistor rows
+TRACK_EDGE  = 0.60     # poly edge to the first track's centre
+STUB_OFFSET = 2.00     # head stubs sit this far either side of the strip's centre
+LANE_GAP    = 1.00     # outer strip edge to the first side lane
+
+CAP_MARGIN  = 0.20     # met3 around capm
+CAP_CUT     = 0.40     # via3 pitch and inset under the top plate
+CAP_CLEAR   = 1.50     # bottom plate to any other met3
+
+GRID = 0.005
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Canvas
+# ----------------------------------------------------------------------------
+
+def nm(value):
+    units_nm = round(value * 1000)
+    if units_nm % 5:
+        raise LayoutError(f"{value} um is off the 5 nm grid")
+    return units_nm
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.regions = {}
+        self.texts = []
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.regions.setdefault(layer, db.Region()).insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+
+    def label(self, layer, text, x, y):
+        self.texts.append((layer, text, x, y))
+
+    def array(self, cell, x, y, columns, rows, pitch):
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(nm(x), nm(y))),
+                                         db.Vector(nm(pitch), 0), db.Vector(0, nm(pitch)), columns, rows))
+
+    def finish(self):
+        for name, region in self.regions.items():
+            index = self.layout.layer(*LAYERS[name])
+            self.top.shapes(index).insert(region if name in CUTS else region.merged())
+        for name, text, x, y in self.texts:
+            index = self.layout.layer(LAYERS[name][0], LABEL_PURPOSE)
+            self.top.shapes(index).insert(db.Text(text, db.Trans(db.Vector(nm(x), nm(y)))))
+
+
+def square(canvas, layer, x, y, side):
+    canvas.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def via1(canvas, x, y):
+    square(canvas, "via1", x, y, 0.15)
+    square(canvas, "met1", x, y, WIRE)
+    square(canvas, "met2", x, y, WIRE)
+
+
+def via2(canvas, x, y):
+    square(canvas, "via2", x, y, 0.20)
+    square(canvas, "met2", x, y, 0.38)
+    square(canvas, "met3", x, y, WIRE3)
+
+
+def mcon(canvas, x, y):
+    square(canvas, "mcon", x, y, 0.17)
+    square(canvas, "met1", x, y, 0.29)
+
+
+def hwire(canvas, layer, x0, x1, y, width=WIRE):
+    x0, x1 = sorted((x0, x1))
+    canvas.box(layer, x0 - width / 2, y - width / 2, x1 + width / 2, y + width / 2)
+
+
+def vwire(canvas, layer, x, y0, y1, width=WIRE):
+    y0, y1 = sorted((y0, y1))
+    canvas.box(layer, x - width / 2, y0 - width / 2, x + width / 2, y1 + width / 2)
+
+
+# ----------------------------------------------------------------------------
+# pnp array
+# ----------------------------------------------------------------------------
+
+# Emitter strap ends and track positions inside one kit cell
+EMITTER_Y   = 1.99
+C_TRACK_X   = 0.60
+A_TRACK_X   = 3.38
+TIE_X       = 1.99
+COLLECTOR_Y = 0.385
+BASE_Y      = 1.125
+
+
+def pnp_roles():
+    """Q1 in the centre cell of 2 by 2, Q8 in the eight around it, a dummy ring outside."""
+    roles = {}
+    for row in range(PNP_SIDE):
+        for column in range(PNP_SIDE):
+            if row in (0, PNP_SIDE - 1) or column in (0, PNP_SIDE - 1):
+                roles[row, column] = "dummy"
+            elif (row - 1) // 2 == 1 and (column - 1) // 2 == 1:
+                roles[row, column] = "a"
+            else:
+                roles[row, column] = "c"
+    return roles
+
+
+@dataclass
+class PnpArray:
+    x: float
+    y: float
+    tracks: dict = field(default_factory=dict)     # net: [x of each met2 track]
+    track_bottom: dict = field(default_factory=dict)
+
+    @property
+    def side(self):
+        return PNP_SIDE * PNP_PITCH
+
+
+def draw_pnp_array(canvas, x0, y0):
+    kit = db.Layout()
+    kit.read(str(KIT_GDS))
+    if not kit.has_cell(PNP_CELL):
+        raise LayoutError(f"{KIT_GDS} has no cell {PNP_CELL}")
+    cell = canvas.layout.create_cell(PNP_CELL)
+    cell.copy_tree(kit.cell(PNP_CELL))
+    canvas.array(cell, x0, y0, PNP_SIDE, PNP_SIDE, PNP_PITCH)
+    array = PnpArray(x0, y0)
+    side = array.side
+
+    # collector rings joined across the 0.26 um gaps
+    for k in range(1, PNP_SIDE):
+        edge = x0 + k * PNP_PITCH
+        for layer in ("tap", "li"):
+            canvas.box(layer, edge - 0.2, y0 + 0.13, edge + 0.2, y0 + side - 0.13)
+        edge = y0 + k * PNP_PITCH
+        for layer in ("tap", "li"):
+            canvas.box(layer, x0 + 0.13, edge - 0.2, x0 + side - 0.13, edge + 0.2)
+
+    # vss bar on the bottom collector ring
+    canvas.box("met1", x0 + 0.2, y0 + 0.22, x0 + side - 0.2, y0 + 0.55)
+    for column in range(PNP_SIDE):
+        for local in (0.4, 0.9, 1.4, 2.6, 3.1, 3.6):
+            mcon(canvas, x0 + column * PNP_PITCH + local, y0 + COLLECTOR_Y)
+
+    roles = pnp_roles()
+    for (row, column), role in roles.items():
+        ox, oy = x0 + column * PNP_PITCH, y0 + row * PNP_PITCH
+
+        # base to collector
+        # A dummy's strap runs on into its emitter pad, which puts all three terminals on vss.
+        mcon(canvas, ox + TIE_X, oy + COLLECTOR_Y)
+        mcon(canvas, ox + TIE_X, oy + BASE_Y)
+        top = 1.6 if role == "dummy" else 1.27
+        canvas.box("met1", ox + TIE_X - 0.16, oy + 0.24, ox + TIE_X + 0.16, oy + top)
+
+        # emitter to its track
+        if role == "c":
+            canvas.box("met1", ox + C_TRACK_X - 0.16, oy + EMITTER_Y - 0.16, ox + 1.6, oy + EMITTER_Y + 0.16)
+            via1(canvas, ox + C_TRACK_X, oy + EMITTER_Y)
+            array.tracks.setdefault("c", set()).add(snap(ox + C_TRACK_X))
+        elif role == "a":
+            canvas.box("met1", ox + 2.38, oy + EMITTER_Y - 0.16, ox + A_TRACK_X + 0.16, oy + EMITTER_Y + 0.16)
+            via1(canvas, ox + A_TRACK_X, oy + EMITTER_Y)
+            array.tracks.setdefault("a", set()).add(snap(ox + A_TRACK_X))
+        if role != "dummy":
+            key = (role, snap(ox + (C_TRACK_X if role == "c" else A_TRACK_X)))
+            array.track_bottom[key] = min(array.track_bottom.get(key, 1e9), oy + EMITTER_Y)
+
+    # vss tracks over the two dummy columns
+    for column in (0, PNP_SIDE - 1):
+        x = snap(x0 + column * PNP_PITCH + C_TRACK_X)
+        via1(canvas, x, y0 + COLLECTOR_Y)
+        array.tracks.setdefault("vss", set()).add(x)
+        array.track_bottom["vss", x] = y0 + COLLECTOR_Y
+    array.tracks = {net: sorted(xs) for net, xs in array.tracks.items()}
+    return array
+
+
+# ----------------------------------------------------------------------------
+# Resistor array: plan
+# ----------------------------------------------------------------------------
+
+@dataclass
+class String:
+    name: str
+    start: str
+    end: str
+    count: int
+    device: str
+    slots: list = field(default_factory=list)
+
+
+@dataclass
+class Unit:
+    string: str
+    index: int
+    row: int
+    column: int
+    nets: dict = field(default_factory=dict)   # "bottom"/"top": net
+
+
+def tap_entry(sizes):
+    """Net where R2a's body meets the tap row."""
+    return "r2a_fine" if sizes.get("n_r2a_fine", 0) else "r2a_top"
+
+
+def tap_segments(sizes):
+    """Tap-row segments in series from the entry: (name, net after it)."""
+    fine = sizes.get("n_r2a_fine", 0)
+    after = [f"r2a_fine_{i}" for i in range(1, fine)] + (["r2a_top"] if fine else [])
+    names = [f"RF_{i}" for i in range(fine)] + [f"RT_{i}" for i in range(16)]
+    after += [f"tap{k}" for k in range(15, -1, -1)]
+    return list(zip(names, after))
+
+
+def resistor_strings(sizes):
+    strings = [String(f"R1_{k}", "b", "c", sizes["r1_series"], "R1") for k in range(sizes["r1_strings"])]
+    strings += [String("R2B", "vref", "b", sizes["n_r2b"], "R2B"),
+                String("R2A", "a", tap_entry(sizes), sizes["n_r2a_body"], "R2A"),
+                String("RS3", "s3", "vss", sizes["n_deg"], "RS3"),
+                String("RS4", "s4", "vss", sizes["n_deg"], "RS4")]
+    return strings
+
+
+def grid_shape(total, least_columns):
+    """Rows and columns of the unit grid: the most rows, odd where possible, at least least_columns wide."""
+    shapes = [(rows, -(-total // rows)) for rows in range(1, total + 1) if -(-total // rows) >= least_columns]
+    if not shapes:
+        raise LayoutError(f"{total} resistor units can't fill rows of at least {least_columns}")
+    odd = [shape for shape in shapes if shape[0] % 2]
+    return max(odd or shapes)
+
+
+def symmetric_slots(counts, rows, columns):
+    """Give each device point-symmetric slots, interleaved in raster order. Returns {slot: device}."""
+    cells = [(row, column) for row in range(rows) for column in range(columns)]
+    mirror = {cell: (rows - 1 - cell[0], columns - 1 - cell[1]) for cell in cells}
+    firsts = [cell for cell in cells if cell < mirror[cell]]
+    centre = [cell for cell in cells if cell == mirror[cell]]
+
+    remaining = dict(counts)
+    slots = {}
+    odd = [device for device, count in counts.items() if count % 2]
+    if centre:
+        owner = odd.pop(0) if odd else "dummy"
+        slots[centre[0]] = owner
+        if owner != "dummy":
+            remaining[owner] -= 1
+    spare_pairs = len(firsts) - sum(count // 2 for count in remaining.values()) - (len(odd) + 1) // 2
+    if spare_pairs < 0:
+        raise LayoutError(f"{rows} by {columns} slots are too few for {sum(counts.values())} units")
+    pairs = {device: remaining[device] // 2 for device in remaining}
+    if spare_pairs:
+        pairs["dummy"] = spare_pairs
+    total_pairs = sum(pairs.values())
+    given = {device: 0 for device in pairs}
+
+    # largest remainder keeps each device's pairs evenly spread along the raster
+    ordered = []
+    for step in range(total_pairs):
+        device = max(pairs, key=lambda name: (pairs[name] * (step + 1) / total_pairs - given[name], pairs[name]))
+        given[device] += 1
+        ordered.append(device)
+
+    # an odd device without the centre shares its last pair with the next odd one
+    while odd:
+        first, second = odd.pop(0), (odd.pop(0) if odd else "dummy")
+        ordered.append((first, second))
+
+    if len(ordered) > len(firsts):
+        raise LayoutError("resistor slots overflow")
+    for cell, device in zip(firsts, ordered):
+        low, high = device if isinstance(device, tuple) else (device, device)
+        slots[cell], slots[mirror[cell]] = low, high
+    for cell in firsts[len(ordered):]:
+        slots[cell] = slots[mirror[cell]] = "dummy"
+    return slots
+
+
+def serpentine(cells, descending=False):
+    rows = sorted({row for row, _ in cells}, reverse=descending)
+    order = []
+    for position, row in enumerate(rows):
+        line = sorted(column for r, column in cells if r == row)
+        order += [(row, column) for column in (line if position % 2 == 0 else line[::-1])]
+    return order
+
+
+# ----------------------------------------------------------------------------
+# Resistor array: geometry
+# ----------------------------------------------------------------------------
+
+@dataclass
+class ResistorArray:
+    x: float                      # left edge of the left dummy strip
+    y: float                      # bottom of the tap row's poly
+    width: float
+    length: float
+    tap_length: float
+    rows: int
+    columns: int                  # units a row, dummies not counted
+    units: list
+    pitch: float = 0.0
+    tap_pitch: float = 0.0
+    row_y: list = field(default_factory=list)      # body centre of each main row
+    tap_y: float = 0.0
+    tracks: dict = field(default_factory=dict)     # (channel, net): track y
+    lanes: dict = field(default_factory=dict)      # net: (side, x)
+    top: float = 0.0
+    exits: dict = field(default_factory=dict)      # net: [x of each met2 line leaving the top]
+    ports: dict = field(default_factory=dict)      # tap port: x at the bottom edge
+    bottom: float = 0.0
+
+    def column_x(self, column):
+        """Centre of a main-array strip; column 0 and columns + 1 are the dummies."""
+        return snap(self.x + self.width / 2 + column * self.pitch)
+
+    def tap_x(self, index):
+        """Centre of a tap-row strip; index 0 and the last are the dummies."""
+        return snap(self.x + self.width / 2 + index * self.tap_pitch)
+
+
+def draw_strip(canvas, cx, cy, width, length):
+    """One res_xhigh_po unit, body vertical; returns the met1 box of each head."""
+    half, body = width / 2, length / 2
+    canvas.box("poly", cx - half, cy - body - HEAD, cx + half, cy + body + HEAD)
+    canvas.box("polyres", cx - half, cy - body, cx + half, cy + body)
+    count = int((width - 2 * SLOT_MARGIN - SLOT[0]) / SLOT_PITCH + 1e-9) + 1
+    first = snap(cx - ((count - 1) * SLOT_PITCH + SLOT[0]) / 2)
+    mcons = int((width - 2 * 0.08 - 0.17) / 0.36 + 1e-9) + 1
+    mcon_first = snap(cx - ((mcons - 1) * 0.36 + 0.17) / 2)
+    heads = {}
+    for side, sign in (("top", 1), ("bottom", -1)):
+        inner = cy + sign * body
+        for k in range(count):
+            x = snap(first + k * SLOT_PITCH)
+            canvas.box("licon", x, inner, x + SLOT[0], inner + sign * SLOT[1])
+        canvas.box("li", cx - half, inner - sign * 0.08, cx + half, inner + sign * HEAD)
+        for row in range(6):
+            y = inner + sign * (0.01 + row * 0.36)
+            for k in range(mcons):
+                x = snap(mcon_first + k * 0.36)
+                canvas.box("mcon", x, y, x + 0.17, y + sign * 0.17)
+        heads[side] = (cx - half + 0.02, min(inner - sign * 0.025, inner + sign * 2.02),
+                       cx + half - 0.02, max(inner - sign * 0.025, inner + sign * 2.02))
+        canvas.box("met1", *heads[side])
+    return heads
+
+
+def implant_row(canvas, x0, x1, y0, y1):
+    """URPM, PSDM and NPC over one row of strips, poly from x0..x1, y0..y1."""
+    for layer, margin in (("urpm", URPM_ENCL), ("psdm", PSDM_ENCL), ("npc", NPC_ENCL)):
+        canvas.box(layer, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+
+
+def plan_resistors(sizes):
+    strings = resistor_strings(sizes)
+    counts = {}
+    for string in strings:
+        counts[string.device] = counts.get(string.device, 0) + string.count
+    rows, columns = grid_shape(sum(counts.values()), len(tap_segments(sizes)))
+    slots = symmetric_slots(counts, rows, columns)
+
+    # share each device's slots among its strings
+    by_device = {}
+    for string in strings:
+        by_device.setdefault(string.device, []).append(string)
+    for device, members in by_device.items():
+        cells = [cell for cell, owner in slots.items() if owner == device]
+        # R2a ends at the bottom row, next to the tap row
+        order = serpentine(cells, descending=(device == "R2A"))
+        start = 0
+        for string in members:
+            string.slots = order[start:start + string.count]
+            start += string.count
+    fillers = [cell for cell, owner in slots.items() if owner == "dummy"]
+    return strings, rows, columns, fillers
+
+
+def orient(string, rows, columns, pitch, entry):
+    """Pick which head of each unit faces the previous one, to keep links inside one channel."""
+    lane = 1000.0
+    cells = string.slots
+
+    def channel(cell, side):
+        return cell[0] + (side == "top")
+
+    def edge_cost(x):
+        return min(x, (columns - 1) * pitch - x)
+
+    def terminal(net, cell, side):
+        x = cell[1] * pitch
+        if net == entry:
+            return abs(x) if channel(cell, side) == 0 else lane + edge_cost(x)
+        if net == "vss":
+            return edge_cost(x)
+        return 10.0 + edge_cost(x) + (rows - channel(cell, side)) * 2.0
+
+    def link(first, first_side, second, second_side):
+        if channel(first, first_side) == channel(second, second_side):
+            return abs(first[1] - second[1]) * pitch
+        return lane + abs(channel(first, first_side) - channel(second, second_side)) * 20.0 \
+            + edge_cost(first[1] * pitch) + edge_cost(second[1] * pitch)
+
+    other = {"bottom": "top", "top": "bottom"}
+    # state: the side of the unit that faces the previous one
+    best = {side: (terminal(string.start, cells[0], side), [side]) for side in ("bottom", "top")}
+    for index in range(1, len(cells)):
+        step = {}
+        for side in ("bottom", "top"):
+            step[side] = min((cost + link(cells[index - 1], other[path[-1]], cells[index], side), path + [side])
+                             for cost, path in best.values())
+        best = step
+    _, path = min((cost + terminal(string.end, cells[-1], other[path[-1]]), path) for cost, path in best.values())
+    units_out = []
+    for index, (cell, side) in enumerate(zip(cells, path)):
+        before = string.start if index == 0 else f"{string.name}.{index}"
+        after = string.end if index == len(cells) - 1 else f"{string.name}.{index + 1}"
+        unit = Unit(string.name, index, cell[0], cell[1] + 1, {side: before, other[side]: after})
+        units_out.append(unit)
+    return units_out
+
+
+def interval_colour(spans, gap):
+    """Left-edge track assignment: spans is {key: (low, high)}; returns {key: track}."""
+    tracks, ends = {}, []
+    for key, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[1][1], str(item[0]))):
+        for index, end in enumerate(ends):
+            if low - end >= gap:
+                ends[index] = high
+                tracks[key] = index
+                break
+        else:
+            tracks[key] = len(ends)
+            ends.append(high)
+    return tracks
+
+
+EXTERNAL = ("a", "b", "c", "vref", "s3", "s4")
+
+
+def head_y(array, where):
+    """y of the via1 on a head, 0.2 um inside its met1 on the channel side."""
+    kind, place = where
+    if kind == "tap":
+        return snap(array.tap_y + array.tap_length / 2 + 2.02 - 0.2)
+    middle = array.row_y[place]
+    if kind == "bottom":
+        return snap(middle - array.length / 2 - 2.02 + 0.2)
+    return snap(middle + array.length / 2 + 2.02 - 0.2)
+
+
+def draw_resistors(canvas, sizes, x0, y0):
+    """The ratio, degeneration and tap resistors, routed; x0, y0 is the lower left of the strips."""
+    width, length, tap_length = sizes["unit_w"], sizes["unit_l"], sizes["tap_l"]
+    strings, rows, columns, fillers = plan_resistors(sizes)
+    pitch = snap(width + UNIT_GAP)
+    array = ResistorArray(x0, y0, width, length, tap_length, rows, columns, [], pitch=pitch)
+    segments_tap = tap_segments(sizes)
+    last = len(segments_tap) + 1
+    array.tap_pitch = round(int((columns + 1) * pitch / last / 0.01) * 0.01, 2)
+    if array.tap_pitch < pitch:
+        raise LayoutError("the tap row is wider than the resistor array")
+
+    units_all = []
+    for string in strings:
+        units_all += orient(string, rows, columns, pitch, tap_entry(sizes))
+    for row, column in fillers:
+        units_all.append(Unit("dummy", 0, row, column + 1, {"bottom": "vss", "top": "vss"}))
+    array.units = units_all
+    left_line, right_line = array.column_x(0), array.column_x(columns + 1)
+    centre = (left_line + right_line) / 2
+
+    # heads by channel: (x of the stub, (kind, row))
+    heads = {}
+    for unit in units_all:
+        cx = array.column_x(unit.column)
+        heads.setdefault((unit.row, unit.nets["bottom"]), []).append((snap(cx + STUB_OFFSET), ("bottom", unit.row)))
+        heads.setdefault((unit.row + 1, unit.nets["top"]), []).append((snap(cx - STUB_OFFSET), ("top", unit.row)))
+    heads.setdefault((0, tap_entry(sizes)), []).append((snap(array.tap_x(1) - STUB_OFFSET), ("tap", 1)))
+    stubs = {}
+    for (channel, net), found in heads.items():
+        for x, _ in found:
+            if any(abs(x - other) < TRACK for other in stubs.get(channel, [])):
+                raise LayoutError(f"two head stubs meet at x = {x} in channel {channel}")
+            stubs.setdefault(channel, []).append(x)
+
+    # side lanes
+    channels_of = {}
+    for (channel, net) in heads:
+        channels_of.setdefault(net, set()).add(channel)
+    wanted = {}
+    for net, channels in channels_of.items():
+        if net == "vss" or (net not in EXTERNAL and len(channels) == 1):
+            continue
+        xs = [x for (channel, name), found in heads.items() if name == net for x, _ in found]
+        side = "left" if sum(xs) / len(xs) < centre else "right"
+        high = rows + 2 if net in EXTERNAL else max(channels)
+        wanted[net] = (side, min(channels), high)
+    for side in ("left", "right"):
+        spans = {net: (low, high) for net, (where, low, high) in wanted.items() if where == side}
+        for net, index in interval_colour(spans, 1).items():
+            offset = width / 2 + LANE_GAP + index * TRACK
+            array.lanes[net] = (side, snap(left_line - offset) if side == "left" else snap(right_line + offset))
+
+    # channel segments and tracks
+    segments, ends = {}, {}
+    for (channel, net), found in heads.items():
+        xs = [x for x, _ in found]
+        low, high = min(xs), max(xs)
+        if net in array.lanes:
+            end = array.lanes[net][1]
+        elif net == "vss":
+            end = left_line if (low + high) / 2 < centre else right_line
+        elif low == high:
+            raise LayoutError(f"{net} has one head in channel {channel} and nowhere to go")
+        else:
+            end = None
+        if end is not None:
+            low, high = min(low, end), max(high, end)
+            ends[channel, net] = end
+        segments.setdefault(channel, {})[net] = (low, high)
+    track_of = {channel: interval_colour(found, 0.8) for channel, found in segments.items()}
+
+    # rows and channels, bottom up; the channels between rows are equal, so rows sit symmetrically
+    tap_poly = tap_length + 2 * HEAD
+    unit_poly = length + 2 * HEAD
+    array.tap_y = snap(y0 + tap_poly / 2)
+    y = y0 + tap_poly
+    counts = [max(track_of.get(channel, {0: 0}).values(), default=0) + 1 for channel in range(rows + 1)]
+    inner = max(counts[1:rows], default=1)
+    for channel in range(rows + 1):
+        count = counts[channel] if channel in (0, rows) else inner
+        for net, track in track_of.get(channel, {}).items():
+            array.tracks[channel, net] = snap(y + TRACK_EDGE + track * TRACK)
+        y += snap(max(CHANNEL_MIN, 2 * TRACK_EDGE + (count - 1) * TRACK))
+        if channel < rows:
+            array.row_y.append(snap(y + unit_poly / 2))
+            y += unit_poly
+    array.top = snap(y)
+
+    # strips
+    for row in range(rows):
+        cy = array.row_y[row]
+        for column in range(columns + 2):
+            draw_strip(canvas, array.column_x(column), cy, width, length)
+        implant_row(canvas, array.column_x(0) - width / 2, array.column_x(columns + 1) + width / 2,
+                    cy - unit_poly / 2, cy + unit_poly / 2)
+    tap_heads = {index: draw_strip(canvas, array.tap_x(index), array.tap_y, width, tap_length) for index in range(last + 1)}
+    implant_row(canvas, array.tap_x(0) - width / 2, array.tap_x(last) + width / 2,
+                array.tap_y - tap_poly / 2, array.tap_y + tap_poly / 2)
+
+    # channel tracks and head stubs
+    for (channel, net), found in heads.items():
+        y = array.tracks[channel, net]
+        hwire(canvas, "met1", *segments[channel][net], y)
+        for x, where in found:
+            stub_y = head_y(array, where)
+            via1(canvas, x, y)
+            via1(canvas, x, stub_y)
+            vwire(canvas, "met2", x, stub_y, y)
+        if (channel, net) in ends:
+            via1(canvas, ends[channel, net], y)
+
+    # side lanes
+    top = snap(array.top + 1.0)
+    for net, (side, x) in array.lanes.items():
+        ys = [array.tracks[key] for key in array.tracks if key[1] == net]
+        vwire(canvas, "met2", x, min(ys), top if net in EXTERNAL else max(ys))
+        if net in EXTERNAL:
+            array.exits.setdefault(net, []).append(x)
+
+    # dummy strips on two vss lines
+    for line, column, tap_index in ((left_line, 0, 0), (right_line, columns + 1, last)):
+        low = snap(tap_heads[tap_index]["bottom"][1] + 0.2)
+        vwire(canvas, "met2", line, low, top)
+        via1(canvas, line, low)
+        via1(canvas, line, snap(tap_heads[tap_index]["top"][3] - 0.2))
+        for row in range(rows):
+            via1(canvas, line, head_y(array, ("bottom", row)))
+            via1(canvas, line, head_y(array, ("top", row)))
+        array.exits.setdefault("vss", []).append(line)
+
+    # tap string: bridges at alternate ends, each tap node down a gap to the bottom edge
+    bottom = snap(y0 - 1.0)
+    for index, (name, node) in enumerate(segments_tap, start=1):
+        if index < last - 1:
+            side = "bottom" if index % 2 == 1 else "top"
+            left, right = tap_heads[index][side], tap_heads[index + 1][side]
+            canvas.box("met1", left[2] - 0.1, left[1], right[0] + 0.1, left[3])
+        else:
+            side = "top" if index % 2 == 0 else "bottom"
+        if not node.startswith("tap"):
+            continue
+        x = snap((array.tap_x(index) + width / 2 + array.tap_x(index + 1) - width / 2) / 2)
+        head = tap_heads[index][side]
+        y = snap(head[1] + 0.2) if side == "bottom" else snap(head[3] - 0.2)
+        if index == last - 1:
+            canvas.box("met1", head[2] - 0.1, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
+        via1(canvas, x, y)
+        vwire(canvas, "met2", x, bottom + WIRE / 2, y)
+        array.ports[node] = x
+    array.bottom = bottom
+    return array
+
+
+# ----------------------------------------------------------------------------
+# MIM capacitors
+# ----------------------------------------------------------------------------
+
+def draw_capacitor(canvas, x0, y0, w, l, bottom_line, top_line):
+    """cap_mim_m3_1, capm at x0..x0+w, y0..y0+l. The bottom plate reaches the met2 line at x = bottom_line
+    on a met3 ledge; the top plate rises on met4 to a met3 island that reaches the line at x = top_line.
+    Returns the y where each line starts."""
+    canvas.box("capm", x0, y0, x0 + w, y0 + l)
+    canvas.box("met3", bottom_line - 0.2, y0 - CAP_MARGIN, x0 + w + CAP_MARGIN, y0 + l + CAP_MARGIN)
+    canvas.box("met4", x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
+    count_x = int((w - 2 * CAP_CUT - 0.2) / CAP_CUT + 1e-9) + 1
+    count_y = int((l - 2 * CAP_CUT - 0.2) / CAP_CUT + 1e-9) + 1
+    for i in range(count_x):
+        for j in range(count_y):
+            x, y = snap(x0 + CAP_CUT + i * CAP_CUT), snap(y0 + CAP_CUT + j * CAP_CUT)
+            canvas.box("via3", x, y, x + 0.2, y + 0.2)
+
+    # bottom plate
+    for k in range(5):
+        via2(canvas, bottom_line, snap(y0 + l - 0.6 - k * 0.6))
+
+    # top plate
+    tongue = snap(x0 + 2.0)
+    island = snap(y0 + l + CAP_MARGIN + CAP_CLEAR + 0.3)
+    canvas.box("met4", tongue - 0.5, y0 + l - 1.0, tongue + 0.5, island + 0.3)
+    canvas.box("met3", top_line - 0.2, island - 0.3, tongue + 0.5, island + 0.3)
+    square(canvas, "via3", tongue - 0.2, island, 0.2)
+    square(canvas, "via3", tongue + 0.2, island, 0.2)
+    via2(canvas, top_line, island)
+    return snap(y0 + l - 0.6 - 4 * 0.6), island
+
+
+def capacitor_height(l):
+    return l + CAP_MARGIN + CAP_CLEAR + 0.6
+
+
+# ----------------------------------------------------------------------------
+# MOS strips
+# ----------------------------------------------------------------------------
+
+def columns_of(strip, net):
+    """Centres of the diffusion straps of one net, local um."""
+    found = []
+    for layer, (x0, y0, x1, y1) in strip.pins.get(net, []):
+        if layer == "met1" and x0 >= 0 and x1 <= strip.length and y1 - y0 > strip.w / 2:
+            found.append(snap((x0 + x1) / 2))
+    return found
+
+
+def ring_sides(strip, net):
+    """Centres of the tap ring's two vertical met1 sides, local um."""
+    found = []
+    for layer, (x0, y0, x1, y1) in strip.pins.get(net, []):
+        if layer == "met1" and (x1 < 0 or x0 > strip.length) and y1 - y0 > strip.w:
+            found.append(snap((x0 + x1) / 2))
+    if len(found) != 2:
+        raise LayoutError(f"the strip's ring on {net} has {len(found)} vertical sides, not 2")
+    return found
+
+
+def gate_bar_y(strip, net):
+    for layer, (x0, y0, x1, y1) in strip.pins.get(net, []):
+        if layer == "met1" and y1 - y0 < 1.0 and (y0 > strip.w or y1 < 0):
+            return snap((y0 + y1) / 2)
+    raise LayoutError(f"the strip has no gate bar on {net}")
+
+
+def gate_centres(strip, device):
+    return [snap(finger.x + strip.l / 2) for finger in strip.devices[device].fingers]
+
+
+@dataclass
+class Strips:
+    buses: dict                 # net: y of its met3 bus over the strips
+    spare: list                 # x of gate centres free for met2 lines, left to right
+    top: float
+
+
+def draw_strips(canvas, strips, x0, y0, nets, bulk, gap):
+    """Strips side by side, the first one's diffusion from (x0, y0); every diffusion strap and the
+    bulk ring joined to a met3 bus of its net over the strips, each gate bar stubbed to its bus."""
+    w = strips[0].w
+    buses = {net: snap(y0 + w * (index + 1) / (len(nets) + 1)) for index, net in enumerate(nets)}
+    spare, origins = [], []
+    x = x0
+    for strip in strips:
+        origins.append(x)
+        strip.draw(canvas.top, (x, y0))
+        for net in nets:
+            for cx in columns_of(strip, net):
+                via1(canvas, x + cx, buses[net])
+                via2(canvas, x + cx, buses[net])
+        for cx in ring_sides(strip, bulk):
+            via1(canvas, snap(x + cx), buses[bulk])
+            via2(canvas, snap(x + cx), buses[bulk])
+        for name, device in strip.devices.items():
+            gate = device.gate
+            centres = gate_centres(strip, name)
+            bar = gate_bar_y(strip, gate)
+            if gate in buses:
+                stub = snap(x + centres[0])
+                via1(canvas, stub, y0 + bar)
+                vwire(canvas, "met2", stub, y0 + bar, buses[gate])
+                via2(canvas, stub, buses[gate])
+                centres = centres[1:]
+            spare += [snap(x + centre) for centre in centres]
+        x = snap(x + strip.bbox[2] - strips[0].bbox[0] + gap)
+    for net, y in buses.items():
+        hwire(canvas, "met3", min(origins[0] + cx for cx in ring_sides(strips[0], bulk)),
+              max(origins[-1] + cx for cx in ring_sides(strips[-1], bulk)), y, WIRE3)
+    return Strips(buses, sorted(spare), snap(y0 + strips[0].bbox[3]))
+
+
+# ----------------------------------------------------------------------------
+# Buses between the blocks
+# ----------------------------------------------------------------------------
+
+class Buses:
+    """Horizontal met3 buses, one a net, reached by vertical met2 drops."""
+
+    def __init__(self, canvas, nets, y0):
+        self.canvas = canvas
+        self.y = {net: snap(y0 + index * TRACK3) for index, net in enumerate(nets)}
+        self.reach = {net: [] for net in nets}
+        self.drops = []
+
+    @property
+    def top(self):
+        return max(self.y.values())
+
+    @property
+    def bottom(self):
+        return min(self.y.values())
+
+    def taken(self, x, low, high):
+        return any(abs(x - other) < 1.0 and low < top + 0.5 and high > bottom - 0.5
+                   for other, bottom, top, _ in self.drops)
+
+    def drop(self, net, x, y):
+        bus = self.y[net]
+        low, high = sorted((y, bus))
+        for other, bottom, top, name in self.drops:
+            if name != net and abs(x - other) < TRACK - 1e-6 and low < top + 0.5 and high > bottom - 0.5:
+                raise LayoutError(f"met2 drops of {net} and {name} meet at x = {x}")
+        self.drops.append((x, low, high, net))
+        vwire(self.canvas, "met2", x, y, bus)
+        via2(self.canvas, x, bus)
+        self.reach[net].append(x)
+
+    def free(self, candidates, low, high):
+        for x in candidates:
+            if not self.taken(x, low, high):
+                return x
+        raise LayoutError("no free place for a met2 drop")
+
+    def finish(self):
+        for net, xs in self.reach.items():
+            if len(xs) > 1:
+                hwire(self.canvas, "met3", min(xs), max(xs), self.y[net], WIRE3)
+
+
+# ----------------------------------------------------------------------------
+# Core
+# ----------------------------------------------------------------------------
+
+PORT_ORDER = ["vss", "vref", "tail", "x"] + [f"tap{k}" for k in range(16)]
+GLOBAL_NETS = ["vss", "vref", "a", "b", "c", "s3", "s4", "d1", "x"]
+LINES = {"a": 0.8, "vref": 1.5, "b": 2.2}      # met2 lines beside the capacitors
+BLOCK_GAP = 2.0
+
+
+def build(sizes=None):
+    sizes = lde.read_sizes() if sizes is None else sizes
+    figures = lde.core(sizes)
+    pair = figures.strips("pair")[0]
+    mirror = figures.strips("mirror")
+    canvas = Canvas("lbg_core")
+
+    # capacitors and pnp array in the left column
+    left_x = 4.0
+    cap_a, cap_b = sizes["cff_a"], sizes["cff_b"]
+    a_start, vref_start = draw_capacitor(canvas, left_x, 2.0, *cap_a, LINES["a"], LINES["vref"])
+    y = snap(2.0 + capacitor_height(cap_a[1]) + CAP_CLEAR + 0.5)
+    b_start, _ = draw_capacitor(canvas, left_x, y, *cap_b, LINES["b"], LINES["vref"])
+    y = snap(y + capacitor_height(cap_b[1]) + BLOCK_GAP)
+    pnp = draw_pnp_array(canvas, left_x, y)
+    pnp_top = snap(y + pnp.side)
+
+    # resistor array, its left lanes clear of the pnp array
+    trial = draw_resistors(Canvas("trial"), sizes, 0.0, 1.0)
+    reach = max([sizes["unit_w"] / 2 - x for side, x in trial.lanes.values() if side == "left"] + [0.0])
+    res_x = snap(left_x + pnp.side + BLOCK_GAP + reach)
+    resistors = draw_resistors(canvas, sizes, res_x, 1.0)
+    right_reach = max([x for side, x in resistors.lanes.values() if side == "right"] + [resistors.column_x(resistors.columns + 1)])
+
+    # mirror row right of the resistors, its top under the buses
+    bus_y = snap(max(resistors.top + 1.0, pnp_top) + BLOCK_GAP + 1.0)
+    mirror_x = snap(right_reach + BLOCK_GAP - mirror[0].bbox[0] + 1.0)
+    mirror_y = snap(bus_y - BLOCK_GAP - mirror[0].bbox[3])
+    rows = draw_strips(canvas, mirror, mirror_x, mirror_y, ["s3", "s4", "d1", "x", "vss"], "vss", 1.5)
+    buses = Buses(canvas, GLOBAL_NETS, bus_y)
+
+    # drops from below
+    for net in ("a", "c", "vss"):
+        for x in pnp.tracks.get(net, []):
+            buses.drop(net, x, pnp.track_bottom[net, x])
+    for net, xs in resistors.exits.items():
+        for x in xs:
+            buses.drop(net, x, resistors.top + 1.0)
+    buses.drop("a", LINES["a"], a_start)
+    buses.drop("b", LINES["b"], b_start)
+    buses.drop("vref", LINES["vref"], vref_start)
+    spare = list(rows.spare)
+    for net in ("s3", "s4", "d1", "x", "vss"):
+        x = buses.free(spare, rows.buses[net], buses.top)
+        spare.remove(x)
+        via2(canvas, x, rows.buses[net])
+        buses.drop(net, x, rows.buses[net])
+
+    # input pair above the buses
+    pair_x = snap(-pair.bbox[0] + 0.5)
+    pair_y = snap(buses.top + BLOCK_GAP + 1.0 - pair.bbox[1])
+    strip = draw_strips(canvas, [pair], pair_x, pair_y, ["tail", "x", "d1"], "tail", 0.0)
+    gates = list(strip.spare)
+    for net in ("a", "b"):
+        bar = pair_y + gate_bar_y(pair, net)
+        x = buses.free(gates, buses.bottom, bar)
+        gates.remove(x)
+        via1(canvas, x, bar)
+        buses.drop(net, x, bar)
+    for net in ("d1", "x"):
+        x = buses.free(gates, buses.bottom, strip.buses[net])
+        gates.remove(x)
+        via2(canvas, x, strip.buses[net])
+        buses.drop(net, x, strip.buses[net])
+
+    # ports
+    top = strip.top
+    for net in ("tail", "x"):
+        x = gates.pop(len(gates) // 2 + (net == "x") * 4)
+        vwire(canvas, "met2", x, strip.buses[net], top - WIRE / 2)
+        via2(canvas, x, strip.buses[net])
+        canvas.label("met2", net, x, top - 0.16)
+    for net in ("vss", "vref"):
+        buses.reach[net].append(WIRE3 / 2)
+        canvas.label("met3", net, 0.2, buses.y[net])
+    for net, x in resistors.ports.items():
+        canvas.label("met2", net, x, resistors.bottom + 0.16)
+    labelled = sorted(text for _, text, _, _ in canvas.texts)
+    if labelled != sorted(PORT_ORDER):
+        raise LayoutError(f"ports labelled: {' '.join(labelled)}; the schematic has {' '.join(PORT_ORDER)}")
+    buses.finish()
+    canvas.finish()
+    return canvas, figures, dict(pnp=pnp, resistors=resistors, mirror=rows, pair=strip, buses=buses)
+
+
+def centroids(resistors):
+    """Offset (dx, dy) of each resistor device's centroid from the array's centre, um."""
+    xs, ys = {}, {}
+    for unit in resistors.units:
+        device = unit.string.split("_")[0]
+        xs.setdefault(device, []).append(resistors.column_x(unit.column))
+        ys.setdefault(device, []).append(resistors.row_y[unit.row])
+    centre_x = (resistors.column_x(0) + resistors.column_x(resistors.columns + 1)) / 2
+    centre_y = (resistors.row_y[0] + resistors.row_y[-1]) / 2
+    return {device: (sum(xs[device]) / len(xs[device]) - centre_x, sum(ys[device]) / len(ys[device]) - centre_y)
+            for device in xs}
+
+
+def finger_table(figures):
+    """sa and sb of every drawn gate, dummies included, grouped by model and terminal nets."""
+    groups = {}
+    for group, nets in (("pair", lde.PAIR), ("mirror", lde.MIRROR)):
+        for strip in figures.strips(group):
+            model = f"sky130_fd_pr__{strip.kind}"
+            entries = []
+            for name, device in strip.devices.items():
+                drain, gate, source = nets[name]
+                entries += [(name, drain, gate, source, finger.sa, finger.sb) for finger in device.fingers]
+
+            # dummies sit on the pitch of the real gates, on the net of their end diffusion
+            first, second = strip.fingers[0], strip.fingers[1]
+            pitch = (second.x - first.x) / (second.index - first.index)
+            gates = len(strip.order) + strip.left_dummies + strip.right_dummies
+            ends = list(range(strip.left_dummies)) + list(range(gates - strip.right_dummies, gates))
+            for index in ends:
+                x = first.x + (index - first.index) * pitch
+                rail = strip.diffusions[0] if index < strip.left_dummies else strip.diffusions[-1]
+                entries.append(("dummy", rail, rail, rail, round(x, 4), round(strip.length - x - strip.l, 4)))
+
+            for name, drain, gate, source, sa, sb in entries:
+                key = (model, gate, strip.bulk, *sorted((drain, source)))
+                found = groups.setdefault(key, dict(model=model, device=name, gate=gate, bulk=strip.bulk,
+                                                    ends=sorted((drain, source)), w=strip.w, l=strip.l, fingers=[]))
+                found["fingers"].append([round(sa, 4), round(sb, 4)])
+    return list(groups.values())
+
+
+def main():
+    canvas, figures, parts = build()
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    canvas.layout.write(str(OUTPUT))
+    FINGERS.write_text(json.dumps({"cell": "lbg_core", "layout": str(OUTPUT.relative_to(ROOT)),
+                                   "groups": finger_table(figures)}, indent=1) + "\n")
+    box = canvas.top.dbbox()
+    resistors = parts["resistors"]
+    print(f"wrote {OUTPUT.relative_to(ROOT)}: {box.width():.2f} by {box.height():.2f} um")
+    print(f"resistor array: {resistors.rows} rows of {resistors.columns} units between dummies")
+    for device, (dx, dy) in sorted(centroids(resistors).items()):
+        if device != "dummy":
+            print(f"  {device:<4} centroid {dx:+.3f} {dy:+.3f} um from the array's centre")
+    for line in lde.report(figures):
+        print(line)
+
+
+if __name__ == "__main__":
+    main()
