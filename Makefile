@@ -2,27 +2,32 @@
 # Makefile  tests, benches and sign-off of lectern_bandgap
 # ----------------------------------------------------------------------------
 
-CONFIG  := signoff/lectern_bandgap.toml
-CORNER  ?= tt
-PYTHON  ?= python3
-BENCHES := dc supply noise psrr loop startup restart restart_mismatch offset_start mismatch mismatch_schematic trim \
-           lde placement
+CONFIG    := signoff/lectern_bandgap.toml
+SCHEMATIC := signoff/lectern_bandgap_schematic.toml
+CORE      := signoff/lbg_core.toml
+CONFIGS   := $(CORE) $(CONFIG) $(SCHEMATIC)
+CORNER    ?= tt
+PYTHON    ?= python3
+BENCHES   := dc noise psrr loop restart restart_mismatch offset_start mismatch lde placement
+SCHEMATIC_BENCHES := supply startup mismatch_schematic trim
 
-.PHONY: all setup main test signoff plots lock pending clean layout extract $(BENCHES)
+.PHONY: all setup main test signoff plots lock pending clean layout extract core_alone \
+        $(BENCHES) $(SCHEMATIC_BENCHES)
 
 all: test
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# VREF and start-up at typical
+# VREF on the extracted core and start-up on the schematic, at typical
 main: dc startup
 
 test:
 	$(PYTHON) -m pytest -q
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration, each to its verdict, then the worst exit status
+signoff: extract
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # drawn core, then its extraction with the fingers' sa and sb
 layout:
@@ -37,8 +42,14 @@ plots:
 	$(PYTHON) doc/plots.py
 
 # one bench at one corner, for example: make noise CORNER=slow_cold
-$(BENCHES):
+$(BENCHES): extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+$(SCHEMATIC_BENCHES):
+	signoff sim $(SCHEMATIC) $@ --corner $(CORNER)
+
+core_alone: extract
+	signoff sim $(CORE) $@ --corner $(CORNER)
 
 # refresh the project's copy of the locked limits
 lock:

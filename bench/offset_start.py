@@ -10,10 +10,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lbg.measure import NotSettled, read_wrdata, settle_time
-from lbg.spice import corner_environment, edit_once, run_deck
+from lbg.spice import corner_environment, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUIT = ROOT / "circuit" / "lectern_bandgap.spice"
+CORE_SCHEMATIC = ROOT / "circuit" / "lbg_core.spice"
 FIXTURE = Path(__file__).resolve().parent / "fixture.spice"
 
 # Above 3 sigma of the amplifier's input offset: 0.24 mV for the pair and
@@ -22,14 +23,35 @@ OFFSET_V = 1.0e-3
 RAMP_S = 1e-3
 
 
-def offset_netlist(text, offset):
+def offset_netlist(text, offset, fingers):
     """The cells with a source in series with the gates of M2's fingers,
-    raising node a's side."""
-    fingers = len(re.findall(r"^XM2_\d+\s", text, flags=re.MULTILINE))
-    text, count = re.subn(r"^(XM2_\d+\s+x\s+)a(\s+tail\s+tail\s)", r"\1a_offset\2", text, flags=re.MULTILINE)
-    if count == 0 or count != fingers:
-        raise ValueError(f"{count} of {fingers} M2 fingers have their gate on node a")
-    return edit_once(text, [(r"^\.ends lbg_core\b", f"Voffset a_offset a dc {offset:.6g}\n.ends lbg_core")])
+    raising node a's side. The fingers are found by their nets (drain and
+    source x and tail either way round, gate a, well tail), which holds for
+    the schematic and for the extraction alike."""
+    lines, count, inside, placed = [], 0, False, False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "lbg_core"
+        elif inside and words and words[0].lower() == ".ends":
+            lines.append(f"Voffset a_offset a dc {offset:.6g}")
+            inside, placed = False, True
+        elif (inside and len(words) > 5 and words[0][0] in "xX" and words[2] == "a" and words[4] == "tail"
+                and {words[1], words[3]} == {"x", "tail"} and "pfet_01v8_lvt" in words[5]):
+            words[2] = "a_offset"
+            line = " ".join(words)
+            count += 1
+        lines.append(line)
+    if not placed:
+        raise ValueError("the cells hold no lbg_core")
+    if count != fingers:
+        raise ValueError(f"{count} fingers with gate a between x and tail, where M2 has {fingers}")
+    return "\n".join(lines) + "\n"
+
+
+def schematic_fingers():
+    """M2's fingers in the schematic, which the extraction must match."""
+    return len(re.findall(r"^XM2_\d+\s", CORE_SCHEMATIC.read_text(), flags=re.MULTILINE))
 
 
 def deck(header, netlist, start):
@@ -75,7 +97,7 @@ def main():
     try:
         for sign, label in ((1, "plus"), (-1, "minus")):
             cells = folder / f"cells_{label}.spice"
-            cells.write_text(offset_netlist(netlist.read_text(), sign * OFFSET_V))
+            cells.write_text(offset_netlist(netlist.read_text(), sign * OFFSET_V, schematic_fingers()))
             for start in ("ramp", "restart"):
                 name = f"{start}_{label}"
                 (folder / f"{start}.dat").unlink(missing_ok=True)

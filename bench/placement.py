@@ -16,16 +16,24 @@ from lbg.spice import corner_environment, op_search_deck, run_deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUIT = ROOT / "circuit" / "lectern_bandgap.spice"
+CORE_SCHEMATIC = ROOT / "circuit" / "lbg_core.spice"
+STRESS = re.compile(r"\s+s[ab]=\S+", re.IGNORECASE)
 FIXTURE = ROOT / "bench" / "fixture.spice"
 VREF_RANGE = (1.1, 1.3)
 FOUND = re.compile(r"^vref_op = (\S+)\s*$", re.MULTILINE)
 
 
-def placement_cells(cells, core_figures):
-    """The cells with the schematic's lbg_core dropped and the placement's added."""
-    before, subckt, after = lde.split_subckt(cells, "lbg_core")
-    return "\n".join([before.rstrip("\n"), after.strip("\n"), "",
-                      "* lbg_core of the placement", lde.placement_core(subckt, core_figures)])
+def with_core(cells, core):
+    """The cells with their own lbg_core, schematic or extracted, swapped for core."""
+    before, _, after = lde.split_subckt(cells, "lbg_core")
+    return "\n".join([before.rstrip("\n"), after.strip("\n"), "", core])
+
+
+def stress_free(core):
+    """The schematic core with sa and sb taken off every finger, so BSIM4
+    applies no stress term to it."""
+    lines = [STRESS.sub("", line) if re.match(r"^XM[1-4]_", line) else line for line in core.splitlines()]
+    return "\n".join(lines) + "\n"
 
 
 def deck(header, cells):
@@ -67,11 +75,18 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     try:
         core_figures = lde.core()
-        placed = folder / "cells_placement.spice"
-        placed.write_text(placement_cells(netlist.read_text(), core_figures))
+        _, schematic, _ = lde.split_subckt(CORE_SCHEMATIC.read_text(), "lbg_core")
+        cores = {
+            "placement": "* lbg_core of the placement\n" + lde.placement_core(schematic, core_figures),
+            "stress_free": "* lbg_core without stress terms\n" + stress_free(schematic),
+        }
+        runs = {"netlist": netlist}
+        for name, core in cores.items():
+            runs[name] = folder / f"cells_{name}.spice"
+            runs[name].write_text(with_core(netlist.read_text(), core))
 
         results = {}
-        for name, cells in (("placement", placed), ("schematic", netlist)):
+        for name, cells in runs.items():
             (folder / f"{name}.log").unlink(missing_ok=True)
             run_deck(folder, name, deck(header, cells))
             results[name] = vref_of((folder / f"{name}.log").read_text(), name)
@@ -79,8 +94,10 @@ def main():
         sys.exit(f"placement at corner {corner}: {error}")
 
     print(f"vref_v = {results['placement']:.6g}")
-    print(f"vref_schematic_v = {results['schematic']:.6g}")
-    print(f"vref_shift_mv = {(results['placement'] - results['schematic']) * 1e3:.4f}")
+    print(f"vref_stress_free_v = {results['stress_free']:.6g}")
+    print(f"vref_shift_mv = {(results['placement'] - results['stress_free']) * 1e3:.4f}")
+    print(f"vref_netlist_v = {results['netlist']:.6g}")
+    print(f"vref_netlist_shift_mv = {(results['netlist'] - results['placement']) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

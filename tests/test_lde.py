@@ -210,12 +210,23 @@ def test_split_subckt_needs_one_definition():
         lde.split_subckt(SCHEMATIC, "lbg_amp")
 
 
-def test_placement_cells_drop_the_schematic_core():
-    cells = ".subckt lbg_amp a b\nR1 a b 1\n.ends lbg_amp\n" + SCHEMATIC
-    text = bench("placement").placement_cells(cells, lde.core(SMALL))
+def test_placement_cells_drop_the_netlist_core():
+    extracted = ".subckt lbg_core vss vref\nX7 x a tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4\n.ends\n"
+    cells = ".subckt lbg_amp a b\nR1 a b 1\n.ends lbg_amp\n" + extracted
+    module = bench("placement")
+    text = module.with_core(cells, lde.placement_core(SCHEMATIC, lde.core(SMALL)))
     assert len(re.findall(r"^\.subckt lbg_core\b", text, re.MULTILINE)) == 1
     assert ".subckt lbg_amp a b" in text
     assert re.search(r"^XM1_0 ", text, re.MULTILINE)
+    assert "X7 x a tail" not in text
+
+
+def test_stress_free_core_loses_sa_and_sb_of_the_fingers_only():
+    core = ("XM1_0 d1 b tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 as=3.5 sa=17.41 sb=338.41\n"
+            "XM5_0 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 sa=0.29 sb=0.29\n")
+    text = bench("placement").stress_free(core)
+    assert "XM1_0 d1 b tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 as=3.5\n" in text
+    assert "sa=0.29 sb=0.29" in text
 
 
 @pytest.mark.parametrize("log, value", [

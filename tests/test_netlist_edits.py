@@ -38,17 +38,34 @@ def test_loop_cut_moves_only_the_amplifier_output():
 
 def test_offset_source_sits_on_m2_gate():
     cells = (ROOT / "circuit" / "lbg_core.spice").read_text()
-    edited = bench("offset_start").offset_netlist(cells, -1e-3)
+    module = bench("offset_start")
+    fingers = module.schematic_fingers()
+    edited = module.offset_netlist(cells, -1e-3, fingers)
     assert "Voffset a_offset a dc -0.001\n.ends lbg_core" in edited
-    fingers = [line.split() for line in edited.splitlines() if line.startswith("XM2_")]
-    assert len(fingers) == len([line for line in cells.splitlines() if line.startswith("XM2_")]) > 1
-    assert all(finger[1:5] == ["x", "a_offset", "tail", "tail"] for finger in fingers)
+    moved = [line.split() for line in edited.splitlines() if line.startswith("XM2_")]
+    assert len(moved) == fingers > 1
+    assert all(finger[1:5] == ["x", "a_offset", "tail", "tail"] for finger in moved)
     with pytest.raises(ValueError):
-        bench("offset_start").offset_netlist(cells.replace("XM2_", "XM9_"), 1e-3)
+        module.offset_netlist(cells.replace("XM2_", "XM9_").replace(" a    tail", " b    tail"), 1e-3, fingers)
     one_left = cells.replace("XM2_3   x    a ", "XM2_3   x    b ", 1)
     assert one_left != cells
     with pytest.raises(ValueError):
-        bench("offset_start").offset_netlist(one_left, 1e-3)
+        module.offset_netlist(one_left, 1e-3, fingers)
+
+
+def test_offset_source_finds_extracted_fingers_either_way_round():
+    extracted = (".subckt lbg_core vss vref tail x a\n"
+                 "X31 x a tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4\n"
+                 "X44 tail a x tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4\n"
+                 "X45 d1 b tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4\n"
+                 "X46 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4\n"
+                 ".ends\n")
+    edited = bench("offset_start").offset_netlist(extracted, 1e-3, 2)
+    assert "X31 x a_offset tail tail" in edited and "X44 tail a_offset x tail" in edited
+    assert "X45 d1 b tail tail" in edited
+    assert "Voffset a_offset a dc 0.001\n.ends" in edited
+    with pytest.raises(ValueError, match="where M2 has 3"):
+        bench("offset_start").offset_netlist(extracted, 1e-3, 3)
 
 
 def test_op_search_steps_in_order(tmp_path, monkeypatch):
