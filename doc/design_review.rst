@@ -2,13 +2,18 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the build. The first review
-worked cases by hand from the kit's model cards (DR1 to DR8); the second
-read the plan against the specification (SR1 and SR2). Each finding below
-changed the plan or the circuit. The last column names the bench or run that
-covers it, and says plainly where nothing covers it yet. Figures come from
-the sign-off run of this revision on the schematic, unless a cell names a
-hand run of one block.
+The plan was reviewed before and during the build. The first review worked
+cases by hand from the kit's model cards (DR1 to DR8); the second read the
+plan against the specification (SR1 and SR2). The first circuit was then
+simulated outside the sign-off configuration, at more crossings and with
+every resistor body's coefficient and noise restored (RV1 to RV6), and the
+plan for the drawn core was read against the sign-off manual, the cards and
+Magic's technology file (RV7 to RV10). Each finding below changed the plan
+or the circuit. The last column names the bench or run that covers it, and
+says plainly where nothing covers it yet. Figures come from the sign-off
+runs of this revision (``make signoff``): the schematic configuration for
+trim, spread on the schematic, settling and supply current, the extracted
+core for the other rows.
 
 1. Findings and their fixes
 ===========================
@@ -29,16 +34,16 @@ test or run that covers it.
      - The W0p68L0p68 card gives VBE1 of 0.75 V at 27 C, so R2/R1 of 9.5
        puts VREF at 1.29 V, with 130 to 170 ppm/C left at the best code.
      - breaks vref_typical, vref_corners, tc_trimmed
-     - R2/R1 = 8.0 (R1 10.66 kOhm, R2b 85.2 kOhm); VREF 1.206 V at tt.
+     - R2/R1 = 8.0 (R1 10.66 kOhm, R2b 85.2 kOhm), R2a re-centred for the
+       body's coefficient (RV1); VREF 1.192 V at tt.
      - dc at every corner (vref_typical, vref_corners). The trim search
-       prints best_code; the window of codes 3 to 12 is judged only once the
-       resistor coefficient is restored (DR8), and stands in
-       ``signoff/pending`` until then.
+       prints best_code, which the project's row trim_centre holds within
+       codes 5 to 11 (7 to 10).
    * - DR2
      - Tapping R2b moves VREF 0.82 to 0.86 V per unit change, a 10 mV step.
      - breaks trim_step
-     - R2a is tapped, 16 segments of 0.89 kOhm; the branches are equal at
-       code 8, and VREF rises with the code.
+     - R2a is tapped, 16 segments of 0.95 kOhm, and VREF rises with the
+       code.
      - trim at every corner: trim_step, and the project's rows
        trim_step_least and trim_step_most on every one of the 15 steps (SR2).
    * - DR3
@@ -63,10 +68,10 @@ test or run that covers it.
      - At 3 uA a side the pair and an unbudgeted mirror give about
        420 nV/rtHz at the slow corner and 125 C.
      - breaks noise_1k
-     - 5 uA a side, degenerated mirror; 241 nV/rtHz at tt and 125 C.
+     - 5 uA a side, degenerated mirror; 303.6 nV/rtHz at slow_cold and
+       125 C with the bodies' 4kTR restored, extracted core.
      - noise at -40, 27 and 125 C at every corner, with the five largest
-       contributors in its post log. The res_xhigh_po bodies make no noise
-       in ngspice (design notes 1.1), so this figure lacks their 4kTR.
+       contributors, grouped by schematic element, in its post log.
    * - DR6
      - 20 to 35 pF of pair gate on node B and the mirror's pole leave 36 to
        58 degrees at a 300 kHz crossover; M6 starves at fast_hot.
@@ -89,10 +94,11 @@ test or run that covers it.
      - ngspice drops res_xhigh_po's tc1 of -2.47e-3/K, so a code centred in
        simulation leaves silicon parts untrimmable.
      - breaks tc_trimmed in silicon
-     - Confirmed by the one-resistor test. Restoring the coefficient in the
-       benches is not built yet.
-     - tests/test_kit_resistor.py. The restored coefficient, the silicon
-       centre code and the model's trim yield stand in ``signoff/pending``.
+     - Confirmed by the one-resistor test. Every run restores the body's
+       coefficient and 4kTR (RV1), and code 8 is centred with them.
+     - tests/test_kit_resistor.py shows the bare kit's loss;
+       tests/test_resistor_correction.py the corrected resistor. The
+       model's trim yield stands in ``signoff/pending``.
    * - SR1
      - The start-up drove only pbias. With the pair's offset making node B
        look high while VREF is near 0.4 V, x rises, M6 sinks M7's current
@@ -114,3 +120,121 @@ test or run that covers it.
        successive steps.
      - trim at every corner: rows trim_step_least (at least 2.5 mV) and
        trim_step_most (at most 3.5 mV).
+
+2. Findings on the first circuit and the drawn core
+===================================================
+
+The table gives the findings of the review of the first circuit (RV1 to
+RV6) and of the plan for the drawn core (RV7 to RV10), with the fix as
+built and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - RV1
+     - With each res_xhigh_po body given the card's coefficient and 4kTR,
+       the worst noise rises from 253.6 to 299.9 nV/rtHz and the best code
+       falls to 3, 4 and 1, one code from the end at fast_hot.
+     - breaks tc_trimmed in silicon; noise margin overstated
+     - ``lbg/resistor.py`` writes a correction beside every body of the
+       netlist each run simulates, schematic or extracted. R2a gained a
+       23rd unit and one tap-sized segment, and the segments grew to l 2.6
+       (design notes 1.1, 4.4). Best code 8, 10 and 7; worst noise
+       303.6 nV/rtHz (slow_cold, 125 C, extracted core).
+     - tests/test_resistor_correction.py (resistance at -40, 27 and 125 C
+       within 0.1 % of the card, noise within 0.1 dB of 4kTR); every row
+       re-run with the correction; the project's row trim_centre.
+   * - RV2
+     - A second ``op`` of the search left the noise plot under another
+       name, the deck's ``setplot noise1`` failed and the run was void.
+     - a row silently unmeasured at crossings
+     - The noise deck reads the plot that its analysis leaves current.
+     - noise at every corner and temperature; the crossings run the noise
+       bench at -40 C (doc/crossings.rst).
+   * - RV3
+     - The kick re-fires one to three times after its release on a 1 us
+       ramp at fast_hot, and on a slow ramp releases with VREF at 0.07 to
+       0.47 V. With the resistor correction, three of 30 mismatch samples
+       of the schematic core restarted into a relaxation cycle of VREF
+       between 0.70 and 0.93 V.
+     - start-up margin; a restart that never settles
+     - The sense NMOS sees VREF through a divider while the kick is on and
+       all of VREF once it is off, so the kick releases at VREF 0.96 to
+       1.14 V and re-arms only below 0.50 to 0.68 V; the pull on pbias is
+       limited to about 1 uA (design notes 3.6).
+     - startup counts kick pulses, held to exactly one at both ramps and
+       every corner (row startup_kick_once), and so does restart
+       (restart_kick_once); offset_start adds a 10 ms ramp; restart_mismatch
+       settles every one of 30 samples (5.04 us worst).
+   * - RV4
+     - The restart bench stepped vdd from 0 in 0.2 ns with pbias preset to
+       vdd, which threw pbias to 2.9 to 3.4 V.
+     - the restart row measured an artefact
+     - The supply is up from the start; the operating point is solved with
+       VREF, x, pbias and the start-up's sense held at the zero state and
+       every other node at its consistent value, and the holds are let go
+       at t = 0.
+     - restart prints the highest node over vdd in its first microsecond,
+       held to 50 mV by the row restart_node_peak (2.5 mV worst).
+   * - RV5
+     - Contributors listed device by device hide a string of 27 bodies.
+     - hides the second-largest source
+     - The noise bench groups contributors by schematic element, units,
+       fingers and strings as one, root sum of squares. R1 is the largest
+       at tt and 27 C on the schematic core (113 nV/rtHz).
+     - tests/test_noise.py: a string of two units ranks above a single
+       larger device, in either order.
+   * - RV6
+     - Every multi-finger device carried sa = sb = 0.29 um, so no drawn
+       stress reached the figures.
+     - spread and VREF lack the layout's stress
+     - The pair and mirror are one instance a finger in the schematic,
+       each with the sa, sb and junctions of its place in the strip, read
+       from layout/lde.py. The stress moves VREF by 0.16 mV at tt against
+       the same core with no stress terms.
+     - rows lde_alpha (0 %) and placement_vref (1.1921 V); the placement
+       bench prints the shift.
+   * - RV7
+     - The mirror has four nets and the pair shares only tail, so an order
+       finger by finger, or a dummy between the devices, joins nets or
+       adds a transistor, which breaks LVS.
+     - breaks LVS of lbg_core
+     - ``layout/stack.py`` carries every diffusion's net and refuses an
+       order that joins two; the pair in units of two fingers around a
+       drain; the mirror as one strip a device, M3 M4 M4 M3; dummies with
+       gate and both diffusions on one rail.
+     - tests/test_stack.py (a joining order refused); LVS of the drawn
+       core in signoff/lbg_core.toml (227 devices and 20 ports match).
+   * - RV8
+     - Magic writes no sa or sb, so the extracted core sits at SAREF; a
+       script that stops when no order passes catches no layout fault.
+     - the layout fault catches nothing; extracted rows lack stress
+     - ``layout/annotate.py`` gives every extracted finger its drawn sa and
+       sb, matched by terminal nets, and the core is signed off on that
+       netlist. The lde bench always prints its best difference.
+     - tests/test_annotate.py (every finger annotated; a missing, extra or
+       unmatched finger fails); the layout fault pair_dummies_one_end fails
+       lde_alpha (37.2 %).
+   * - RV9
+     - A layout key applies to every bench of its configuration, so the
+       schematic rows would run on the extracted core.
+     - mislabels four rows
+     - signoff/lectern_bandgap_schematic.toml holds trim,
+       mismatch_schematic, startup and supply, without a layout key, and
+       includes the core's estimated wire loads.
+     - both models configurations and the core's analog configuration in
+       CI.
+   * - RV10
+     - Corrections written for the schematic miss the renumbered bodies of
+       the extracted core, and the shunt keeps the isolated nodes quiet.
+     - noise_1k passes falsely
+     - Each run lists the bodies that ngspice built; a count that differs
+       from the corrections, or a corrected path with no body, fails it.
+     - tests/test_resistor_correction.py plants a body left out and a wrong
+       path in whole ngspice runs.

@@ -14,24 +14,20 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from layout import lde  # noqa: E402
+from layout.stack import LAYERS as STACK_LAYERS  # noqa: E402
 
 KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
 PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W0p68L0p68"
 OUTPUT = ROOT / "build" / "layout" / "lbg_core.gds"
 FINGERS = ROOT / "build" / "layout" / "lbg_core_fingers.json"
 
+# The strips' layers come from the stack generator; the rest are the core's own.
 LAYERS = {
-    "nwell":   (64, 20),
-    "tap":     (65, 44),
-    "psdm":    (94, 20),
-    "poly":    (66, 20),
+    **{name: STACK_LAYERS[name] for name in ("nwell", "tap", "psdm", "poly", "npc", "mcon", "met1")},
+    "licon":   STACK_LAYERS["licon1"],
+    "li":      STACK_LAYERS["li1"],
     "polyres": (66, 13),
     "urpm":    (79, 20),
-    "npc":     (95, 20),
-    "licon":   (66, 44),
-    "li":      (67, 20),
-    "mcon":    (67, 44),
-    "met1":    (68, 20),
     "via1":    (68, 44),
     "met2":    (69, 20),
     "via2":    (69, 44),
