@@ -11,7 +11,7 @@ PYTHON    ?= python3
 BENCHES   := dc noise psrr loop restart restart_mismatch offset_start mismatch lde placement
 SCHEMATIC_BENCHES := supply startup mismatch_schematic trim
 
-.PHONY: all setup main test signoff plots lock pending clean layout extract core_alone \
+.PHONY: all setup main test signoff plots lock pending clean layout extract core_alone crossings \
         $(BENCHES) $(SCHEMATIC_BENCHES)
 
 all: test
@@ -50,6 +50,10 @@ $(SCHEMATIC_BENCHES):
 
 core_alone: extract
 	signoff sim $(CORE) $@ --corner $(CORNER)
+
+# shortest benches at the crossings of the ranges, outside CI
+crossings: extract
+	$(PYTHON) bench/crossings.py
 
 # refresh the project's copy of the locked limits
 lock:

@@ -20,7 +20,11 @@ FIXTURE = Path(__file__).resolve().parent / "fixture.spice"
 # Above 3 sigma of the amplifier's input offset: 0.24 mV for the pair and
 # about 0.15 mV for the degenerated load mirror, in squares.
 OFFSET_V = 1.0e-3
-RAMP_S = 1e-3
+
+# Supply ramps. The loop settles in microseconds, so at 10 ms every node
+# follows the supply as it would at any slower ramp, and the kick fires and
+# releases while vdd is still near 1 V.
+RAMPS_S = {"ramp": 1e-3, "slow_ramp": 10e-3}
 
 
 def offset_netlist(text, offset, fingers):
@@ -55,11 +59,12 @@ def schematic_fingers():
 
 
 def deck(header, netlist, start):
-    """start is 'ramp' (supply ramped over 1 ms) or 'restart' (supply up,
-    vref at 0.3 V, x high so M6 conducts)."""
-    if start == "ramp":
-        supply = f"vsup  sup  0  pwl(0 0 {RAMP_S:g} {{vdd}})"
-        analysis = f".tran 50n {RAMP_S + 400e-6:g} 0 {RAMP_S / 50:g}"
+    """start is 'ramp' or 'slow_ramp' (supply ramped over 1 or 10 ms) or
+    'restart' (supply up, vref at 0.3 V, x high so M6 conducts)."""
+    if start in RAMPS_S:
+        ramp = RAMPS_S[start]
+        supply = f"vsup  sup  0  pwl(0 0 {ramp:g} {{vdd}})"
+        analysis = f".tran 50n {ramp + 400e-6:g} 0 {min(ramp / 50, 20e-6):g}"
         initial = ""
     else:
         supply = "vsup  sup  0  {vdd}"
@@ -98,7 +103,7 @@ def main():
         for sign, label in ((1, "plus"), (-1, "minus")):
             cells = folder / f"cells_{label}.spice"
             cells.write_text(offset_netlist(netlist.read_text(), sign * OFFSET_V, schematic_fingers()))
-            for start in ("ramp", "restart"):
+            for start in (*RAMPS_S, "restart"):
                 name = f"{start}_{label}"
                 (folder / f"{start}.dat").unlink(missing_ok=True)
                 run_deck(folder, name, deck(header, cells, start))

@@ -9,17 +9,29 @@ lectern_bandgap restart: start from the zero-current state
 Vsup  sup  0    {vdd}
 Rsup  sup  vdd  1
 
-* zero-current state: output and mirror low, bias rails off
-.ic v(vref)=0 v(xdut.x)=0 v(xdut.tail)=0 v(xdut.pbias)={vdd}
+* zero-current state
+* Without uic the operating point is solved with these nodes held and every
+* other node at its consistent value, and the holds are let go at t = 0.
+* Output, x and the pbias diode are off, and the start-up's sense node is
+* held low so that its kick starts in the run, not in the operating point.
+.ic v(vref)=0 v(xdut.x)=0 v(xdut.pbias)={vdd} v(xdut.xstartup.sense)=0
 
-.save v(vdd) v(vref)
-.tran 20n 400u 0 0.5u uic
+* The step is held to 0.1 us. With 0.5 us one mismatch sample's tap string
+* jumped to a false root near -220 V as VREF overshot, and the loop then
+* cycled through the start-up. 150 us of record still shows a miss of the
+* 100 us limit.
+.tran 20n 150u 0 0.1u
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save all
+tran 10n 1u
+wrdata nodes_1us.dat all
+delete all
+save v(vdd) v(vref) v(xdut.xstartup.kick)
 run
-wrdata settle.dat v(vdd) v(vref)
+wrdata settle.dat v(vdd) v(vref) v(xdut.xstartup.kick)
 .endc
 .end

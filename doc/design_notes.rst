@@ -190,6 +190,159 @@ prints the record's length after the supply is up as a lower bound on the
 settling time, with a line that says so, and still fails on a missing or
 garbled record.
 
+3.6 Kick fired again after its release
+--------------------------------------
+
+On a 1 us ramp at fast_hot the kick released at VREF 0.98 V and fired again
+55 ns later, with VREF down at 0.78 V. On slow ramps it released with VREF at
+0.07 to 0.47 V (design review, RV3), because the sense inverter's trip
+followed vdd.
+
+Two causes were found. The pull-up of the sense inverter had its gate on
+VREF, so its current, and with it the trip, followed vdd - VREF. The pbias
+pull-down let M7 deliver tens of microamps, so VREF rose at about 7 V/us;
+each feed-forward capacitor then fed about 10 uA into its branch, and on
+node b that current through R1 lifted b 0.1 V over node a. On release the
+loop read this as VREF too high, x rose to 0.65 to 0.69 V and M6 pulled
+VREF down. A first rework that only raised the release to 1.19 V made it
+worse: VREF fell to 0.56 V after the release and the kick fired a second
+time.
+
+Fix: the sense NMOS MS2 (w 1, l 4, whose gate at 1 uA moves by only 60 mV
+from -40 to 125 C) sees VREF through a 90 and 210 kOhm divider while the
+kick is on, and all of VREF once it is off and the divider's switch XMD is
+open. While the kick is on, MSH and a 1 MOhm resistor add about 0.5 uA to
+the pull-up, which varies with vdd far less than the old pull-up did. The
+pbias pull-down has 1 MOhm in its source, which limits the kick to about
+1 uA, the bias branch's own current. Note 3.9 gives the reasons for the
+resistor type and for XMD's width. The table below gives the switching
+points of the start-up alone, with VREF swept slowly from 0 to 1.3 V and
+back (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release at 1.62 / 1.8 / 1.98 V (V)
+     - Re-arm at 1.62 / 1.8 / 1.98 V (V)
+     - Supply current once up (nA)
+   * - tt, 27 C
+     - 1.047 / 1.062 / 1.076
+     - 0.543 / 0.600 / 0.646
+     - 3.2 to 4.9
+   * - ss, -40 C
+     - 1.117 / 1.128 / 1.141
+     - 0.550 / 0.624 / 0.675
+     - 3.2 to 4.1
+   * - ss, 125 C
+     - 0.997 / 1.015 / 1.037
+     - 0.537 / 0.588 / 0.631
+     - 3.3 to 10.7
+   * - ff, 125 C
+     - 0.962 / 0.983 / 1.009
+     - 0.529 / 0.577 / 0.619
+     - 3.4 to 17.5
+   * - ff, -40 C
+     - 1.077 / 1.091 / 1.103
+     - 0.532 / 0.602 / 0.652
+     - 3.2 to 4.0
+   * - sf, 27 C
+     - 1.006 / 1.020 / 1.035
+     - 0.504 / 0.562 / 0.608
+     - 3.2 to 4.4
+   * - fs, 27 C
+     - 1.086 / 1.102 / 1.117
+     - 0.583 / 0.638 / 0.683
+     - 3.2 to 6.3
+
+With the whole circuit (schematic core) the kick fired exactly once on
+1 us, 10 us, 1 ms and 10 ms supply ramps and on a restart, at each of the 12
+crossings of ss, tt and ff, 1.62 and 1.98 V, -40 and 125 C. On the 1 us
+ramp and the restart it released at VREF 0.94 to 1.17 V, and VREF settled
+in 2.3 to 7.7 us. After the release VREF rises on to 1.34 to 1.45 V before
+the first stage brings x up through Cc. On the extracted core the restart
+fired once and settled in 4.4 to 5.0 us on each of 30 mismatch samples at
+tt, and the offset bench's cases settled at tt, slow_cold and fast_hot.
+
+Below the supply range the release comes earlier. On a 1 ms ramp the kick
+fires as vdd passes 0.56 to 1.01 V and releases with VREF at 0.86 to
+0.99 V, when vdd is 0.90 to 1.05 V and VREF within 0.11 V of it, because
+the sense's pull-up currents fall with vdd. On a 10 ms ramp the release
+comes at 0.86 to 0.95 V, except at ff, 1.62 V and -40 C, where it came at
+0.68 V with vdd at 0.99 V. VREF cannot come much nearer its working value
+at such a supply, and it then follows vdd up. The offset bench holds this
+case with a 10 ms ramp. The startup bench counts the kick's pulses
+(``startup_kick_once``, and ``restart_kick_once`` on the restart).
+
+3.7 Restart from a state above the supply
+-----------------------------------------
+
+The restart bench stepped vdd from 0 to its value in 0.2 ns under ``uic``,
+with pbias preset to vdd. The step coupled pbias to 2.9 to 3.4 V for up to
+0.55 us (design review, RV4), so the run did not start from the
+zero-current state with the supply up.
+
+Fix: the supply stands at vdd from t = 0 and the transient runs without
+``uic``. Its operating point is solved with VREF and x at 0 V, pbias at vdd
+and the start-up's sense node at 0 V, and every other node at its DC value;
+the holds are released at t = 0. The bench prints the highest node of its
+first microsecond and its excess over vdd, which the row
+``restart_node_peak`` holds to 50 mV. The excess is 1.4, 1.8 and 2.5 mV at
+tt, slow_cold and fast_hot (extracted core), on the sense node and its
+inverter's output as the sense node is let go.
+
+3.8 The x clamp fault passed the restart row
+--------------------------------------------
+
+With the kick limited to 1 uA and the restart starting from a consistent
+zero state, where x left to its DC value sits at 0.3 mV (tt), the start-up
+without its x clamp MS4 still started: the restart settled in 6.9, 11.2
+and 3.7 us at tt, slow_cold and fast_hot (extracted core). The clamp is needed
+when x starts high. In the offset bench's restart from 0.3 V with x at
+1.0 V, and on its 10 ms ramp, VREF did not settle within 400 us at
+slow_cold without it. The planted fault is therefore judged on
+``settle_offset``, and the design was left as it is.
+
+3.9 False root in the start-up's divider
+----------------------------------------
+
+The first crossings run (crossings, section 4) found the supply bench at
+ff, 1.62 V and 125 C ending with VREF at 1.76 V, above the supply, while
+578 uA flowed back into the source. The divider of the rework was then two
+res_xhigh_po bodies of 0.6 and 1.4 MOhm, and their middle node g carried
+only MS2's gate. In the transient g went to 4736 V, a false root of the
+kind in note 1.2.
+
+Fix: the start-up's resistors are res_high_po, whose body is a plain
+resistor without a false root. At its 325 Ohm a square the divider is 90
+and 210 kOhm, which draws 4 uA from VREF while the kick is on and nothing
+after it, and RH and RK are 1 mm long each. Two smaller replacements for RH
+and RK were tried and not kept:
+
+- two w 0.42, l 8 PMOS in series in place of RH stored enough channel
+  charge to make the kick chatter at its re-arm point, as in note 3.3;
+- eight w 0.42, l 8 NMOS in series in place of RK pulled so little with vdd
+  below 1 V that a 10 ms ramp at ff, 1.62 V and -40 C released with VREF at
+  0.62 V.
+
+With the lower divider resistance, XMD at w 0.42 no longer closed the
+divider firmly with vdd near 0.6 V at 125 C. The divider's ratio then rose
+toward 1 and slow ramps released with VREF at 0.41 to 0.64 V. XMD is now
+w 4, and the same ramps release at 0.85 to 0.91 V.
+
+3.10 False root of the tap string in a restart
+----------------------------------------------
+
+On the extracted core, mismatch sample 3 of the restart at tt released the
+kick at VREF 1.89 V, then drifted down to the re-arm point and cycled 11
+times in 400 us. The unselected tap nodes tap3 to tap8 had jumped to -165
+to -222 V in one 0.5 us step as VREF overshot, a false root of the kind in
+note 1.5, and the loop could no longer hold VREF.
+
+Fix: the restart bench holds its step to 0.1 us, and its record is 150 us,
+which still shows a miss of the 100 us limit. All 30 samples then fired
+once and settled in 4.4 to 5.0 us.
+
 1.5 A false root of the corrected tap string
 --------------------------------------------
 

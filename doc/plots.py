@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from lbg.measure import read_wrdata  # noqa: E402
 
-RUN = Path("build/signoff/lectern_bandgap/spec")
+RUN = Path("build/signoff/lectern_bandgap_schematic/spec")
 OUT = Path(__file__).resolve().parent
 
 
@@ -27,12 +27,12 @@ def save(figure, axes, title, name):
 
 def vref_over_temperature():
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for code in (0, 8, 13, 15):
+    for code in (0, 4, 8, 12, 15):
         data = read_wrdata(RUN / "trim" / "tt" / f"code{code:02d}.dat", ["op_temp", "v(vref)"])
         axes.plot(data["op_temp"], data["v(vref)"] * 1e3, marker=".", label=f"code {code}")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (mV)")
-    save(figure, axes, "VREF over temperature, tt, 1.8 V, schematic", "vref_temperature.png")
+    save(figure, axes, "VREF over temperature, tt, 1.8 V, schematic, resistor TC restored", "vref_temperature.png")
 
 
 def start_up():

@@ -23,6 +23,16 @@ def _arrays(*columns):
     return arrays
 
 
+def _record(t, *columns):
+    """A transient record: at least two samples, time increasing."""
+    t, *columns = _arrays(t, *columns)
+    if len(t) < 2:
+        raise ValueError("fewer than two samples")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time is not increasing")
+    return (t, *columns)
+
+
 # ----------------------------------------------------------------------------
 # Settling after the supply ramp
 # ----------------------------------------------------------------------------
@@ -39,11 +49,7 @@ class NotSettled(ValueError):
         self.lower_bound = lower_bound
 
 def settle_time(t, vdd, vref, tol=0.01):
-    t, vdd, vref = _arrays(t, vdd, vref)
-    if len(t) < 2:
-        raise ValueError("fewer than two samples")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time is not increasing")
+    t, vdd, vref = _record(t, vdd, vref)
 
     # supply up
     vdd_final = vdd[-1]
@@ -69,6 +75,50 @@ def settle_time(t, vdd, vref, tol=0.01):
     share = excess[last] / (excess[last] - excess[last + 1])
     entry = t[last] + share * (t[last + 1] - t[last])
     return float(entry - t[supply_up])
+
+
+# ----------------------------------------------------------------------------
+# Start-up kick pulses
+# ----------------------------------------------------------------------------
+
+def kick_pulses(t, vdd, kick, floor=0.5):
+    t, vdd, kick = _record(t, vdd, kick)
+    powered = vdd > floor
+    if not powered.any():
+        raise ValueError(f"the supply never rises above {floor:g} V")
+
+    # High above 0.6 vdd and low again only below 0.4 vdd, so a slow edge
+    # through the middle counts once. Below the floor no gate switches.
+    pulses, high = 0, False
+    for level, supply in zip(kick[powered], vdd[powered]):
+        if not high and level > 0.6 * supply:
+            high, pulses = True, pulses + 1
+        elif high and level < 0.4 * supply:
+            high = False
+    return pulses
+
+
+# ----------------------------------------------------------------------------
+# Node voltages above the supply
+# ----------------------------------------------------------------------------
+
+def node_peak(t, vdd, nodes, window=1e-6):
+    """(name, peak, excess): the node that rises furthest above vdd within
+    the record's first window, the highest node voltage there, and that
+    node's largest excess over vdd at the same instant, all in V."""
+    if not nodes:
+        raise ValueError("no node voltages")
+    t, vdd, *columns = _arrays(t, vdd, *nodes.values())
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time is not increasing")
+    if t[-1] - t[0] < window:
+        raise ValueError(f"record of {t[-1] - t[0]:.3g} s is shorter than the {window:.3g} s window")
+
+    inside = t <= t[0] + window
+    excess = [float(np.max(column[inside] - vdd[inside])) for column in columns]
+    worst = int(np.argmax(excess))
+    peak = max(float(np.max(column[inside])) for column in columns)
+    return list(nodes)[worst], peak, excess[worst]
 
 
 # ----------------------------------------------------------------------------
@@ -111,7 +161,7 @@ def trim_steps(volts_by_code):
 # ngspice wrdata reader
 # ----------------------------------------------------------------------------
 
-def read_wrdata(path, names):
+def _read_table(path):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such file")
@@ -120,9 +170,6 @@ def read_wrdata(path, names):
     if not lines:
         raise ValueError(f"{path}: empty file")
     header = lines[0].split()
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise ValueError(f"{path}: no vector {', '.join(missing)}")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -137,6 +184,28 @@ def read_wrdata(path, names):
         rows.append(row)
     if not rows:
         raise ValueError(f"{path}: no rows")
+    return header, np.array(rows)
 
-    table = np.array(rows)
+
+def read_wrdata(path, names):
+    header, table = _read_table(path)
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise ValueError(f"{path}: no vector {', '.join(missing)}")
     return {name: table[:, header.index(name)] for name in names}
+
+
+def read_wrdata_all(path):
+    """Every vector of a file that 'wrdata FILE all' wrote. ngspice repeats
+    the time column before each group of vectors, and the repeats must agree."""
+    header, table = _read_table(path)
+    if header[0] != "time":
+        raise ValueError(f"{path}: the first column is not time")
+
+    data = {}
+    for number, name in enumerate(header):
+        if name not in data:
+            data[name] = table[:, number]
+        elif name != "time" or not np.array_equal(data[name], table[:, number]):
+            raise ValueError(f"{path}: vector {name} appears twice")
+    return data

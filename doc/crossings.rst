@@ -1,0 +1,117 @@
+=========
+Crossings
+=========
+
+Sign-off runs every bench at tt, slow_cold and fast_hot. The crossings run
+takes the shortest bench of each block once more where the specification's
+ranges cross, since a block can stop working there although each sign-off
+corner passes. It is a make target outside CI, and every result is recorded
+here, failures too.
+
+1. Crossings
+============
+
+The table lists the crossings. slow_cold is the sign-off corner, and the
+other five are defined in ``bench/crossings_corners.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - res, cap
+     - Case
+   * - slow_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+     - slow and cold, passives high
+   * - slow_cold_rc_low
+     - ss
+     - 1.62
+     - -40
+     - low
+     - slow and cold, passives low, so ss against the passives
+   * - fast_hot_low_vdd
+     - ff
+     - 1.62
+     - 125
+     - low
+     - fast and hot at low supply
+   * - fast_hot_rc_high
+     - ff
+     - 1.98
+     - 125
+     - high
+     - ff against the passives
+   * - sf
+     - sf
+     - 1.8
+     - 27
+     - typical
+     - NMOS slow, PMOS fast
+   * - fs
+     - fs
+     - 1.8
+     - 27
+     - typical
+     - NMOS fast, PMOS slow
+
+2. Benches
+==========
+
+Each block's shortest bench runs once at every crossing, one run at a time.
+The table gives the benches and the rows they print.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Configuration
+     - Rows
+   * - dc
+     - ``bench/crossings.toml``
+     - vref_corners
+   * - restart
+     - ``bench/crossings.toml``
+     - restart, restart_node_peak, restart_kick_once
+   * - startup, 1 us ramp
+     - ``bench/crossings_schematic.toml``
+     - settle, startup_kick_once
+   * - loop
+     - ``bench/crossings.toml``
+     - phase_margin
+   * - psrr
+     - ``bench/crossings.toml``
+     - psrr_1k
+   * - noise, -40 C
+     - ``bench/crossings.toml``
+     - noise_1k
+   * - supply
+     - ``bench/crossings_schematic.toml``
+     - supply_current, held at tt only
+   * - trim
+     - ``bench/crossings_schematic.toml``
+     - tc_trimmed, trim_step, trim_centre, trim_step_least, trim_step_most
+
+``bench/crossings.toml`` includes the sign-off configuration of the whole
+reference, so lbg_core is its annotated extraction there, as in sign-off.
+``bench/crossings_schematic.toml`` includes the schematic configuration,
+whose core is the schematic with its estimated wire loads. Both add the
+crossings of ``bench/crossings_corners.toml``. The extraction must be built
+first, which ``make crossings`` does.
+
+``bench/crossings.py`` runs ``signoff sim CONFIG BENCH --corner CROSSING
+-j 1`` for each pair, keeps each run's files and log in
+``build/crossings/CROSSING/``, and writes the results of section 3. It exits
+non-zero when a run fails or a row is missed. ``signoff sim`` prints every
+row of a bench, also those held at tt alone (vref_typical, supply_current),
+and the results mark them as information.
+
+3. Results
+==========
+
+.. include:: crossings_results.rst
