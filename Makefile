@@ -34,7 +34,7 @@ layout:
 	$(PYTHON) layout/lbg_core.py
 
 extract: layout
-	signoff extract signoff/lbg_core.toml lbg_core
+	signoff extract layout/extract.toml lbg_core
 	$(PYTHON) layout/annotate.py
 
 # datasheet curves, from the files of the last sign-off run
