@@ -115,3 +115,36 @@ and the results mark them as information.
 ==========
 
 .. include:: crossings_results.rst
+
+4. Failures of the recorded run
+===============================
+
+The run recorded in section 3 failed in two ways, both mended after it.
+Its record is left as it was made, and ``make crossings`` has not been
+repeated whole since the mends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bench
+     - Failure
+     - Mend
+     - Run after the mend
+   * - fast_hot_low_vdd
+     - trim
+     - Code 14 lost its 27 C point: the first operating point failed
+       outright, the search read no node and skipped its fallbacks.
+     - ``bench/op_search.spice`` starts each figure at zero after an op,
+       so an op that fails outright falls through to source stepping
+       (design notes 4.5).
+     - ``signoff sim bench/crossings_schematic.toml trim --corner
+       fast_hot_low_vdd``: tc 5.14 ppm/C, best code 7, steps 2.60 to
+       3.04 mV, all rows met.
+   * - fast_hot_low_vdd, sf, fs
+     - restart
+     - restart_node_peak was not measured: a node over vdd by 1.26 to
+       1.47 mV looked to sign-off like a figure missing its unit's prefix.
+     - The restart bench lists node_over_vdd_1us_mv in as_printed.
+     - Not re-run at these crossings. The sign-off corners print 1.4 to
+       2.5 mV (README section 3.3).

@@ -400,3 +400,15 @@ lowers VREF at code 8 by about 14 mV, and the tap segments grow from
 l 2.43 to 2.6 um so the least step stays above 2.5 mV. The best code is now
 8, 10 and 7, and the project's row trim_centre holds it within codes 5 to
 11.
+
+4.5 An operating point that fails outright
+------------------------------------------
+
+At ff, 1.62 V and 125 C (crossings run) code 14 of the trim search lost its
+27 C point. The first ``op`` there found no solution at all and left a plot
+with no node in it, so reading VREF failed, the search's tests on its
+figures failed with it, and neither source stepping nor the transient was
+tried. Fix: after every ``op`` of ``bench/op_search.spice`` the figures
+start at zero before VREF, x and tap0 are read, so a failed ``op`` leaves
+them outside the working region and the next step runs. The same crossing
+then gave all 16 codes at all 13 temperatures.

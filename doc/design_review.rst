@@ -171,7 +171,7 @@ built and what covers it.
      - startup counts kick pulses, held to exactly one at both ramps and
        every corner (row startup_kick_once), and so does restart
        (restart_kick_once); offset_start adds a 10 ms ramp; restart_mismatch
-       settles every one of 30 samples (5.04 us worst).
+       settles every one of 30 samples (5.05 us worst).
    * - RV4
      - The restart bench stepped vdd from 0 in 0.2 ns with pbias preset to
        vdd, which threw pbias to 2.9 to 3.4 V.

@@ -69,7 +69,8 @@ The pins of `lectern_bandgap` are listed below.
 
 ## 3. Results
 
-Every figure below comes from `make signoff` of this revision, which builds
+Every figure below comes from `make signoff` of this revision, run by
+`.ci/run` in a fresh clone, which builds
 the core's GDS and its annotated extraction and then runs the three
 configurations in `signoff/`. The rows that the specification measures on
 the schematic (TC after trim and trim step, the spread on the schematic,
@@ -107,9 +108,9 @@ where it occurs, and the netlist it comes from.
 |---|---|---|---|---|
 | Output noise at 1 kHz | at most 400 nV/rtHz | 303.6 nV/rtHz | slow_cold, 125 C | extracted core |
 | TC after trim, box, -40 to 125 C | at most 50 ppm/C | 6.71 ppm/C | tt | schematic |
-| Spread of VREF before trim, 1 sigma, 30 samples | at most 6 mV | 4.10 mV | tt | extracted core |
+| Spread of VREF before trim, 1 sigma, 30 samples | at most 6 mV | 3.88 mV | tt | extracted core |
 | Spread on the schematic, 1 sigma, 30 samples | at most 6 mV | 3.88 mV | tt | schematic |
-| Spread, stretch | at most 3 mV | 4.10 mV, missed | tt | extracted core |
+| Spread, stretch | at most 3 mV | 3.88 mV, missed | tt | extracted core |
 | PSRR at 1 kHz | at least 45 dB | 53.9 dB | slow_cold | extracted core |
 | Phase margin, 5 pF load | at least 55 deg | 77.6 deg | fast_hot | extracted core |
 | Settling to 1 %, 1 us and 1 ms ramps | at most 100 us | 7.5 us | slow_cold, 1 us | schematic |
@@ -137,8 +138,8 @@ unless the table says otherwise.
 | Start-up kick pulses, 1 us and 1 ms ramps | exactly 1 | 1 | schematic |
 | Restart kick pulses | exactly 1 | 1 | extracted core |
 | Restart, highest node over vdd in the first microsecond | at most 50 mV | 2.5 mV, fast_hot | extracted core |
-| Restart, each of 30 mismatch samples (tt) | at most 100 us | 5.04 us | extracted core |
-| Settling with 1 mV pair offset, 1 and 10 ms ramps, restart | at most 100 us | 13.6 us, slow_cold | extracted core |
+| Restart, each of 30 mismatch samples (tt) | at most 100 us | 5.05 us | extracted core |
+| Settling with 1 mV pair offset, 1 and 10 ms ramps, restart | at most 100 us | 13.9 us, slow_cold | extracted core |
 | PTAT drop across R1 on the core alone | 40 to 80 mV | 44.2 to 76.1 mV | extracted core |
 
 The benches also print figures that no row holds, listed below for the
@@ -153,7 +154,7 @@ three corners (same run, extracted core unless marked).
 | Gain margin (dB) | 19.8 | 25.0 | 12.3 |
 | Loop gain at 1 kHz (dB) | 39.1 | 38.6 | 33.5 |
 | Worst PSRR from 10 Hz to 1 MHz (dB) | 19.0 | 17.9 | 17.8 |
-| Noise at -40 C (nV/rtHz) | 248.2 | 263.2 | 233.5 |
+| Noise at -40 C (nV/rtHz) | 248.2 | 263.2 | 233.8 |
 | Noise at 27 C (nV/rtHz) | 264.6 | 279.0 | 250.4 |
 | Noise at 125 C (nV/rtHz) | 289.3 | 303.6 | 274.3 |
 | Best trim code (schematic) | 8 | 10 | 7 |
@@ -182,8 +183,8 @@ w 25, l 4) shares one strip in the order ABBA BAAB with two dummies at each
 end. The mirror is four strips, M3 M4 M4 M3. `signoff run
 signoff/lbg_core.toml` takes about 10 s: zero errors in the KLayout and
 Magic decks, an LVS match of 227 devices and 20 ports, and 2965 fF of
-extracted wiring. The whole `make signoff`, with both planted faults, took
-4 min 54 s on 8 cores.
+extracted wiring. The whole `.ci/run` of this revision, in a fresh clone with both planted
+faults, took 4 min 25 s on 8 cores.
 
 Where the specification's ranges cross beyond the three sign-off corners,
 `make crossings` runs each block's shortest bench once. It is not part of
