@@ -116,12 +116,14 @@ and the results mark them as information.
 
 .. include:: crossings_results.rst
 
-4. Failures of the recorded run
-===============================
+4. Failures and mends
+=====================
 
-The run recorded in section 3 failed in two ways, both mended after it.
-Its record is left as it was made, and ``make crossings`` has not been
-repeated whole since the mends.
+The table lists every failure that a crossings run met and its mend. The
+first run, with the start-up of that time, is not recorded in section 3.
+Section 3 records the second run, whose restart rows were run again at all
+six crossings after the restart bench's mend. Its trim row at
+fast_hot_low_vdd is left as it was made.
 
 .. list-table::
    :header-rows: 1
@@ -131,12 +133,20 @@ repeated whole since the mends.
      - Failure
      - Mend
      - Run after the mend
+   * - fast_hot_low_vdd (first run)
+     - supply
+     - VREF ended at 1.76 V, above the supply. The start-up's divider node
+       between two res_xhigh_po bodies had gone to 4736 V in the transient.
+     - The start-up's resistors are res_high_po (design notes 3.9).
+     - Section 3: idd_ua 47.9 uA, VREF settled, every bench met.
    * - fast_hot_low_vdd
      - trim
-     - Code 14 lost its 27 C point: the first operating point failed
-       outright, the search read no node and skipped its fallbacks.
+     - Code 14 lost its 27 C point. The first operating point there was a
+       false root of lbg_bias's RB string (VREF 2.46 V), source stepping
+       then failed outright, the search read no node and skipped its
+       transient fallback.
      - ``bench/op_search.spice`` starts each figure at zero after an op,
-       so an op that fails outright falls through to source stepping
+       so an op that fails outright falls through to the next step
        (design notes 4.5).
      - ``signoff sim bench/crossings_schematic.toml trim --corner
        fast_hot_low_vdd``: tc 5.14 ppm/C, best code 7, steps 2.60 to
@@ -146,5 +156,5 @@ repeated whole since the mends.
      - restart_node_peak was not measured: a node over vdd by 1.26 to
        1.47 mV looked to sign-off like a figure missing its unit's prefix.
      - The restart bench lists node_over_vdd_1us_mv in as_printed.
-     - Not re-run at these crossings. The sign-off corners print 1.4 to
-       2.5 mV (README section 3.3).
+     - Section 3, all six crossings: 1.26 to 2.69 mV, one kick, settled in
+       3.6 to 7.9 us, all rows met.
