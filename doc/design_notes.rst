@@ -86,6 +86,18 @@ one-finger copies of the diode's unit.
 The start-up's first pull-up (w 0.42, l 20) stopped ngspice at the ss
 corner with "Pclm is not positive" in the selected bin. Fix: w 2, l 4.
 
+1.5 A false root of the corrected tap string
+--------------------------------------------
+
+With the correction in place, code 10 read 1.7 mV high at 27 C and code 14
+above code 15. The segments below the closed switch carry no current, and
+Newton left them at -3484 and -6970 V: far out on the card's voltage
+coefficient the body's resistance turns negative, and there its current
+cancels the correction's, a solution the bare body does not have. Fix: the
+nodeset file starts every tap node at 1.2 V, the operating-point search
+treats tap0 outside 0.5 to 1.5 V as outside the working region, and the
+trim search refuses any point with tap0 there.
+
 2. Core and amplifier
 =====================
 
@@ -343,18 +355,6 @@ Fix: the restart bench holds its step to 0.1 us, and its record is 150 us,
 which still shows a miss of the 100 us limit. All 30 samples then fired
 once and settled in 4.4 to 5.0 us.
 
-1.5 A false root of the corrected tap string
---------------------------------------------
-
-With the correction in place, code 10 read 1.7 mV high at 27 C and code 14
-above code 15. The segments below the closed switch carry no current, and
-Newton left them at -3484 and -6970 V: far out on the card's voltage
-coefficient the body's resistance turns negative, and there its current
-cancels the correction's, a solution the bare body does not have. Fix: the
-nodeset file starts every tap node at 1.2 V, the operating-point search
-treats tap0 outside 0.5 to 1.5 V as outside the working region, and the
-trim search refuses any point with tap0 there.
-
 4. Trim
 =======
 
@@ -412,3 +412,23 @@ tried. Fix: after every ``op`` of ``bench/op_search.spice`` the figures
 start at zero before VREF, x and tap0 are read, so a failed ``op`` leaves
 them outside the working region and the next step runs. The same crossing
 then gave all 16 codes at all 13 temperatures.
+
+5. Drawn core
+=============
+
+5.1 Pair fingers too wide for the latch-up rule
+-----------------------------------------------
+
+The pair was first drawn as 20 fingers of w 50 um a side. Magic's full
+rules found 37 errors of LU.3, which needs every p-diffusion within 15 um
+of an n-tap, on the strip alone. Fix: 40 fingers of w 25 um a side, the
+same 1000 um and L 4 um, with an n-tap ring around the strip.
+
+5.2 The extraction needed the netlist it writes
+-----------------------------------------------
+
+In a clean clone ``signoff extract signoff/lbg_core.toml`` stopped, because
+that configuration signs off on the annotated netlist, which the
+annotation writes from the extraction. Fix: the extraction runs from
+``layout/extract.toml``, the same library without the annotated netlist,
+and ``make extract`` annotates its result.

@@ -184,7 +184,7 @@ end. The mirror is four strips, M3 M4 M4 M3. `signoff run
 signoff/lbg_core.toml` takes about 10 s: zero errors in the KLayout and
 Magic decks, an LVS match of 227 devices and 20 ports, and 2965 fF of
 extracted wiring. The whole `.ci/run` of this revision, in a fresh clone with both planted
-faults, took 4 min 25 s on 8 cores.
+faults, took about 4 min on 8 cores (3 min 52 s and 4 min 25 s in two runs).
 
 Where the specification's ranges cross beyond the three sign-off corners,
 `make crossings` runs each block's shortest bench once. It is not part of
