@@ -15,6 +15,9 @@ Rsup  sup  vdd  1
 
 if vref_op > 1.1 & vref_op < 1.3
   ac dec 20 10 10meg
+  set wr_singlescale
+  set wr_vecnames
+  wrdata psrr_spectrum.dat vdb(vref)
   meas ac vref_db find vdb(vref) at=1k
   meas ac worst_db max vdb(vref) from=10 to=1meg
   let psrr_1k_db = -vref_db
