@@ -8,8 +8,8 @@ CORE      := signoff/lbg_core.toml
 CONFIGS   := $(CORE) $(CONFIG) $(SCHEMATIC)
 CORNER    ?= tt
 PYTHON    ?= python3
-BENCHES   := dc noise psrr loop restart restart_mismatch offset_start mismatch lde placement
-SCHEMATIC_BENCHES := supply startup mismatch_schematic trim
+BENCHES   := dc noise psrr loop restart restart_mismatch offset_start mismatch lde placement model
+SCHEMATIC_BENCHES := supply startup mismatch_schematic trim dip
 
 .PHONY: all setup main test signoff plots lock pending clean layout extract core_alone crossings \
         $(BENCHES) $(SCHEMATIC_BENCHES)
@@ -26,7 +26,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 # every configuration, each to its verdict, then the worst exit status
-signoff: extract
+signoff: extract flow
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # drawn core, then its extraction with the fingers' sa and sb
@@ -37,9 +37,15 @@ extract: layout
 	signoff extract layout/extract.toml lbg_core
 	$(PYTHON) layout/annotate.py
 
-# datasheet curves, from the files of the last sign-off run
+# datasheet curves and the layout picture, from the last sign-off run
 plots:
+	$(PYTHON) layout/render.py
 	$(PYTHON) doc/plots.py
+
+# datasheet and README figures, from the last sign-off run
+.PHONY: figures
+figures:
+	$(PYTHON) doc/figures.py
 
 # one bench at one corner, for example: make noise CORNER=slow_cold
 $(BENCHES): extract
@@ -54,6 +60,22 @@ core_alone: extract
 # shortest benches at the crossings of the ranges, outside CI
 crossings: extract
 	$(PYTHON) bench/crossings.py
+
+# trim decoder through the stock flow, then its SPICE from the routed netlist
+# into build/flow, which sign-off compares with the committed circuit file
+.PHONY: flow trim_netlist logic
+FLOW_NETLIST := build/flow/results/sky130hd/lbg_trim_decoder/base/6_final.v
+
+flow:
+	$(PYTHON) flow/run.py build/flow
+	$(PYTHON) circuit/lbg_trim.py $(FLOW_NETLIST) --output build/flow/lbg_trim.spice
+
+# renew the committed decoder after a change of the RTL or the flow
+trim_netlist: flow
+	$(PYTHON) circuit/lbg_trim.py $(FLOW_NETLIST) --output circuit/lbg_trim.spice
+
+logic:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # refresh the project's copy of the locked limits
 lock:

@@ -23,10 +23,6 @@ The cause is the body's value, an expression of its own voltage, which
 ngspice turns into a behavioural source: the ``.model resbody`` coefficients
 and the thermal noise are not applied to it. Only the heads keep both.
 
-The cause is the body's value, an expression of its own voltage, which
-ngspice turns into a behavioural source: the ``.model resbody`` coefficients
-and the thermal noise are not applied to it. Only the heads keep both.
-
 Fix: every run adds a correction beside each body, written by
 ``lbg/resistor.py`` from the very netlist it simulates. A plain resistor of
 the card's nominal body value, with the body's tc1, tc2 and tnom, sits
@@ -432,3 +428,74 @@ that configuration signs off on the annotated netlist, which the
 annotation writes from the extraction. Fix: the extraction runs from
 ``layout/extract.toml``, the same library without the annotated netlist,
 and ``make extract`` annotates its result.
+
+6. Model
+========
+
+6.1 VBE away from the core's current path
+-----------------------------------------
+
+The model first fitted VBE(T) = VG0 - (T/T0)(VG0 - VBE0) - eta VT ln(T/T0)
+with one ideality at a fixed current. It missed the Q1 and Q8 cells'
+simulated VBE by 0.3 to 0.7 mV, because the W0p68L0p68 devices reach their
+high-injection knee at a few microamps and the card's NF drifts with
+temperature. The error in VBE1 - VBE8 was about 0.5 mV, several trim codes
+at VREF. Fix: the cells are simulated along the core's own current, which
+rises with temperature over the resistors' coefficient (about 3.4 to 9 uA),
+at two currents 1.5 times apart, and the fit carries a (T - T0)^2 term and
+an ideality that follows temperature. The residual is about 40 uV. VG0 and
+eta then lose their physical values and are only fit parameters.
+
+6.2 The amplifier's own offset drifts with temperature
+------------------------------------------------------
+
+With node a held exactly at node b, the model put the centre code at 6 (tt)
+and 3 (fast_hot) on the schematic, where the trim search found 8 and 7.
+The whole reference shows node a minus node b moving from -0.22 to
++0.32 mV over -40 to 125 C at tt on the extracted core. The loop's offset
+gain of about 10.4 makes that 5.6 mV at VREF, about 23 ppm/C before trim,
+against the plan's budget of 5 ppm/C. Fix in the model: a block run of the
+core's pair, mirror and degeneration with lbg_amp, lbg_bias and
+lbg_startup as drawn, node a held and node b fed from vref through a
+divider of the kit's units, measures the offset over temperature. It agrees
+with the whole reference within 10 uV, and the model's TC at code 8 is then
+7.1 ppm/C against the transistors' 6.7 ppm/C at tt. The circuit is
+unchanged, because the trim takes the drift out (tc_trimmed 6.7 ppm/C).
+
+6.3 Pair noise at a fixed current
+---------------------------------
+
+The pair's and mirror's block runs were first biased at 5 uA a side. At
+fast_hot the tail gives 15.9 uA, so the model read 1.63 dB above the
+transistors there. Fix: the blocks run at half the tail current that
+lbg_bias and the tail device give at the same corner (4.96 uA at tt,
+7.95 uA at fast_hot). The model now agrees within 0.2 dB at all three
+corners.
+
+6.4 An operating point that failed at a cold corner
+---------------------------------------------------
+
+While the model's best code was 7, the model bench's run of the whole
+reference at code 7 on the extracted core at slow_cold found no operating
+point at 27 C: Newton stopped at a singular matrix on a pnp emitter, and
+the transient operating point stopped with its time step too small. The
+bench failed, as it must. With the model's VBE and offset corrected the
+best code there is 10, which solves, so the case is no longer run. It is
+not mended and would fail the bench again if the best code returned to 7.
+
+7. Trim logic
+=============
+
+7.1 Core too small for the power grid
+-------------------------------------
+
+A core of 30 um stopped the stock flow's pdngen (PDN-0185), because the
+platform's met5 straps need about 29 um of core. Fix: a 50 um die with a
+40 um core, 37 % used by the decoder's 37 cells.
+
+7.2 Slow Liberty corner
+-----------------------
+
+At 1.60 V the sky130_fd_sc_hd cells are slower at -40 C than at 100 C
+(0.73 against 1.00 ns of setup slack on the routed netlist). The flow's slow
+corner is therefore ss_n40C_1v60, and the fast corner ff_n40C_1v95.

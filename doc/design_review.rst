@@ -98,7 +98,8 @@ test or run that covers it.
        coefficient and 4kTR (RV1), and code 8 is centred with them.
      - tests/test_kit_resistor.py shows the bare kit's loss;
        tests/test_resistor_correction.py the corrected resistor. The
-       model's trim yield stands in ``signoff/pending``.
+       model bench prints the silicon centre code, held to codes 5 to 11
+       on the schematic (row model_centre_code), and the trim yield.
    * - SR1
      - The start-up drove only pbias. With the pair's offset making node B
        look high while VREF is near 0.4 V, x rises, M6 sinks M7's current

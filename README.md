@@ -69,18 +69,19 @@ The pins of `lectern_bandgap` are listed below.
 
 ## 3. Results
 
+The integrator's datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
 Every figure below comes from `make signoff` of this revision, run by
-`.ci/run` in a fresh clone, which builds
-the core's GDS and its annotated extraction and then runs the three
-configurations in `signoff/`. The rows that the specification measures on
-the schematic (TC after trim and trim step, the spread on the schematic,
-settling and supply current) run in `lectern_bandgap_schematic`, whose
-core is the schematic. Every other row runs in `lectern_bandgap` on the
-drawn core as Magic extracts it, with each finger's sa and sb added by
-`layout/annotate.py`, and the other four blocks as schematics. The run
-ends SIGNOFF PASS for `lbg_core` and `lectern_bandgap_schematic`, and
-SIGNOFF OPEN for `lectern_bandgap`, whose open rows (the model, the
-decoder logic and its flow, not built yet) stand in `signoff/pending`.
+`.ci/run` in a fresh clone, which builds the core's GDS and its annotated
+extraction, takes the trim decoder through the stock OpenROAD flow, and
+then runs the three configurations in `signoff/`. The rows that the
+specification measures on the schematic (TC after trim and trim step, the
+spread on the schematic, settling and supply current) run in
+`lectern_bandgap_schematic`, whose core is the schematic. Every other row
+runs in `lectern_bandgap` on the drawn core as Magic extracts it, with each
+finger's sa and sb added by `layout/annotate.py`, and the other four blocks
+as schematics. The verdicts of the run head the tables below, and what is
+still unmet stands in `signoff/pending`.
 
 ### 3.1 Resistor bodies
 
@@ -104,60 +105,75 @@ correction.
 The table gives each row, its limit, the worst figure over the corners and
 where it occurs, and the netlist it comes from.
 
+<!-- figures: specification, written by doc/figures.py -->
+doc/figures.py wrote these figures from the sign-off run in build/signoff, whose reports give the verdicts lectern_bandgap FAIL, lectern_bandgap_schematic PASS and lbg_core PASS.
+
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Output noise at 1 kHz | at most 400 nV/rtHz | 303.6 nV/rtHz | slow_cold, 125 C | extracted core |
-| TC after trim, box, -40 to 125 C | at most 50 ppm/C | 6.71 ppm/C | tt | schematic |
-| Spread of VREF before trim, 1 sigma, 30 samples | at most 6 mV | 3.88 mV | tt | extracted core |
-| Spread on the schematic, 1 sigma, 30 samples | at most 6 mV | 3.88 mV | tt | schematic |
-| Spread, stretch | at most 3 mV | 3.88 mV, missed | tt | extracted core |
-| PSRR at 1 kHz | at least 45 dB | 53.9 dB | slow_cold | extracted core |
-| Phase margin, 5 pF load | at least 55 deg | 77.6 deg | fast_hot | extracted core |
-| Settling to 1 %, 1 us and 1 ms ramps | at most 100 us | 7.5 us | slow_cold, 1 us | schematic |
-| Restart from the zero state | at most 100 us | 7.9 us | slow_cold | extracted core |
-| Supply current | at most 50 uA | 30.5 uA | tt | schematic |
-| VREF at code 8, typical | 1.17 to 1.23 V | 1.1920 V | tt | extracted core |
-| VREF at code 8, corners | 1.14 to 1.26 V | 1.1920 to 1.1948 V | tt, fast_hot | extracted core |
-| Mean trim step at 27 C | 2.5 to 3.5 mV | 2.759 mV | slow_cold | schematic |
-| Largest alpha difference of paired devices | at most 2 % | 0 % | geometry | layout script |
-| VREF with the placement netlist | 1.17 to 1.23 V | 1.1921 V | tt | placement netlist |
-| 0.1 to 10 Hz noise, stretch | at most 20 uVrms | not built | | model |
-| Model noise against transistors | at most 1.5 dB | not built | | model |
-| Decoder logic and flow rows | | not built | | logic |
+| Output noise density at 1 kHz, 5 pF load (noise_1k) | at most 400 nV/rtHz | 303.6 nV/rtHz | slow_cold, 125 C | extracted core, lectern_bandgap |
+| 1-sigma spread of Vref before trim, mismatch at typical (vref_sigma) | at most 6 mV | 4.099 mV | tt, sigma of 30 samples | extracted core, lectern_bandgap |
+| PSRR at 1 kHz (psrr_1k) | at least 45 dB | 53.89 dB | slow_cold | extracted core, lectern_bandgap |
+| Error loop phase margin with the 5 pF load (phase_margin) | at least 55 deg | 77.61 deg | fast_hot | extracted core, lectern_bandgap |
+| 0.1 to 10 Hz output noise, model estimate from .noise (noise_lf) | at most 20 uVrms | not measured (stretch) |  | model, lectern_bandgap |
+| 1-sigma spread of Vref before trim, stretch (vref_sigma_stretch) | at most 3 mV | 4.099 mV, missed (stretch) | tt, sigma of 30 samples | extracted core, lectern_bandgap |
+| Vref at the middle trim code, typical (vref_typical) | 1.17 to 1.23 V | 1.192 V | tt | extracted core, lectern_bandgap |
+| Vref at the middle trim code (vref_corners) | 1.14 to 1.26 V | 1.192 V | tt | extracted core, lectern_bandgap |
+| Start-up from the zero-current state with the supply already up (restart) | at most 100 us | 7.867 us | slow_cold | extracted core, lectern_bandgap |
+| Largest alpha difference between paired devices of the drawn core (lde_alpha) | at most 2 % | 0 % | tt | layout script, lectern_bandgap |
+| Vref with the placement netlist, SA and SB annotated, before routing (placement_vref) | 1.17 to 1.23 V | 1.1921 V | tt | placement netlist, lectern_bandgap |
+| Model against transistors, noise density at 1 kHz (model_noise) | at most 1.5 dB | not measured: there is no [[bench]] named model yet |  | model, lectern_bandgap |
+| Trim yield, 1000 model samples (trim_yield) | no limit | not measured (stretch) |  | model, lectern_bandgap |
+| Self-checking bench of the trim decoder (logic_failures) | at most 0 | not measured: there is no [[bench]] named logic yet |  | logic bench, lectern_bandgap |
+| Unknown outputs after power-up in the reset test (logic_unknown) | at most 0 | not measured: there is no [[bench]] named logic yet |  | logic bench, lectern_bandgap |
+| Routing violations of the decoder's stock flow (flow_violations) | at most 0 | not measured: there is no [[bench]] named flow yet |  | flow, lectern_bandgap |
+| Worst setup slack, slow and fast Liberty, 5 % derate (flow_setup_slack) | at least 0 ns | not measured: there is no [[bench]] named flow yet |  | flow, lectern_bandgap |
+| Worst hold slack, slow and fast Liberty, 5 % derate (flow_hold_slack) | at least 0 ns | not measured: there is no [[bench]] named flow yet |  | flow, lectern_bandgap |
+| Temperature coefficient after trim, box method, -40 to 125 C (tc_trimmed) | at most 50 ppm/C | 6.705 ppm/C | tt | schematic, lectern_bandgap_schematic |
+| 1-sigma spread of Vref before trim, schematic core, mismatch at typical (vref_sigma_schematic) | at most 6 mV | 3.876 mV | tt, sigma of 30 samples | schematic, lectern_bandgap_schematic |
+| Settling to 1 % after the supply reaches its final value, 1 us and 1 ms ramps (settle) | at most 100 us | 7.517 us | slow_cold, 1 us ramp | schematic, lectern_bandgap_schematic |
+| Supply current (supply_current) | at most 50 uA | 30.55 uA | tt | schematic, lectern_bandgap_schematic |
+| Mean trim step over the 16 codes (trim_step) | 2.5 to 3.5 mV | 2.759 mV | slow_cold | schematic, lectern_bandgap_schematic |
+<!-- end of figures -->
 
 ### 3.3 Rows of the project's own
 
 The project holds these figures to limits of its own, at every corner
 unless the table says otherwise.
 
-| Row | Limit | Worst | Source |
-|---|---|---|---|
-| Best trim code (trim_centre) | codes 5 to 11 | 7 to 10 | schematic |
-| Least of the 15 steps | at least 2.5 mV | 2.561 mV, slow_cold | schematic |
-| Largest of the 15 steps | at most 3.5 mV | 3.043 mV, fast_hot | schematic |
-| Start-up kick pulses, 1 us and 1 ms ramps | exactly 1 | 1 | schematic |
-| Restart kick pulses | exactly 1 | 1 | extracted core |
-| Restart, highest node over vdd in the first microsecond | at most 50 mV | 2.5 mV, fast_hot | extracted core |
-| Restart, each of 30 mismatch samples (tt) | at most 100 us | 5.05 us | extracted core |
-| Settling with 1 mV pair offset, 1 and 10 ms ramps, restart | at most 100 us | 13.9 us, slow_cold | extracted core |
-| PTAT drop across R1 on the core alone | 40 to 80 mV | 44.2 to 76.1 mV | extracted core |
+<!-- figures: own, written by doc/figures.py -->
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Settling with 1 mV of pair offset of either sign, 1 ms and 10 ms ramps and restart from 0.3 V with M6 on (settle_offset) | at most 100 us | 13.55 us | slow_cold | extracted core, lectern_bandgap |
+| Start-up from the zero-current state, every one of 30 mismatch samples (restart_mismatch) | at most 100 us | 5.041 us | tt, sample 6 | extracted core, lectern_bandgap |
+| Highest node over vdd in the first microsecond of the restart, a check of its initial state (restart_node_peak) | at most 50 mV | 2.548 mV | fast_hot | extracted core, lectern_bandgap |
+| Start-up kick pulses in the restart from the zero-current state: exactly one (restart_kick_once) | exactly 1 | 1 | tt | extracted core, lectern_bandgap |
+| Best trim code, so mismatch of 3 sigma (about five codes) stays within the range (trim_centre) | 5 to 11 | 10 | slow_cold | schematic, lectern_bandgap_schematic |
+| Smallest of the 15 successive trim steps, VREF rising with the code (trim_step_least) | at least 2.5 mV | 2.561 mV | slow_cold | schematic, lectern_bandgap_schematic |
+| Largest of the 15 successive trim steps (trim_step_most) | at most 3.5 mV | 3.043 mV | fast_hot | schematic, lectern_bandgap_schematic |
+| Start-up kick pulses after a 1 us and a 1 ms supply ramp: exactly one (startup_kick_once) | exactly 1 | 1 | tt, 1 us ramp | schematic, lectern_bandgap_schematic |
+| Settling to 1 % after a 10 us supply dip to 1.0 V (dip_settle) | at most 100 us | not measured: not in this run |  | schematic, lectern_bandgap_schematic |
+| PTAT drop across R1 on the core alone, vref held at 1.2069 V, code 8 (core_dvbe) | 40 to 80 mV | 76.07 mV | fast_hot | extracted core alone, lbg_core |
+<!-- end of figures -->
 
 The benches also print figures that no row holds, listed below for the
 three corners (same run, extracted core unless marked).
 
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| Pair drain-source, M1 / M2 (V) | 0.616 / 0.612 | 0.878 / 0.850 | 0.272 / 0.306 |
-| Tail drain-source (V) | 0.663 | 0.181 | 1.237 |
-| x (V) | 0.526 | 0.589 | 0.437 |
-| Unity-gain frequency (kHz) | 185 | 126 | 247 |
-| Gain margin (dB) | 19.8 | 25.0 | 12.3 |
-| Loop gain at 1 kHz (dB) | 39.1 | 38.6 | 33.5 |
-| Worst PSRR from 10 Hz to 1 MHz (dB) | 19.0 | 17.9 | 17.8 |
-| Noise at -40 C (nV/rtHz) | 248.2 | 263.2 | 233.8 |
-| Noise at 27 C (nV/rtHz) | 264.6 | 279.0 | 250.4 |
-| Noise at 125 C (nV/rtHz) | 289.3 | 303.6 | 274.3 |
-| Best trim code (schematic) | 8 | 10 | 7 |
+<!-- figures: other, written by doc/figures.py -->
+| Figure | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|
+| Pair drain-source, M1 (node B) (V) | 0.6159 | 0.8784 | 0.2716 | extracted core, lectern_bandgap |
+| Pair drain-source, M2 (node A) (V) | 0.6118 | 0.8503 | 0.3056 | extracted core, lectern_bandgap |
+| Tail drain-source (V) | 0.6626 | 0.1807 | 1.237 | extracted core, lectern_bandgap |
+| First-stage output x (V) | 0.5256 | 0.589 | 0.4372 | extracted core, lectern_bandgap |
+| Unity-gain frequency (kHz) | 185.2 | 126.5 | 247.1 | extracted core, lectern_bandgap |
+| Gain margin (dB) | 19.85 | 24.98 | 12.29 | extracted core, lectern_bandgap |
+| Loop gain at 1 kHz (dB) | 39.14 | 38.63 | 33.46 | extracted core, lectern_bandgap |
+| Worst PSRR from 10 Hz to 1 MHz (dB) | 19.03 | 17.87 | 17.79 | extracted core, lectern_bandgap |
+| Supply current, settled (uA) | not measured | not measured | not measured | schematic, lectern_bandgap_schematic |
+| Lowest VREF in a dip to 1.0 V (V) | not measured | not measured | not measured | schematic, lectern_bandgap_schematic |
+| Closed trim switch at -40 C, code 8 (Ohm) | 143.9 | 167.6 | 127.9 | schematic, lectern_bandgap_schematic |
+| Closed trim switch at 125 C, code 8 (Ohm) | 187.7 | 206.6 | 173.2 | schematic, lectern_bandgap_schematic |
+<!-- end of figures -->
 
 The noise bench groups its five largest contributors
 by schematic element, each string of units as one. On the schematic core at
@@ -169,9 +185,39 @@ single extracted units and fingers. The placement netlist moves VREF by
 0.16 mV against the same core without stress terms, and the extraction by
 -0.07 mV against the placement (placement bench at tt).
 
-Figure `doc/vref_temperature.png` shows VREF over temperature at five
-codes and `doc/startup.png` the start-up from a 1 us ramp, both at tt on
-the schematic from the same run (`make plots`).
+The datasheet's curves (VREF over temperature at five codes, the noise
+density of the model and of the transistors, PSRR over frequency, the
+start-up, the supply dip and the layout) are drawn by `make plots` from
+the files of the same run.
+
+### 3.5 Model
+
+`model/lbg_model.py` computes VREF over temperature and code from the loop
+equation, the spread before trim as the root-sum-square of the pair,
+mirror, pnp and resistor terms through their gains, and the output noise as
+the sum of each source's density through its gain. The bench `model`
+(`bench/model.py`) takes every parameter from block simulations at the same
+corner: the Q1 and Q8 cells' VBE over temperature along the core's current,
+a ratio unit and a tap segment over temperature, the closed trim switch, the
+pair's and mirror's noise and gm at the tail current that lbg_bias gives,
+and the amplifier's systematic offset over temperature. Unit and device
+counts are read from the netlist simulated, so the extracted core and any
+slip in a circuit file reach the model. The bench also runs the whole
+reference at the same corner for the transistors' noise and VREF, and
+prints both side by side. The 0.1 to 10 Hz noise is an estimate from the
+model's `.noise`-derived density.
+
+### 3.6 Trim logic
+
+The decoder `lbg_trim_decoder` (`rtl/lbg_trim_decoder.sv`) turns trim[3:0]
+into 16 active-low selects. `tb/lbg_trim_decoder_tb.sv` tries every code
+against a model of its own and starts each code from unknown inputs, and
+the bench `logic` runs it in Icarus. `flow/run.py` takes the decoder
+through the stock OpenROAD flow for sky130hd with a virtual clock, slow
+and fast Liberty and a 5 % derate, and times the routed netlist with
+OpenSTA one corner at a time (bench `flow`). `circuit/lbg_trim.py` writes
+lbg_trim's decoder from the routed netlist (`make trim_netlist`), and the
+sign-off run compares the committed file with the one just built.
 
 ### 3.4 The drawn core
 
@@ -183,9 +229,7 @@ w 25, l 4) shares one strip in the order ABBA BAAB with two dummies at each
 end. The mirror is four strips, M3 M4 M4 M3. `signoff run
 signoff/lbg_core.toml` takes about 10 s: zero errors in the KLayout and
 Magic decks, an LVS match of 227 devices and 20 ports, and 2965 fF of
-extracted wiring. The whole `.ci/run` of this revision, in a fresh clone with both planted
-faults, took about 4 min on 8 cores (3 min 52 s and 4 min 25 s in two runs).
-
+extracted wiring. 
 Where the specification's ranges cross beyond the three sign-off corners,
 `make crossings` runs each block's shortest bench once. It is not part of
 CI. Its results, failures too, are in `doc/crossings.rst`.
@@ -202,7 +246,7 @@ sign-off run:
 
     make test
 
-`make signoff` builds the core and runs every configuration, and
+`make signoff` builds the core and the decoder and runs every configuration, and
 `make BENCH CORNER=NAME` runs one bench at one corner (for example
 `make noise CORNER=slow_cold`), in the configuration that holds it. The
 corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high)
@@ -211,8 +255,9 @@ core into `build/layout/`, and `make extract` extracts and annotates it.
 
 ## 5. Tools
 
-The project needs ngspice 45, Magic and netgen, the sky130A kit under
-`$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt` (klayout
+The project needs ngspice 45, Magic and netgen, Icarus Verilog, Yosys,
+OpenROAD with OpenSTA and OpenROAD-flow-scripts under `$FLOW_HOME`, the
+sky130A kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt` (klayout
 among them), and `signoff`, the sign-off command of this workplace, which
 runs DRC, LVS and extraction of the drawn core and the benches at every
 corner, and judges each figure against the locked limits in
@@ -232,5 +277,8 @@ The repository holds the following.
 | bench/ | ngspice benches, their runner with the resistor correction (`run.py`), the command benches, and the crossings run |
 | lbg/ | measurements (settling, kick pulses, box TC, trim steps, loop margins, noise contributors) and the resistor correction |
 | signoff/ | the three sign-off configurations, the locked limits, and the pending list |
+| model/ | the Python model of VREF, spread, noise and trim yield |
+| rtl/, tb/ | the trim decoder in SystemVerilog and its Icarus testbench |
+| flow/ | the stock OpenROAD flow's configuration, constraints, script and timing step |
 | tests/ | unit tests, the res_xhigh_po kit checks, test inputs and planted faults |
-| doc/ | design review, design notes, crossings, the datasheet curves with their script (`make plots`) and the layout picture |
+| doc/ | datasheet with its generated figures (`make figures plots`), design review, design notes, crossings, curves and the layout picture |
