@@ -68,10 +68,16 @@ def deck(header, netlist, start):
         initial = ""
     else:
         supply = "vsup  sup  0  {vdd}"
-        analysis = ".tran 20n 400u 0 0.5u uic"
-        # With no current in the core, nodes a and b sit at VREF too.
+        # Without uic every node not held starts from the operating point
+        # with these held, so the tap segments' inner nodes start where the
+        # taps are. With uic they started at zero and the transient's first
+        # point put the string near -90 V, a false root (design note 3.11).
+        analysis = ".tran 20n 400u 0 0.5u"
+        # With no current in the core, nodes a and b and the tap string sit
+        # at VREF too.
+        taps = " ".join(f"v(xdut.tap{k})=0.3" for k in range(16))
         initial = (".ic v(vref)=0.3 v(xdut.xcore.a)=0.3 v(xdut.xcore.b)=0.3 v(xdut.x)=1.0"
-                   " v(xdut.tail)=0 v(xdut.pbias)={vdd}")
+                   f" v(xdut.tail)=0 v(xdut.pbias)={{vdd}}\n.ic {taps}")
     return "\n".join([
         f"lectern_bandgap start-up with offset, {start}",
         f'.include "{header}"',

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -38,6 +39,9 @@ KIT_PFET = "msky130_fd_pr__pfet_01v8_lvt"
 TAP_END = f"v({TOP}.tap0)"
 TAP_END_RANGE = (0.5, 1.5)
 
+# last check of bench/op_search.spice
+TAP_OUTSIDE = "tap_op < 0.5 | tap_op > 1.5"
+
 
 # ----------------------------------------------------------------------------
 # Decks
@@ -51,6 +55,16 @@ def switch_probes(code):
 
 def deck(code, header, netlist, circuit, vdd, probes=()):
     vectors = " ".join(["v(vref)", *probes])
+    commands = op_search_commands()
+    steps = [index for index, line in enumerate(commands) if line.startswith("if ")]
+    stepping, transient = commands[:steps[1]], commands[steps[1]:]
+
+    # Stepping that fails must not run ngspice's own transient, which can
+    # stall for minutes before the reset is tried.
+    stepping = [re.sub(r"^(\s*)optran (\d) (\d) (\d) .*$", r"\1optran \2 \3 \4 0 0 0", line) for line in stepping]
+    if len(steps) != 3 or commands[steps[2]] != f"if {TAP_OUTSIDE}":
+        raise ValueError("bench/op_search.spice no longer holds two stepping steps, the transient and the tap check")
+    outside = commands[steps[0]]
     pins = []
     for bit in (3, 2, 1, 0):
         level = vdd if (code >> bit) & 1 else 0
@@ -85,10 +99,18 @@ def deck(code, header, netlist, circuit, vdd, probes=()):
         "",
         "* One operating point a temperature, searched as in bench/op_search.spice.",
         "* A continued sweep falls into false solutions of the behavioural",
-        "* res_xhigh_po bodies in ngspice's HSPICE mode.",
+        "* res_xhigh_po bodies in ngspice's HSPICE mode. Source stepping runs",
+        "* first from the point before, then after a reset from the nodesets, and",
+        "* only then the transient, which can stall for minutes (design note 4.6).",
         f"foreach temperature {' '.join(f'{temp:g}' for temp in TEMPS)}",
         "  option temp=$temperature",
-        *[f"  {line}" for line in op_search_commands()],
+        *[f"  {line}" for line in stepping],
+        f"  {outside}",
+        "    reset",
+        "    option temp=$temperature",
+        *[f"    {line}" for line in stepping],
+        "  end",
+        *[f"  {line}" for line in transient],
         "  let op_temp = $temperature",
         f"  wrdata code{code:02d}.dat op_temp {vectors}",
         "  unset wr_vecnames",

@@ -94,6 +94,15 @@ nodeset file starts every tap node at 1.2 V, the operating-point search
 treats tap0 outside 0.5 to 1.5 V as outside the working region, and the
 trim search refuses any point with tap0 there.
 
+A correction that scales the body's own current, v / (r(T) g(v)) with g the
+card's voltage coefficient, has no such root. It was tried in every bench:
+it kept the resistance and 4kTR of the one-resistor test, but Newton then
+left the working region more often (the noise bench at tt and -40 C found
+VREF at 1.66 V and its fallback transient hung, and the trim search at
+slow_cold failed at five codes). The correction of this note was kept, and
+the benches start their dead-end strings where they belong (notes 3.11 and
+4.6).
+
 2. Core and amplifier
 =====================
 
@@ -351,6 +360,22 @@ Fix: the restart bench holds its step to 0.1 us, and its record is 150 us,
 which still shows a miss of the 100 us limit. All 30 samples then fired
 once and settled in 4.4 to 5.0 us.
 
+3.11 Tap string at a false root after the decoder changed
+--------------------------------------------------------
+
+Once lbg_trim's decoder came from the stock flow's netlist (37 cells, with
+input and output buffers, against 20 before), the restart at fast_hot cycled
+34 times and never settled, the restart with offset at fast_hot stayed at
+VREF 0.71 V, and one restart_mismatch sample stopped with too small a time
+step. In each, the tap string below the closed switch sat near -90 V, the
+false root of note 1.5, from the first point of the run on. The decoder
+only changed the solver's path. Fix: the restart's zero state also holds
+every tap at 0 V while its operating point is solved, and the restart with
+offset solves its operating point with VREF, nodes a and b and every tap
+held at 0.3 V instead of starting from uic with the taps at zero. Restart at
+fast_hot then settles in 3.8 us with one kick, and the restart with offset
+in 3.4 us. The planted start-up fault still fails settle_offset at tt.
+
 4. Trim
 =======
 
@@ -408,6 +433,24 @@ tried. Fix: after every ``op`` of ``bench/op_search.spice`` the figures
 start at zero before VREF, x and tap0 are read, so a failed ``op`` leaves
 them outside the working region and the next step runs. The same crossing
 then gave all 16 codes at all 13 temperatures.
+
+4.6 Each temperature from the nodesets
+--------------------------------------
+
+With the decoder from the flow, the trim search at slow_cold found tap0 at
+-5996 V at 50 C and code 3 in every step of the operating-point search,
+although the same point solved alone. Each op starts from the solution of
+the temperature before. Resetting the circuit before every temperature
+mended code 3, but code 10 at 20 C then failed both stepping steps from the
+nodesets and its transient stalled beyond the 600 s guard, and code 15 at
+5 C did the same from the point before. In both, the stepping that failed
+went on into ngspice's own transient operating point, which stalled. Fix:
+at each temperature the trim search runs its two stepping steps from the
+point before, then resets the circuit and runs them again from the
+nodesets, all with ngspice's own transient turned off, and only then the
+explicit transient. A reset keeps the run's mismatch draw. Every code then
+solved at all three corners (trim bench, 4 min for the three corners). The
+model bench sweeps the whole reference with the same deck.
 
 5. Drawn core
 =============
@@ -480,8 +523,9 @@ reference at code 7 on the extracted core at slow_cold found no operating
 point at 27 C: Newton stopped at a singular matrix on a pnp emitter, and
 the transient operating point stopped with its time step too small. The
 bench failed, as it must. With the model's VBE and offset corrected the
-best code there is 10, which solves, so the case is no longer run. It is
-not mended and would fail the bench again if the best code returned to 7.
+best code there is 10, which solves, so the case is no longer run. The
+sweep has since gained the reset of note 4.6, which was not tried on this
+case.
 
 7. Trim logic
 =============

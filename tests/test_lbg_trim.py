@@ -18,8 +18,31 @@ PINS = lbg_trim.cell_pins(lbg_trim.CELL_SPICE.read_text())
 DIRECTIONS = lbg_trim.cell_directions(lbg_trim.CELL_VERILOG.read_text())
 
 
+# one slip a case: line of decoder.v, its text, the slip
+SLIPS = {
+    "undriven_select": (135, ".X(select_n[9]));", ".X(net40));"),
+    "floating_input":  (61,  ".D_N(net4),", ".D_N(),"),
+    "unused_trim":     (112, ".A(trim[2]),", ".A(trim[1]),"),
+    "unknown_cell":    (98,  "sky130_fd_sc_hd__or4_4", "sky130_fd_sc_hd__nokit_4"),
+    "two_drivers":     (123, ".X(select_n[8]));", ".X(select_n[0]));"),
+    "constant_input":  (61,  ".D_N(net4),", ".D_N(1'b0),"),
+}
+
+
 def written(name):
     return lbg_trim.write((CASES / name).read_text(), PINS, DIRECTIONS)
+
+
+def slipped(name):
+    lines = (CASES / "decoder.v").read_text().splitlines(keepends=True)
+    if name == "assign":
+        at = max(index for index, line in enumerate(lines) if line.strip() == "endmodule")
+        lines.insert(at, " assign select_n[9] = net20;\n")
+    else:
+        number, text, slip = SLIPS[name]
+        assert text in lines[number - 1]
+        lines[number - 1] = lines[number - 1].replace(text, slip)
+    return "".join(lines)
 
 
 def instance(text, name):
@@ -69,11 +92,18 @@ def test_subcircuit_ports():
     assert ports == ["vdd", "vss", "vref"] + [f"tap{k}" for k in range(16)] + ["trim3", "trim2", "trim1", "trim0"]
 
 
-@pytest.mark.parametrize("name", ["undriven_select.v", "floating_input.v", "unused_trim.v", "unknown_cell.v",
-                                  "two_drivers.v", "constant_input.v", "assign.v"])
+@pytest.mark.parametrize("name", [*SLIPS, "assign"])
 def test_broken_netlist_fails(name):
     with pytest.raises(lbg_trim.NetlistError):
-        written(name)
+        lbg_trim.write(slipped(name), PINS, DIRECTIONS)
+
+
+@pytest.mark.parametrize("name", [*SLIPS, "assign"])
+def test_slip_is_one_line(name):
+    original = (CASES / "decoder.v").read_text().splitlines()
+    changed = slipped(name).splitlines()
+    assert abs(len(changed) - len(original)) <= 1
+    assert changed != original
 
 
 def test_physical_cells_left_out():
