@@ -367,6 +367,10 @@ def judge(run, row):
         if chosen.condition:
             where += f", {condition_label(chosen.condition)}"
         worst_value = (chosen.value, where)
+    elif values:
+        # with no limit, the span over the corners
+        low, high = min(value.value for value in values), max(value.value for value in values)
+        worst_value = (low, "every corner" if low == high else f"the least, {show(low)} to {show(high)} over the corners")
 
     missing = [corner for corner in row.corners if not any(value.corner == corner for value in values)]
     reason = ""

@@ -106,32 +106,32 @@ The table gives each row, its limit, the worst figure over the corners and
 where it occurs, and the netlist it comes from.
 
 <!-- figures: specification, written by doc/figures.py -->
-doc/figures.py wrote these figures from the sign-off run in build/signoff, whose reports give the verdicts lectern_bandgap FAIL, lectern_bandgap_schematic PASS and lbg_core PASS.
+doc/figures.py wrote these figures from the sign-off run in build/signoff, whose reports give the verdicts lectern_bandgap PASS, lectern_bandgap_schematic PASS and lbg_core PASS.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Output noise density at 1 kHz, 5 pF load (noise_1k) | at most 400 nV/rtHz | 303.6 nV/rtHz | slow_cold, 125 C | extracted core, lectern_bandgap |
-| 1-sigma spread of Vref before trim, mismatch at typical (vref_sigma) | at most 6 mV | 4.099 mV | tt, sigma of 30 samples | extracted core, lectern_bandgap |
+| 1-sigma spread of Vref before trim, mismatch at typical (vref_sigma) | at most 6 mV | 4.267 mV | tt, sigma of 30 samples | extracted core, lectern_bandgap |
 | PSRR at 1 kHz (psrr_1k) | at least 45 dB | 53.89 dB | slow_cold | extracted core, lectern_bandgap |
-| Error loop phase margin with the 5 pF load (phase_margin) | at least 55 deg | 77.61 deg | fast_hot | extracted core, lectern_bandgap |
-| 0.1 to 10 Hz output noise, model estimate from .noise (noise_lf) | at most 20 uVrms | not measured (stretch) |  | model, lectern_bandgap |
-| 1-sigma spread of Vref before trim, stretch (vref_sigma_stretch) | at most 3 mV | 4.099 mV, missed (stretch) | tt, sigma of 30 samples | extracted core, lectern_bandgap |
+| Error loop phase margin with the 5 pF load (phase_margin) | at least 55 deg | 77.6 deg | fast_hot | extracted core, lectern_bandgap |
+| 0.1 to 10 Hz output noise, model estimate from .noise (noise_lf) | at most 20 uVrms | 8.457 uVrms, met (stretch) | fast_hot | model, lectern_bandgap |
+| 1-sigma spread of Vref before trim, stretch (vref_sigma_stretch) | at most 3 mV | 4.267 mV, missed (stretch) | tt, sigma of 30 samples | extracted core, lectern_bandgap |
 | Vref at the middle trim code, typical (vref_typical) | 1.17 to 1.23 V | 1.192 V | tt | extracted core, lectern_bandgap |
 | Vref at the middle trim code (vref_corners) | 1.14 to 1.26 V | 1.192 V | tt | extracted core, lectern_bandgap |
-| Start-up from the zero-current state with the supply already up (restart) | at most 100 us | 7.867 us | slow_cold | extracted core, lectern_bandgap |
+| Start-up from the zero-current state with the supply already up (restart) | at most 100 us | 7.603 us | slow_cold | extracted core, lectern_bandgap |
 | Largest alpha difference between paired devices of the drawn core (lde_alpha) | at most 2 % | 0 % | tt | layout script, lectern_bandgap |
 | Vref with the placement netlist, SA and SB annotated, before routing (placement_vref) | 1.17 to 1.23 V | 1.1921 V | tt | placement netlist, lectern_bandgap |
-| Model against transistors, noise density at 1 kHz (model_noise) | at most 1.5 dB | not measured: there is no [[bench]] named model yet |  | model, lectern_bandgap |
-| Trim yield, 1000 model samples (trim_yield) | no limit | not measured (stretch) |  | model, lectern_bandgap |
-| Self-checking bench of the trim decoder (logic_failures) | at most 0 | not measured: there is no [[bench]] named logic yet |  | logic bench, lectern_bandgap |
-| Unknown outputs after power-up in the reset test (logic_unknown) | at most 0 | not measured: there is no [[bench]] named logic yet |  | logic bench, lectern_bandgap |
-| Routing violations of the decoder's stock flow (flow_violations) | at most 0 | not measured: there is no [[bench]] named flow yet |  | flow, lectern_bandgap |
-| Worst setup slack, slow and fast Liberty, 5 % derate (flow_setup_slack) | at least 0 ns | not measured: there is no [[bench]] named flow yet |  | flow, lectern_bandgap |
-| Worst hold slack, slow and fast Liberty, 5 % derate (flow_hold_slack) | at least 0 ns | not measured: there is no [[bench]] named flow yet |  | flow, lectern_bandgap |
+| Model against transistors, noise density at 1 kHz (model_noise) | at most 1.5 dB | 0.1187 dB | tt | model, lectern_bandgap |
+| Trim yield, 1000 model samples (trim_yield) | no limit | 100 %, printed, no limit (stretch) | every corner | model, lectern_bandgap |
+| Self-checking bench of the trim decoder (logic_failures) | at most 0 | 0 | tt | logic bench, lectern_bandgap |
+| Unknown outputs after power-up in the reset test (logic_unknown) | at most 0 | 0 | tt | logic bench, lectern_bandgap |
+| Routing violations of the decoder's stock flow (flow_violations) | at most 0 | 0 | tt | flow, lectern_bandgap |
+| Worst setup slack, slow and fast Liberty, 5 % derate (flow_setup_slack) | at least 0 ns | 0.7332 ns | tt | flow, lectern_bandgap |
+| Worst hold slack, slow and fast Liberty, 5 % derate (flow_hold_slack) | at least 0 ns | 6.565 ns | tt | flow, lectern_bandgap |
 | Temperature coefficient after trim, box method, -40 to 125 C (tc_trimmed) | at most 50 ppm/C | 6.705 ppm/C | tt | schematic, lectern_bandgap_schematic |
-| 1-sigma spread of Vref before trim, schematic core, mismatch at typical (vref_sigma_schematic) | at most 6 mV | 3.876 mV | tt, sigma of 30 samples | schematic, lectern_bandgap_schematic |
-| Settling to 1 % after the supply reaches its final value, 1 us and 1 ms ramps (settle) | at most 100 us | 7.517 us | slow_cold, 1 us ramp | schematic, lectern_bandgap_schematic |
-| Supply current (supply_current) | at most 50 uA | 30.55 uA | tt | schematic, lectern_bandgap_schematic |
+| 1-sigma spread of Vref before trim, schematic core, mismatch at typical (vref_sigma_schematic) | at most 6 mV | 3.93 mV | tt, sigma of 30 samples | schematic, lectern_bandgap_schematic |
+| Settling to 1 % after the supply reaches its final value, 1 us and 1 ms ramps (settle) | at most 100 us | 7.451 us | slow_cold, 1 us ramp | schematic, lectern_bandgap_schematic |
+| Supply current (supply_current) | at most 50 uA | 30.81 uA | tt | schematic, lectern_bandgap_schematic |
 | Mean trim step over the 16 codes (trim_step) | 2.5 to 3.5 mV | 2.759 mV | slow_cold | schematic, lectern_bandgap_schematic |
 <!-- end of figures -->
 
@@ -143,15 +143,16 @@ unless the table says otherwise.
 <!-- figures: own, written by doc/figures.py -->
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Settling with 1 mV of pair offset of either sign, 1 ms and 10 ms ramps and restart from 0.3 V with M6 on (settle_offset) | at most 100 us | 13.55 us | slow_cold | extracted core, lectern_bandgap |
-| Start-up from the zero-current state, every one of 30 mismatch samples (restart_mismatch) | at most 100 us | 5.041 us | tt, sample 6 | extracted core, lectern_bandgap |
-| Highest node over vdd in the first microsecond of the restart, a check of its initial state (restart_node_peak) | at most 50 mV | 2.548 mV | fast_hot | extracted core, lectern_bandgap |
+| Settling with 1 mV of pair offset of either sign, 1 ms and 10 ms ramps and restart from 0.3 V with M6 on (settle_offset) | at most 100 us | 7.604 us | slow_cold | extracted core, lectern_bandgap |
+| Start-up from the zero-current state, every one of 30 mismatch samples (restart_mismatch) | at most 100 us | 5.075 us | tt, sample 8 | extracted core, lectern_bandgap |
+| Highest node over vdd in the first microsecond of the restart, a check of its initial state (restart_node_peak) | at most 50 mV | 2.546 mV | fast_hot | extracted core, lectern_bandgap |
 | Start-up kick pulses in the restart from the zero-current state: exactly one (restart_kick_once) | exactly 1 | 1 | tt | extracted core, lectern_bandgap |
 | Best trim code, so mismatch of 3 sigma (about five codes) stays within the range (trim_centre) | 5 to 11 | 10 | slow_cold | schematic, lectern_bandgap_schematic |
-| Smallest of the 15 successive trim steps, VREF rising with the code (trim_step_least) | at least 2.5 mV | 2.561 mV | slow_cold | schematic, lectern_bandgap_schematic |
+| Silicon centre code from the model, on the schematic (model_centre_code) | 5 to 11 | 10 | slow_cold | model, lectern_bandgap_schematic |
+| Smallest of the 15 successive trim steps, VREF rising with the code (trim_step_least) | at least 2.5 mV | 2.557 mV | tt | schematic, lectern_bandgap_schematic |
 | Largest of the 15 successive trim steps (trim_step_most) | at most 3.5 mV | 3.043 mV | fast_hot | schematic, lectern_bandgap_schematic |
 | Start-up kick pulses after a 1 us and a 1 ms supply ramp: exactly one (startup_kick_once) | exactly 1 | 1 | tt, 1 us ramp | schematic, lectern_bandgap_schematic |
-| Settling to 1 % after a 10 us supply dip to 1.0 V (dip_settle) | at most 100 us | not measured: not in this run |  | schematic, lectern_bandgap_schematic |
+| Settling to 1 % after a 10 us supply dip to 1.0 V (dip_settle) | at most 100 us | 2.497 us | slow_cold | schematic, lectern_bandgap_schematic |
 | PTAT drop across R1 on the core alone, vref held at 1.2069 V, code 8 (core_dvbe) | 40 to 80 mV | 76.07 mV | fast_hot | extracted core alone, lbg_core |
 <!-- end of figures -->
 
@@ -165,12 +166,12 @@ three corners (same run, extracted core unless marked).
 | Pair drain-source, M2 (node A) (V) | 0.6118 | 0.8503 | 0.3056 | extracted core, lectern_bandgap |
 | Tail drain-source (V) | 0.6626 | 0.1807 | 1.237 | extracted core, lectern_bandgap |
 | First-stage output x (V) | 0.5256 | 0.589 | 0.4372 | extracted core, lectern_bandgap |
-| Unity-gain frequency (kHz) | 185.2 | 126.5 | 247.1 | extracted core, lectern_bandgap |
-| Gain margin (dB) | 19.85 | 24.98 | 12.29 | extracted core, lectern_bandgap |
+| Unity-gain frequency (kHz) | 185.2 | 126.4 | 247.1 | extracted core, lectern_bandgap |
+| Gain margin (dB) | 19.84 | 24.97 | 12.29 | extracted core, lectern_bandgap |
 | Loop gain at 1 kHz (dB) | 39.14 | 38.63 | 33.46 | extracted core, lectern_bandgap |
 | Worst PSRR from 10 Hz to 1 MHz (dB) | 19.03 | 17.87 | 17.79 | extracted core, lectern_bandgap |
-| Supply current, settled (uA) | not measured | not measured | not measured | schematic, lectern_bandgap_schematic |
-| Lowest VREF in a dip to 1.0 V (V) | not measured | not measured | not measured | schematic, lectern_bandgap_schematic |
+| Supply current, settled (uA) | 30.81 | 20.21 | 49.7 | schematic, lectern_bandgap_schematic |
+| Lowest VREF in a dip to 1.0 V (V) | 0.9739 | 0.9707 | 0.9524 | schematic, lectern_bandgap_schematic |
 | Closed trim switch at -40 C, code 8 (Ohm) | 143.9 | 167.6 | 127.9 | schematic, lectern_bandgap_schematic |
 | Closed trim switch at 125 C, code 8 (Ohm) | 187.7 | 206.6 | 173.2 | schematic, lectern_bandgap_schematic |
 <!-- end of figures -->
@@ -178,17 +179,39 @@ three corners (same run, extracted core unless marked).
 The noise bench groups its five largest contributors
 by schematic element, each string of units as one. On the schematic core at
 tt and 27 C (`signoff sim signoff/lectern_bandgap.toml noise --corner tt
---schematic`, 264.8 nV/rtHz in all) each pair device and R1's string give
+--schematic`, 264.8 nV/rtHz in all, a run made before the decoder came
+from the stock flow; the model bench of this run reads 264.8 nV/rtHz there
+too) each pair device and R1's string give
 113 nV/rtHz, Q1 84 nV/rtHz and one side's mirror degeneration 74 nV/rtHz.
 On the extracted core Magic renumbers the devices, so the same list shows
 single extracted units and fingers. The placement netlist moves VREF by
 0.16 mV against the same core without stress terms, and the extraction by
--0.07 mV against the placement (placement bench at tt).
+-0.07 mV against the placement (placement bench at tt, same earlier run).
 
 The datasheet's curves (VREF over temperature at five codes, the noise
 density of the model and of the transistors, PSRR over frequency, the
 start-up, the supply dip and the layout) are drawn by `make plots` from
 the files of the same run.
+
+### 3.4 The drawn core
+
+`make layout` draws the core in about 1 s. The pnp array is the kit's
+W0p68L0p68 cell in an 8 by 8 grid (Q1 in the centre 2 by 2, Q8 around
+it, a ring of dummies), the 86 resistor units and the tap row are
+interdigitated strips with end dummies, and the pair (40 fingers a side of
+w 25, l 4) shares one strip in the order ABBA BAAB with two dummies at each
+end. The mirror is four strips, M3 M4 M4 M3. `signoff run
+signoff/lbg_core.toml` takes about 10 s: zero errors in the KLayout and
+Magic decks, an LVS match of 227 devices and 20 ports, and 2965 fF of
+extracted wiring.
+
+Where the specification's ranges cross beyond the three sign-off corners,
+`make crossings` runs each block's shortest bench once. It is not part of
+CI. Its results, failures too, are in `doc/crossings.rst`. It was last run
+before the decoder came from the stock flow and has not been repeated with it.
+
+The whole `.ci/run`, in a fresh clone with the four planted faults, took
+13 min 31 s on 8 cores; every configuration ended SIGNOFF PASS.
 
 ### 3.5 Model
 
@@ -218,21 +241,6 @@ and fast Liberty and a 5 % derate, and times the routed netlist with
 OpenSTA one corner at a time (bench `flow`). `circuit/lbg_trim.py` writes
 lbg_trim's decoder from the routed netlist (`make trim_netlist`), and the
 sign-off run compares the committed file with the one just built.
-
-### 3.4 The drawn core
-
-`make layout` draws the core in about 1 s. The pnp array is the kit's
-W0p68L0p68 cell in an 8 by 8 grid (Q1 in the centre 2 by 2, Q8 around
-it, a ring of dummies), the 86 resistor units and the tap row are
-interdigitated strips with end dummies, and the pair (40 fingers a side of
-w 25, l 4) shares one strip in the order ABBA BAAB with two dummies at each
-end. The mirror is four strips, M3 M4 M4 M3. `signoff run
-signoff/lbg_core.toml` takes about 10 s: zero errors in the KLayout and
-Magic decks, an LVS match of 227 devices and 20 ports, and 2965 fF of
-extracted wiring. 
-Where the specification's ranges cross beyond the three sign-off corners,
-`make crossings` runs each block's shortest bench once. It is not part of
-CI. Its results, failures too, are in `doc/crossings.rst`.
 
 ## 4. Use
 
