@@ -211,7 +211,8 @@ CI. Its results, failures too, are in `doc/crossings.rst`. It was last run
 before the decoder came from the stock flow and has not been repeated with it.
 
 The whole `.ci/run`, in a fresh clone with the four planted faults, took
-13 min 31 s on 8 cores; every configuration ended SIGNOFF PASS.
+13 min 31 s and 14 min 44 s on 8 cores in two runs with identical figures;
+every configuration ended SIGNOFF PASS.
 
 ### 3.5 Model
 
