@@ -21,7 +21,7 @@ from lbg.measure import box_tc_ppm, read_wrdata  # noqa: E402
 from lbg.noise import read_densities  # noqa: E402
 from lbg.resistor import (KIT_BODY, KIT_FIXED_WIDTH, TC1, TC2, TNOM, CorrectionError, logical_lines,  # noqa: E402
                           subcircuits)
-from lbg.spice import corner_environment, op_search_deck, run_deck  # noqa: E402
+from lbg.spice import corner_environment, edit_once, run_deck  # noqa: E402
 
 
 def _load(name, path):
@@ -34,6 +34,7 @@ def _load(name, path):
 
 lbg_model = _load("lbg_model", ROOT / "model" / "lbg_model.py")
 trim_bench = _load("trim_bench", ROOT / "bench" / "trim.py")
+run_bench = _load("run_bench", ROOT / "bench" / "run.py")
 
 CIRCUIT = ROOT / "circuit" / "lectern_bandgap.spice"
 FIXTURE = ROOT / "bench" / "fixture.spice"
@@ -50,6 +51,7 @@ TEMP_SWEEP = (-40.0, 125.0, 5.0)
 
 # Noise sweeps run 0.1 Hz to 100 kHz, 10 points a decade, 1 kHz among them.
 NOISE_SWEEP = "dec 10 0.1 100k"
+NOISE_DECK = ROOT / "bench" / "noise.sp"
 NOISE_POINTS = 61
 KNEE_FREQ = 1e3
 
@@ -561,34 +563,18 @@ def amplifier_deck(header, netlist, core, unit, vdd, points):
 
 
 def transistor_noise_deck(header, netlist):
-    """The whole reference at code 8: the noise bench's point at 1 kHz with
-    its device summary, then the spectrum."""
-    return "\n".join([
-        *deck_head("lectern_bandgap model bench: output noise spectrum, code 8", header, netlist),
-        f'.include "{CIRCUIT}"',
-        f'.include "{FIXTURE}"',
-        "",
-        "Vsup  sup  0    {vdd} ac 1",
-        "Rsup  sup  vdd  1",
-        "",
-        op_search_deck(),
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "if vref_op > 1.1 & vref_op < 1.3",
-        "  echo \"vref_op = $&vref_op\"",
-        "  noise v(vref) vsup lin 1 1k 1k 1",
-        "  print all > noise_1k.txt",
+    """The noise bench's deck, its point at 1 kHz with the device summary,
+    followed by the spectrum."""
+    spectrum = "\n".join([
+        r'\1',
         f"  noise v(vref) vsup {NOISE_SWEEP}",
         "  setplot previous",
+        "  set wr_singlescale",
+        "  set wr_vecnames",
         "  wrdata noise_spectrum_transistors.dat onoise_spectrum",
-        "else",
-        "  echo \"error: vref is $&vref_op V, not near 1.2 V; no figure is taken\"",
-        "end",
-        ".endc",
-        ".end",
-        "",
     ])
+    text = edit_once(NOISE_DECK.read_text(), [(r'^(  echo "vref_noise_nv = \$&vref_noise_nv")$', spectrum)])
+    return run_bench.assemble(text, header, netlist)
 
 
 # ----------------------------------------------------------------------------
