@@ -12,11 +12,12 @@ from layout import lde  # noqa: E402
 SIZES = dict(
     unit_w=5.73, unit_l=10.0,      # 3.55 kOhm unit
     tap_l=2.6,                     # about a quarter unit, 2.8 mV a code
-    r1_series=9, r1_strings=3, n_r2b=24, n_r2a_body=23, n_r2a_fine=1,
+    r1_series=8, r1_strings=3, n_r2b=24, n_r2a_body=23, n_r2a_fine=1,
     cff_a=(27, 27), cff_b=(27, 27),
-    pair_w=1000, pair_l=4, pair_nf=40,  # 25 um fingers keep the p-diffusion within 15 um of the n-tap ring (LU.3)
-    mir_w=160, mir_l=4, mir_nf=8,
-    n_deg=6,
+    pnp_cell=5,                    # devices a side of each of the 3 by 3 cells
+    pair_w=2000, pair_l=4, pair_nf=80,  # 25 um fingers keep the p-diffusion within 15 um of the n-tap ring (LU.3)
+    mir_w=320, mir_l=4, mir_nf=16,
+    n_deg=12, deg_strings=2,       # two strings of 12 units a side: 6 units' value at four times the area
 )
 
 
@@ -38,13 +39,15 @@ taps = " ".join(f"tap{k}" for k in range(16))
 emit(f".subckt lbg_core vss vref tail x {taps}")
 emit("")
 
+cell = SIZES["pnp_cell"] ** 2
 emit("* Q1 cell")
-emit("* Four devices a cell average the 1.66 % Is mismatch of each W0p68L0p68 device.")
-for i in range(4):
+emit(f"* {cell} devices average the 1.66 % Is mismatch of each W0p68L0p68 device to")
+emit(f"* {1.66 / cell ** 0.5:.2f} %. The pnp area loads no loop node.")
+for i in range(cell):
     emit(f"XQ1_{i:<4} vss   vss   a     sky130_fd_pr__pnp_05v5_W0p68L0p68")
 emit("")
 emit("* Q8 cells")
-for i in range(32):
+for i in range(8 * cell):
     emit(f"XQ8_{i:<4} vss   vss   c     sky130_fd_pr__pnp_05v5_W0p68L0p68")
 emit("")
 
@@ -100,7 +103,7 @@ emit("")
 placement = lde.core(SIZES)
 pair_lines = lde.finger_lines(placement, ("M1", "M2"))
 emit("* input pair")
-emit("* 5 uA a side and 4000 um2 for 2.5 mV at vref, wells at tail. Every finger is its")
+emit("* 5 uA a side and 8000 um2 for 1.8 mV at vref, wells at tail. Every finger is its")
 emit("* own instance with the sa, sb and junctions of its place on the strip, as")
 emit(f"* layout/lde.py places it ({placement.pair_kept.name} order). BSIM4's own sum")
 emit("* over nf would assume equal spacing.")
@@ -108,20 +111,21 @@ for line in pair_lines:
     emit(line)
 emit("")
 emit("* load mirror")
-emit("* lvt keeps x below 0.5 V at fast_hot, and 640 um2 keeps the flicker low. One strip")
-emit("* a device, placed M3 M4 M4 M3, one instance a finger as for the pair.")
+emit("* lvt keeps x below 0.5 V at fast_hot, and 1280 um2 keeps the flicker low. Strips")
+emit("* of one device each, in the order of layout/lde.py, one instance a finger as for the pair.")
 for line in lde.finger_lines(placement, ("M3", "M4")):
     emit(line)
 emit("")
 emit("* mirror degeneration")
-emit("* Six units, 21 kOhm a side, cut the mirror's gm to a third of the pair's and drop")
-emit("* 0.11 V. The mirror's current then follows the resistor ratio, so each side has")
-emit("* 340 um2: 0.25 % a sigma, 1 mV at vref through the loop's gain of 10.")
-emit("* One element a side: ngspice runs each body as a behavioural element, and a node")
+emit("* Two strings of twelve units a side, 21 kOhm, cut the mirror's gm to a third of the")
+emit("* pair's and drop 0.11 V. The mirror's current then follows the resistor ratio, so")
+emit("* each side has 1380 um2: 0.13 % a sigma, 0.7 mV at vref through the loop's gain.")
+emit("* One element a string: ngspice runs each body as a behavioural element, and a node")
 emit("* between two bodies can settle at 1e15 V, where the card's voltage coefficient turns")
 emit("* them negative. LVS merges the layout's series units.")
 for side in ("3", "4"):
-    emit(res(f"RS{side}", f"s{side}", "vss", unit_w, SIZES["n_deg"] * unit_l))
+    for string in range(SIZES["deg_strings"]):
+        emit(res(f"RS{side}_{string}", f"s{side}", "vss", unit_w, SIZES["n_deg"] * unit_l))
 emit("")
 emit(".ends lbg_core")
 Path(__file__).with_suffix(".spice").write_text("\n".join(lines) + "\n")
