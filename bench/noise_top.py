@@ -4,21 +4,42 @@
 
 import os
 import sys
+from pathlib import Path
 
 sys.path.insert(0, os.getcwd())
-from lbg.noise import corrections_of, grouped_contributors, read_densities  # noqa: E402
+from lbg.noise import corrections_of, extracted_elements, grouped_contributors, read_densities  # noqa: E402
+
+
+def report(folder, netlist, circuits, count=5):
+    """Lines naming the largest elements, their density and share of the power."""
+    folder = Path(folder)
+    densities = read_densities(folder / "noise_1k.txt")
+    deck = (folder / "noise.cir").read_text()
+    corrections = corrections_of(deck)
+    if not corrections:
+        raise ValueError("noise.cir holds no res_xhigh_po correction")
+    extracted = extracted_elements(deck, Path(netlist).read_text(),
+                                   lambda cell: (Path(circuits) / f"{cell}.spice").read_text())
+    total = densities["onoise_spectrum"]
+    if not total > 0:
+        raise ValueError(f"onoise_spectrum is {total}")
+
+    lines = []
+    shares = 0.0
+    ranked = grouped_contributors(densities, corrections, count, extracted)
+    for rank, (element, value) in enumerate(ranked, start=1):
+        share = 100 * (value / total) ** 2
+        shares += share
+        lines.append(f"contributor {rank}: {element} {value * 1e9:.1f} nV/rtHz, {share:.1f} % of the power")
+    grouping = (f"extracted {', '.join(sorted(extracted))} grouped by kind and nets" if extracted
+                else "grouped by instance name")
+    lines.append(f"contributors: the {len(ranked)} largest carry {shares:.1f} % of the power; {grouping}")
+    return lines
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    densities = read_densities(os.path.join(folder, "noise_1k.txt"))
-    with open(os.path.join(folder, "noise.cir")) as handle:
-        corrections = corrections_of(handle.read())
-    if not corrections:
-        raise ValueError("noise.cir holds no res_xhigh_po correction")
-    total = densities["onoise_spectrum"]
-    for rank, (element, value) in enumerate(grouped_contributors(densities, corrections), start=1):
-        print(f"contributor {rank}: {element} {value * 1e9:.1f} nV/rtHz, {100 * (value / total) ** 2:.0f} % of the power")
+    for line in report(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_NETLIST"], "circuit"):
+        print(line)
 
 
 if __name__ == "__main__":

@@ -2,9 +2,18 @@
 # test_noise.py  noise contributor ranking
 # ----------------------------------------------------------------------------
 
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
-from lbg.noise import corrections_of, element_of, grouped_contributors, largest_contributors, read_densities
+from bench.noise_top import report
+from lbg.noise import (corrections_of, element_of, extracted_elements, grouped_contributors,
+                       largest_contributors, read_densities)
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_summary_of_resistor_divider():
@@ -101,3 +110,174 @@ def test_grouping_holds_in_either_order():
     for densities in (small_first, large_first):
         assert [name for name, _ in grouped_contributors(densities, corrections)] == [
             "xdut.xcore.xr1", "xdut.xcore.xrs3"]
+
+
+# ----------------------------------------------------------------------------
+# Grouping of an extracted core
+# ----------------------------------------------------------------------------
+
+CASES = Path(__file__).parent / "cases" / "noise"
+EXTRACTED = CASES / "extracted"
+CIRCUITS = CASES / "circuit"
+
+
+def schematic_of(cell):
+    return (CIRCUITS / f"{cell}.spice").read_text()
+
+
+def case_elements(cells_text=None):
+    deck = (EXTRACTED / "noise.cir").read_text()
+    cells_text = (EXTRACTED / "cells.spice").read_text() if cells_text is None else cells_text
+    return extracted_elements(deck, cells_text, schematic_of)
+
+
+def test_extracted_devices_take_their_schematic_element():
+    elements = case_elements()
+    assert list(elements) == ["xdut.xcore"]
+    names = elements["xdut.xcore"]
+    expected = {
+        "xq1": ["x0", "x11"],
+        "xq8": ["x2"],
+        "xm1": ["x1", "x3"],
+        "xm2": ["x5", "x6"],
+        "xm3": ["x13"],
+        "xm4": ["x14"],
+        "xr1": ["x4", "x8", "x9", "x10"],
+        "xr2b": ["x15", "x16"],
+        "xrt": ["x21"],
+        "xrs3": ["x22", "x23"],
+        "xrs4": ["x24"],
+        "xcfa": ["x25"],
+    }
+    for element, instances in expected.items():
+        assert sorted(name for name, found in names.items() if found == element) == sorted(instances), element
+
+
+def test_chain_through_an_unlabelled_end_names_every_element_on_it():
+    # r2a_fine and r2a_top carry no label in the layout, so R2a, the fine
+    # segment and the top tap segment form one chain from a to tap1
+    names = case_elements()["xdut.xcore"]
+    assert {names[instance] for instance in ("x17", "x18", "x19", "x20")} == {"xr2a+xrf+xrt"}
+
+
+def test_devices_of_no_schematic_element_keep_their_nets():
+    names = case_elements()["xdut.xcore"]
+    assert names["x7"] == "pfet_01v8_lvt(tail,tail,tail,tail)"
+    assert names["x12"] == "pnp_05v5_w0p68l0p68(vss)"
+
+
+def test_schematic_core_keeps_instance_names():
+    schematic_cells = (EXTRACTED / "cells.spice").read_text().split("* lbg_amp")[1]
+    core = schematic_of("lbg_core")
+    assert case_elements(core + "\n* lbg_amp" + schematic_cells) == {}
+
+
+def test_extracted_known_answer():
+    densities = read_densities(EXTRACTED / "noise_1k.txt")
+    corrections = corrections_of((EXTRACTED / "noise.cir").read_text())
+    ranked = grouped_contributors(densities, corrections, count=None, extracted=case_elements())
+    values = dict(ranked)
+    assert [name for name, _ in ranked[:5]] == [
+        "xdut.xcore.xm1", "xdut.xcore.xm2", "xdut.xcore.xr1", "xdut.xcore.xrs3", "xdut.xcore.xq1"]
+    assert values["xdut.xcore.xm1"] == pytest.approx(15.0e-9, rel=1e-6)
+    assert values["xdut.xcore.xm2"] == pytest.approx(13.0e-9, rel=1e-6)
+    # four bodies of 4 and one head of 6 nV/rtHz
+    assert values["xdut.xcore.xr1"] == pytest.approx(10.0e-9, rel=1e-6)
+    assert values["xdut.xcore.xrs3"] == pytest.approx(7.5e-9, rel=1e-6)
+    assert values["xdut.xcore.xq1"] == pytest.approx(5.0e-9, rel=1e-6)
+    assert values["xdut.xcore.xr2b"] == pytest.approx(8.0 ** 0.5 * 1e-9, rel=1e-6)
+    assert values["xdut.xcore.xr2a+xrf+xrt"] == pytest.approx(2.0e-9, rel=1e-6)
+    assert values["xdut.xamp.xm5"] == pytest.approx(1.0e-9, rel=1e-6)
+    total = sum(value ** 2 for _, value in ranked) ** 0.5
+    assert total == pytest.approx(densities["onoise_spectrum"], rel=1e-6)
+
+
+def test_device_missing_from_the_netlist_stands_alone():
+    densities = read_densities(EXTRACTED / "noise_1k.txt")
+    corrections = corrections_of((EXTRACTED / "noise.cir").read_text())
+    values = dict(grouped_contributors(densities, corrections, count=None, extracted=case_elements()))
+    assert values["xdut.xcore.x99"] == pytest.approx(1.5e-9)
+
+
+def test_extracted_grouping_holds_in_either_order():
+    elements = case_elements()
+    finger = "onoise.m.xdut.xcore.x{}.msky130_fd_pr__pfet_01v8_lvt"
+    small_first = {"onoise_spectrum": 1.0, finger.format(5): 0.3, finger.format(1): 0.1, finger.format(3): 0.2}
+    large_first = {"onoise_spectrum": 1.0, finger.format(3): 0.2, finger.format(1): 0.1, finger.format(5): 0.3}
+    for densities in (small_first, large_first):
+        ranked = grouped_contributors(densities, {}, extracted=elements)
+        assert [name for name, _ in ranked] == ["xdut.xcore.xm2", "xdut.xcore.xm1"]
+        assert ranked[1][1] == pytest.approx(0.05 ** 0.5)
+
+
+def test_report_gives_density_and_share():
+    lines = report(EXTRACTED, EXTRACTED / "cells.spice", CIRCUITS)
+    assert lines[0] == "contributor 1: xdut.xcore.xm1 15.0 nV/rtHz, 36.9 % of the power"
+    assert lines[2] == "contributor 3: xdut.xcore.xr1 10.0 nV/rtHz, 16.4 % of the power"
+    assert lines[4] == "contributor 5: xdut.xcore.xq1 5.0 nV/rtHz, 4.1 % of the power"
+    assert lines[5] == ("contributors: the 5 largest carry 94.4 % of the power; "
+                        "extracted xdut.xcore grouped by kind and nets")
+
+
+# ----------------------------------------------------------------------------
+# Inputs that must fail
+# ----------------------------------------------------------------------------
+
+def copy_case(tmp_path, edit=None):
+    for name in ("noise.cir", "noise_1k.txt", "cells.spice"):
+        text = (EXTRACTED / name).read_text()
+        if edit and name in edit:
+            old, new = edit[name]
+            assert old in text
+            text = text.replace(old, new)
+        (tmp_path / name).write_text(text)
+    return tmp_path
+
+
+@pytest.mark.parametrize("edit", [
+    # parameters before a node
+    {"cells.spice": ("X5 x a tail tail sky130_fd_pr__pfet_01v8_lvt ad=3.5 pd=25.28 as=3.5",
+                     "X5 x a tail tail sky130_fd_pr__pfet_01v8_lvt ad=3.5 pd=25.28 as")},
+    # a finger with no bulk
+    {"cells.spice": ("X14 x d1 s4 vss ", "X14 x d1 s4 ")},
+    # a cell with no .ends
+    {"cells.spice": (".ends lbg_core\n", "")},
+    {"noise_1k.txt": ("onoise_rcorr13 = ", "onoise_rcorr13 ")},
+    {"noise_1k.txt": ("onoise_spectrum = 2.4682990094e-08", "onoise_spectrum = 0")},
+])
+def test_garbled_inputs_fail(tmp_path, edit):
+    folder = copy_case(tmp_path, edit)
+    with pytest.raises(ValueError):
+        report(folder, folder / "cells.spice", CIRCUITS)
+
+
+def test_deck_without_corrections_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    text = (folder / "noise.cir").read_text()
+    (folder / "noise.cir").write_text("\n".join(line for line in text.splitlines() if not line.startswith("rcorr")))
+    with pytest.raises(ValueError, match="no res_xhigh_po correction"):
+        report(folder, folder / "cells.spice", CIRCUITS)
+
+
+@pytest.mark.parametrize("missing", ["noise.cir", "noise_1k.txt", "cells.spice"])
+def test_missing_inputs_fail(tmp_path, missing):
+    folder = copy_case(tmp_path)
+    (folder / missing).unlink()
+    with pytest.raises(OSError):
+        report(folder, folder / "cells.spice", CIRCUITS)
+
+
+def test_missing_or_wrong_schematic_fails(tmp_path):
+    with pytest.raises(OSError):
+        report(EXTRACTED, EXTRACTED / "cells.spice", tmp_path)
+    (tmp_path / "lbg_core.spice").write_text(".subckt lbg_other a b\n.ends lbg_other\n")
+    with pytest.raises(ValueError):
+        report(EXTRACTED, EXTRACTED / "cells.spice", tmp_path)
+
+
+def test_post_step_fails_without_its_files(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
+    result = subprocess.run([sys.executable, str(ROOT / "bench" / "noise_top.py")], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "noise_top:" in result.stderr
