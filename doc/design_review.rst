@@ -8,12 +8,17 @@ plan against the specification (SR1 and SR2). The first circuit was then
 simulated outside the sign-off configuration, at more crossings and with
 every resistor body's coefficient and noise restored (RV1 to RV6), and the
 plan for the drawn core was read against the sign-off manual, the cards and
-Magic's technology file (RV7 to RV10). Each finding below changed the plan
-or the circuit. The last column names the bench or run that covers it, and
-says plainly where nothing covers it yet. Figures come from the sign-off
-runs of this revision (``make signoff``): the schematic configuration for
-trim, spread on the schematic, settling and supply current, the extracted
-core for the other rows.
+Magic's technology file (RV7 to RV10). Once every locked row was met, the
+signed-off reference was read netlist by netlist and polygon by polygon
+and its benches were run again outside the configuration (RV11 to RV20).
+The plan for the second cut was then read against the model's offset terms
+and the last run's figures (RV21 to RV25). Each finding below changed the
+plan, and the fix column says where the circuit does not carry the fix
+yet. The last column names the bench or run that covers it, and says
+plainly where nothing covers it yet. Figures come from the sign-off runs
+of this revision (``make signoff``): the schematic configuration for trim,
+spread on the schematic, settling and supply current, the extracted core
+for the other rows.
 
 1. Findings and their fixes
 ===========================
@@ -239,3 +244,194 @@ built and what covers it.
        from the corrections, or a corrected path with no body, fails it.
      - tests/test_resistor_correction.py plants a body left out and a wrong
        path in whole ngspice runs.
+
+3. Findings on the signed-off reference
+=======================================
+
+The table gives the findings of the review of the signed-off reference
+(RV11 to RV20), with the fix as built or planned and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - RV11
+     - When the kick lets go, VREF runs past its settled value before the
+       first stage takes over through Cc, by 116 to 238 mV on the startup
+       bench's 1 us ramp (1.430 V at slow_cold) and by up to 114 mV on a
+       1 ms ramp. No row held it.
+     - a 20 % overshoot on every fast start
+     - Not built yet. A hand-over from the start-up to the loop that keeps
+       VREF within 60 mV of its final value is planned.
+     - Planned rows startup_overshoot, restart_overshoot and
+       dip_overshoot. Nothing covers it yet.
+   * - RV12
+     - Above the loop's crossover of 126 to 247 kHz only the 5 pF load
+       holds VREF, so PSRR falls to 17.7 to 19.0 dB at 1 MHz and keeps
+       falling beyond it.
+     - the ADC's reference follows supply noise near 1 MHz
+     - Not built yet. A MIM reservoir at vref and less supply coupling
+       into the output stage are planned, with the loop closed again.
+     - Planned row psrr_1meg (at least 30 dB from 10 Hz to 1 MHz). Nothing
+       covers it yet.
+   * - RV13
+     - The low-frequency PSRR is the remainder of two supply paths, the
+       tail's and the stage-2 source's, that nearly cancel. At slow_cold
+       the tail has 0.18 V and the remainder leaves 53.9 dB, 52.0 dB on
+       one mismatch draw.
+     - margin on psrr_1k, hidden by a cancellation
+     - Not built yet. The two paths are to be stated in the design notes
+       and the tail's headroom kept at slow_cold.
+     - Planned row psrr_mismatch (psrr_1k over 30 mismatch samples at
+       slow_cold). Nothing covers it yet.
+   * - RV14
+     - The gain margin is the thinnest stability figure, 12.3 dB at
+       fast_hot and 10.9 dB on a mismatch draw at ff, 1.62 V and 125 C,
+       and an output reservoir will move the output pole.
+     - stability margin unguarded
+     - Not built yet. The gain margin is to be kept when the output
+       capacitance changes.
+     - Planned row gain_margin (at least 10 dB at every corner, from the
+       loop bench). Nothing covers it yet.
+   * - RV15
+     - Supply current spans 20.2 to 49.7 uA over the corners, 0.3 uA
+       under the 50 uA limit at fast_hot, because every mirrored current
+       follows the bias resistor's coefficient.
+     - current budget, a corner 0.6 % from the limit
+     - Not built yet. A tail current that varies less over temperature and
+       process is planned, with M7 still carrying the core's current
+       (RV25).
+     - Planned row supply_current_corners (50 uA at every corner, from the
+       supply bench). Nothing covers it yet.
+   * - RV16
+     - The stretch spread of 3 mV was missed on the extracted core with
+       every seed tried (4.27 mV with the project's seed, 3.87 mV pooled
+       over 90 samples). The pair and the pnp saturation currents were
+       the largest terms.
+     - vref_sigma_stretch unmet
+     - pnp cells of 5 by 5 devices (Q1 25, Q8 200), the pair at 8000 um2 a
+       side, the mirror at twice the area and its degeneration at four
+       times, and R2/R1 re-centred.
+     - vref_sigma_stretch on both netlists with the project's seed
+       (FIGURE mV extracted, FIGURE mV schematic). The design notes give
+       two more seeds (FIGURE and FIGURE mV).
+   * - RV17
+     - The pair was one strip of 80 fingers 359.8 um long, which set the
+       core's width and left 29 % of its box empty. The mirror's order
+       M3 M4 M4 M3 cancels a linear gradient but not a quadratic one.
+     - area and the mirror's second-order matching
+     - The pair is placed in cross-coupled rows, each a stack whose order
+       keeps alpha matched, and the mirror's strips in an order that
+       cancels second-order gradients.
+     - lde_alpha (FIGURE %). The lde bench prints each matched pair's
+       first and second moments along both axes. Core area FIGURE um2 from
+       the core's sign-off.
+   * - RV18
+     - No p-tap ring surrounded the pair's n-well or the resistor array,
+       and the feed-forward MIMs had a and b on their bottom plates over
+       bare substrate.
+     - substrate noise into tail, a and b
+     - p-tap rings around every n-well but the pnp bases, around the mirror
+       and around the resistor array. vref is on the MIMs' bottom plates.
+     - DRC and LVS of the core in signoff/lbg_core.toml. A test of the
+       layout script checks that every n-well other than the pnp bases
+       lies inside a p-tap ring.
+   * - RV19
+     - a and b were not drawn alike (420.4 against 458.9 fF of extracted
+       wiring), and b's met2 riser crossed a's gate strap and the pair's
+       active area.
+     - unequal dynamics and supply coupling of the two inputs
+     - a and b are routed as mirror images.
+     - Row core_ab_match on the core alone holds the extracted
+       capacitances of a and b within 5 % of each other (FIGURE %).
+   * - RV20
+     - On the extracted core the noise bench listed single units and
+       fingers, which covered 9 to 17 % of the power, and the pair and
+       the mirror never appeared.
+     - the main noise diagnostic blind on the signed-off netlist
+     - ``lbg/noise.py`` groups the extracted devices by kind and terminal
+       nets. MOS fingers share model, gate, bulk and their drain and source
+       nets, pnp devices their emitter, and resistor units the chain
+       between two named nets. Each group is named after the schematic
+       elements that the same grouping of the schematic puts under its
+       nets. The five largest groups carry FIGURE % of the power at
+       slow_cold and 125 C.
+     - tests/test_noise.py (a small extracted core with known densities,
+       a device missing from the netlist listed alone, garbled and missing
+       inputs fail). The noise bench's post log at every corner and
+       temperature gives each group's density and share of the power.
+
+4. Findings on the plan for the second cut
+==========================================
+
+The table gives the findings of the review of the plan for the second cut
+(RV21 to RV25), with the fix as built or planned and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - RV21
+     - The first spread budget did not add up. By the model's own terms, 3
+       by 3 pnp cells, a pair of twice the area and the untouched ratio
+       resistors still summed to 3.07 to 3.25 mV once scaled to the Monte
+       Carlo.
+     - vref_sigma_stretch stays unmet
+     - Every term is budgeted from the model. pnp cells of 5 by 5 devices
+       (Q1 25, Q8 200), the pair at 8000 um2 a side, the mirror at twice
+       the area and its degeneration at four times, and R2/R1 re-centred.
+     - vref_sigma_stretch on both netlists (FIGURE mV extracted, FIGURE mV
+       schematic). The design notes give the model's terms before and
+       after.
+   * - RV22
+     - More pnp devices in Q1 at the same current lower VBE1 by VT ln(N/4),
+       which moves the best code up by 8 to 14 codes, past code 15, and
+       lowers VREF at code 8.
+     - breaks trim_centre, model_centre_code and tc_trimmed, costs
+       vref_typical margin
+     - R2a and R2/R1 are re-centred in the same step, and the model's VBE
+       is refitted along the new current per device.
+     - trim_centre and model_centre_code at every corner (best code FIGURE,
+       FIGURE and FIGURE at tt, slow_cold and fast_hot). vref_typical
+       (FIGURE V).
+   * - RV23
+     - The doubled gate capacitance of the pair moves node B's pole from
+       339 to about 173 kHz at tt, inside the crossover, and costs about 17
+       degrees. Flat dividers would need unequal feed-forward capacitors,
+       the state that stopped restarts before (design notes 3.4).
+     - phase_margin, and restarts if the capacitors are made unequal
+     - The feed-forward capacitors are kept equal, and the phase is taken
+       back with the compensation.
+     - phase_margin (FIGURE degrees worst) and gain_margin at every corner.
+       restart_mismatch settles every one of 30 samples.
+   * - RV24
+     - A reservoir of 25 to 40 pF at vref pulls the second pole from 3.8 MHz
+       to 0.5 to 0.8 MHz. Added to the 17 degrees of RV23 this leaves 26 to
+       46 degrees at fast_hot and lowers the frequency where the loop
+       reaches -180 degrees.
+     - breaks phase_margin and the gain margin
+     - Not built yet. One loop budget for both steps is planned, with the
+       compensation redone around the reservoir.
+     - Planned row gain_margin, with phase_margin, psrr_1k, psrr_mismatch,
+       startup_overshoot and settle run again on the final compensation.
+       Nothing covers it yet.
+   * - RV25
+     - A flatter bias cannot hold 45 uA at every corner, because M7 carries
+       the core's PTAT current of about 22.5 uA at fast_hot. A unit current
+       held near its tt value starves M6 or takes VREF out of regulation,
+       and doubled degeneration in series would halve M1's headroom.
+     - breaks vref_corners and the margins at fast_hot
+     - Not built yet. The tail is to be flattened rather than M7, with the
+       degeneration at more area for the same resistance.
+     - Planned row supply_current_corners (50 uA at every corner, 23 uA at
+       tt the target). Nothing covers it yet.
