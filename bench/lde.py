@@ -12,7 +12,11 @@ from layout.stack import StackError  # noqa: E402
 
 
 def figures(core):
-    """Figures of the kept orders; a group with none kept gives its best."""
+    """Figures of the kept orders; a group with none kept gives its best.
+
+    The moments are those of the first device minus the second (M1 - M2,
+    M3 - M4): first moments in um, second moments in um2.
+    """
     results = {"alpha_mismatch_pct": core.alpha_mismatch_pct()}
     for group, kept, best in (("pair", core.pair_kept, core.pair_best), ("mirror", core.mirror_kept, core.mirror_best)):
         chosen = kept or best
@@ -21,6 +25,8 @@ def figures(core):
             results[f"{group}_sa_{name.lower()}_um"] = chosen.sa[name]
             results[f"{group}_sb_{name.lower()}_um"] = chosen.sb[name]
         results[f"{group}_alpha_mismatch_pct"] = chosen.difference_pct
+        for axis, value, unit in zip(("dx", "dy", "dxx", "dyy"), chosen.moments, ("um", "um", "um2", "um2")):
+            results[f"{group}_moment_{axis}_{unit}"] = round(value, 6) + 0.0
         results[f"{group}_best_mismatch_pct"] = best.difference_pct
         results[f"{group}_kept_orders"] = 1 if kept else 0
     return results

@@ -95,9 +95,9 @@ emit("* each node follows VREF through its capacitor against the pair's 34 pF of
 emit("* a larger capacitor on node b lifted it over node a, and the loop pulled VREF back")
 emit("* into the start-up in some mismatch samples.")
 w, l = SIZES["cff_a"]
-emit(f"XCFA    vref  a     sky130_fd_pr__cap_mim_m3_1 w={w} l={l}  ; 1.5 pF, flattens the R2a divider")
+emit(f"XCFA    a     vref  sky130_fd_pr__cap_mim_m3_1 w={w} l={l}  ; 1.5 pF, flattens the R2a divider")
 w, l = SIZES["cff_b"]
-emit(f"XCFB    vref  b     sky130_fd_pr__cap_mim_m3_1 w={w} l={l}  ; 1.5 pF, as on node a")
+emit(f"XCFB    b     vref  sky130_fd_pr__cap_mim_m3_1 w={w} l={l}  ; 1.5 pF, as on node a")
 emit("")
 
 placement = lde.core(SIZES)

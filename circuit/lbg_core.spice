@@ -346,210 +346,210 @@ XRT_15   tap1    tap0    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
 * each node follows VREF through its capacitor against the pair's 34 pF of gate;
 * a larger capacitor on node b lifted it over node a, and the loop pulled VREF back
 * into the start-up in some mismatch samples.
-XCFA    vref  a     sky130_fd_pr__cap_mim_m3_1 w=27 l=27  ; 1.5 pF, flattens the R2a divider
-XCFB    vref  b     sky130_fd_pr__cap_mim_m3_1 w=27 l=27  ; 1.5 pF, as on node a
+XCFA    a     vref  sky130_fd_pr__cap_mim_m3_1 w=27 l=27  ; 1.5 pF, flattens the R2a divider
+XCFB    b     vref  sky130_fd_pr__cap_mim_m3_1 w=27 l=27  ; 1.5 pF, as on node a
 
 * input pair
 * 5 uA a side and 8000 um2 for 1.8 mV at vref, wells at tail. Every finger is its
 * own instance with the sa, sb and junctions of its place on the strip, as
-* layout/lde.py places it (balanced ABBABAAB order). BSIM4's own sum
+* layout/lde.py places it (balanced Thue-Morse order). BSIM4's own sum
 * over nf would assume equal spacing.
-XM1_0   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=8.85 sb=689.37
-XM1_1   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=13.13 sb=685.09
-XM1_2   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=34.53 sb=663.69
-XM1_3   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=38.81 sb=659.41
-XM1_4   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=51.65 sb=646.57
-XM1_5   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=55.93 sb=642.29
-XM1_6   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=60.21 sb=638.01
-XM1_7   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=64.49 sb=633.73
-XM1_8   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=77.33 sb=620.89
-XM1_9   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=81.61 sb=616.61
-XM1_10  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=103.01 sb=595.21
-XM1_11  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=107.29 sb=590.93
-XM1_12  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=120.13 sb=578.09
-XM1_13  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=124.41 sb=573.81
-XM1_14  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=128.69 sb=569.53
-XM1_15  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=132.97 sb=565.25
-XM1_16  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=145.81 sb=552.41
-XM1_17  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=150.09 sb=548.13
-XM1_18  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=171.49 sb=526.73
-XM1_19  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=175.77 sb=522.45
-XM1_20  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=188.61 sb=509.61
-XM1_21  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=192.89 sb=505.33
-XM1_22  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=197.17 sb=501.05
-XM1_23  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=201.45 sb=496.77
-XM1_24  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=214.29 sb=483.93
-XM1_25  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=218.57 sb=479.65
-XM1_26  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=239.97 sb=458.25
-XM1_27  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=244.25 sb=453.97
-XM1_28  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=257.09 sb=441.13
-XM1_29  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=261.37 sb=436.85
-XM1_30  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=265.65 sb=432.57
-XM1_31  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=269.93 sb=428.29
-XM1_32  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=282.77 sb=415.45
-XM1_33  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=287.05 sb=411.17
-XM1_34  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=308.45 sb=389.77
-XM1_35  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=312.73 sb=385.49
-XM1_36  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=325.57 sb=372.65
-XM1_37  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=329.85 sb=368.37
-XM1_38  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=334.13 sb=364.09
-XM1_39  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=338.41 sb=359.81
-XM1_40  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=351.25 sb=346.97
-XM1_41  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=355.53 sb=342.69
-XM1_42  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=376.93 sb=321.29
-XM1_43  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=381.21 sb=317.01
-XM1_44  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=394.05 sb=304.17
-XM1_45  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=398.33 sb=299.89
-XM1_46  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=402.61 sb=295.61
-XM1_47  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=406.89 sb=291.33
-XM1_48  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=419.73 sb=278.49
-XM1_49  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=424.01 sb=274.21
-XM1_50  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=445.41 sb=252.81
-XM1_51  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=449.69 sb=248.53
-XM1_52  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=462.53 sb=235.69
-XM1_53  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=466.81 sb=231.41
-XM1_54  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=471.09 sb=227.13
-XM1_55  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=475.37 sb=222.85
-XM1_56  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=488.21 sb=210.01
-XM1_57  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=492.49 sb=205.73
-XM1_58  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=513.89 sb=184.33
-XM1_59  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=518.17 sb=180.05
-XM1_60  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=531.01 sb=167.21
-XM1_61  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=535.29 sb=162.93
-XM1_62  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=539.57 sb=158.65
-XM1_63  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=543.85 sb=154.37
-XM1_64  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=556.69 sb=141.53
-XM1_65  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=560.97 sb=137.25
-XM1_66  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=582.37 sb=115.85
-XM1_67  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=586.65 sb=111.57
-XM1_68  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=599.49 sb=98.73
-XM1_69  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=603.77 sb=94.45
-XM1_70  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=608.05 sb=90.17
-XM1_71  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=612.33 sb=85.89
-XM1_72  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=625.17 sb=73.05
-XM1_73  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=629.45 sb=68.77
-XM1_74  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=650.85 sb=47.37
-XM1_75  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=655.13 sb=43.09
-XM1_76  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=667.97 sb=30.25
-XM1_77  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=672.25 sb=25.97
-XM1_78  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=676.53 sb=21.69
-XM1_79  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=680.81 sb=17.41
-XM2_0   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=17.41 sb=680.81
-XM2_1   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=21.69 sb=676.53
-XM2_2   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=25.97 sb=672.25
-XM2_3   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=30.25 sb=667.97
-XM2_4   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=43.09 sb=655.13
-XM2_5   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=47.37 sb=650.85
-XM2_6   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=68.77 sb=629.45
-XM2_7   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=73.05 sb=625.17
-XM2_8   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=85.89 sb=612.33
-XM2_9   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=90.17 sb=608.05
-XM2_10  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=94.45 sb=603.77
-XM2_11  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=98.73 sb=599.49
-XM2_12  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=111.57 sb=586.65
-XM2_13  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=115.85 sb=582.37
-XM2_14  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=137.25 sb=560.97
-XM2_15  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=141.53 sb=556.69
-XM2_16  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=154.37 sb=543.85
-XM2_17  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=158.65 sb=539.57
-XM2_18  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=162.93 sb=535.29
-XM2_19  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=167.21 sb=531.01
-XM2_20  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=180.05 sb=518.17
-XM2_21  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=184.33 sb=513.89
-XM2_22  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=205.73 sb=492.49
-XM2_23  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=210.01 sb=488.21
-XM2_24  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=222.85 sb=475.37
-XM2_25  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=227.13 sb=471.09
-XM2_26  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=231.41 sb=466.81
-XM2_27  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=235.69 sb=462.53
-XM2_28  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=248.53 sb=449.69
-XM2_29  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=252.81 sb=445.41
-XM2_30  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=274.21 sb=424.01
-XM2_31  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=278.49 sb=419.73
-XM2_32  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=291.33 sb=406.89
-XM2_33  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=295.61 sb=402.61
-XM2_34  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=299.89 sb=398.33
-XM2_35  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=304.17 sb=394.05
-XM2_36  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=317.01 sb=381.21
-XM2_37  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=321.29 sb=376.93
-XM2_38  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=342.69 sb=355.53
-XM2_39  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=346.97 sb=351.25
-XM2_40  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=359.81 sb=338.41
-XM2_41  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=364.09 sb=334.13
-XM2_42  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=368.37 sb=329.85
-XM2_43  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=372.65 sb=325.57
-XM2_44  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=385.49 sb=312.73
-XM2_45  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=389.77 sb=308.45
-XM2_46  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=411.17 sb=287.05
-XM2_47  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=415.45 sb=282.77
-XM2_48  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=428.29 sb=269.93
-XM2_49  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=432.57 sb=265.65
-XM2_50  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=436.85 sb=261.37
-XM2_51  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=441.13 sb=257.09
-XM2_52  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=453.97 sb=244.25
-XM2_53  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=458.25 sb=239.97
-XM2_54  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=479.65 sb=218.57
-XM2_55  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=483.93 sb=214.29
-XM2_56  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=496.77 sb=201.45
-XM2_57  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=501.05 sb=197.17
-XM2_58  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=505.33 sb=192.89
-XM2_59  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=509.61 sb=188.61
-XM2_60  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=522.45 sb=175.77
-XM2_61  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=526.73 sb=171.49
-XM2_62  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=548.13 sb=150.09
-XM2_63  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=552.41 sb=145.81
-XM2_64  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=565.25 sb=132.97
-XM2_65  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=569.53 sb=128.69
-XM2_66  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=573.81 sb=124.41
-XM2_67  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=578.09 sb=120.13
-XM2_68  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=590.93 sb=107.29
-XM2_69  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=595.21 sb=103.01
-XM2_70  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=616.61 sb=81.61
-XM2_71  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=620.89 sb=77.33
-XM2_72  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=633.73 sb=64.49
-XM2_73  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=638.01 sb=60.21
-XM2_74  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=642.29 sb=55.93
-XM2_75  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=646.57 sb=51.65
-XM2_76  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=659.41 sb=38.81
-XM2_77  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=663.69 sb=34.53
-XM2_78  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=685.09 sb=13.13
-XM2_79  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=689.37 sb=8.85
+XM1_0   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=4.57 sb=171.49
+XM1_1   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=8.85 sb=167.21
+XM1_2   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=30.25 sb=145.81
+XM1_3   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=34.53 sb=141.53
+XM1_4   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=47.37 sb=128.69
+XM1_5   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=51.65 sb=124.41
+XM1_6   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=55.93 sb=120.13
+XM1_7   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=60.21 sb=115.85
+XM1_8   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=81.61 sb=94.45
+XM1_9   d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=85.89 sb=90.17
+XM1_10  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=98.73 sb=77.33
+XM1_11  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=103.01 sb=73.05
+XM1_12  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=107.29 sb=68.77
+XM1_13  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=111.57 sb=64.49
+XM1_14  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=132.97 sb=43.09
+XM1_15  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=137.25 sb=38.81
+XM1_16  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=150.09 sb=25.97
+XM1_17  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=154.37 sb=21.69
+XM1_18  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=158.65 sb=17.41
+XM1_19  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=162.93 sb=13.13
+XM1_20  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=4.57 sb=171.49
+XM1_21  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=8.85 sb=167.21
+XM1_22  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=30.25 sb=145.81
+XM1_23  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=34.53 sb=141.53
+XM1_24  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=47.37 sb=128.69
+XM1_25  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=51.65 sb=124.41
+XM1_26  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=55.93 sb=120.13
+XM1_27  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=60.21 sb=115.85
+XM1_28  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=81.61 sb=94.45
+XM1_29  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=85.89 sb=90.17
+XM1_30  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=98.73 sb=77.33
+XM1_31  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=103.01 sb=73.05
+XM1_32  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=107.29 sb=68.77
+XM1_33  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=111.57 sb=64.49
+XM1_34  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=132.97 sb=43.09
+XM1_35  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=137.25 sb=38.81
+XM1_36  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=150.09 sb=25.97
+XM1_37  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=154.37 sb=21.69
+XM1_38  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=158.65 sb=17.41
+XM1_39  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=162.93 sb=13.13
+XM1_40  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=4.57 sb=171.49
+XM1_41  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=8.85 sb=167.21
+XM1_42  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=30.25 sb=145.81
+XM1_43  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=34.53 sb=141.53
+XM1_44  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=47.37 sb=128.69
+XM1_45  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=51.65 sb=124.41
+XM1_46  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=55.93 sb=120.13
+XM1_47  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=60.21 sb=115.85
+XM1_48  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=81.61 sb=94.45
+XM1_49  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=85.89 sb=90.17
+XM1_50  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=98.73 sb=77.33
+XM1_51  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=103.01 sb=73.05
+XM1_52  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=107.29 sb=68.77
+XM1_53  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=111.57 sb=64.49
+XM1_54  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=132.97 sb=43.09
+XM1_55  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=137.25 sb=38.81
+XM1_56  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=150.09 sb=25.97
+XM1_57  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=154.37 sb=21.69
+XM1_58  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=158.65 sb=17.41
+XM1_59  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=162.93 sb=13.13
+XM1_60  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=4.57 sb=171.49
+XM1_61  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=8.85 sb=167.21
+XM1_62  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=30.25 sb=145.81
+XM1_63  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=34.53 sb=141.53
+XM1_64  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=47.37 sb=128.69
+XM1_65  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=51.65 sb=124.41
+XM1_66  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=55.93 sb=120.13
+XM1_67  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=60.21 sb=115.85
+XM1_68  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=81.61 sb=94.45
+XM1_69  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=85.89 sb=90.17
+XM1_70  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=98.73 sb=77.33
+XM1_71  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=103.01 sb=73.05
+XM1_72  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=107.29 sb=68.77
+XM1_73  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=111.57 sb=64.49
+XM1_74  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=132.97 sb=43.09
+XM1_75  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=137.25 sb=38.81
+XM1_76  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=150.09 sb=25.97
+XM1_77  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=154.37 sb=21.69
+XM1_78  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=158.65 sb=17.41
+XM1_79  d1   b    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=162.93 sb=13.13
+XM2_0   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=13.13 sb=162.93
+XM2_1   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=17.41 sb=158.65
+XM2_2   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=21.69 sb=154.37
+XM2_3   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=25.97 sb=150.09
+XM2_4   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=38.81 sb=137.25
+XM2_5   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=43.09 sb=132.97
+XM2_6   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=64.49 sb=111.57
+XM2_7   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=68.77 sb=107.29
+XM2_8   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=73.05 sb=103.01
+XM2_9   x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=77.33 sb=98.73
+XM2_10  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=90.17 sb=85.89
+XM2_11  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=94.45 sb=81.61
+XM2_12  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=115.85 sb=60.21
+XM2_13  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=120.13 sb=55.93
+XM2_14  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=124.41 sb=51.65
+XM2_15  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=128.69 sb=47.37
+XM2_16  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=141.53 sb=34.53
+XM2_17  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=145.81 sb=30.25
+XM2_18  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=167.21 sb=8.85
+XM2_19  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=171.49 sb=4.57
+XM2_20  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=13.13 sb=162.93
+XM2_21  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=17.41 sb=158.65
+XM2_22  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=21.69 sb=154.37
+XM2_23  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=25.97 sb=150.09
+XM2_24  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=38.81 sb=137.25
+XM2_25  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=43.09 sb=132.97
+XM2_26  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=64.49 sb=111.57
+XM2_27  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=68.77 sb=107.29
+XM2_28  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=73.05 sb=103.01
+XM2_29  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=77.33 sb=98.73
+XM2_30  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=90.17 sb=85.89
+XM2_31  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=94.45 sb=81.61
+XM2_32  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=115.85 sb=60.21
+XM2_33  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=120.13 sb=55.93
+XM2_34  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=124.41 sb=51.65
+XM2_35  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=128.69 sb=47.37
+XM2_36  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=141.53 sb=34.53
+XM2_37  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=145.81 sb=30.25
+XM2_38  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=167.21 sb=8.85
+XM2_39  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=171.49 sb=4.57
+XM2_40  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=13.13 sb=162.93
+XM2_41  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=17.41 sb=158.65
+XM2_42  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=21.69 sb=154.37
+XM2_43  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=25.97 sb=150.09
+XM2_44  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=38.81 sb=137.25
+XM2_45  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=43.09 sb=132.97
+XM2_46  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=64.49 sb=111.57
+XM2_47  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=68.77 sb=107.29
+XM2_48  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=73.05 sb=103.01
+XM2_49  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=77.33 sb=98.73
+XM2_50  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=90.17 sb=85.89
+XM2_51  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=94.45 sb=81.61
+XM2_52  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=115.85 sb=60.21
+XM2_53  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=120.13 sb=55.93
+XM2_54  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=124.41 sb=51.65
+XM2_55  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=128.69 sb=47.37
+XM2_56  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=141.53 sb=34.53
+XM2_57  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=145.81 sb=30.25
+XM2_58  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=167.21 sb=8.85
+XM2_59  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=171.49 sb=4.57
+XM2_60  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=13.13 sb=162.93
+XM2_61  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=17.41 sb=158.65
+XM2_62  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=21.69 sb=154.37
+XM2_63  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=25.97 sb=150.09
+XM2_64  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=38.81 sb=137.25
+XM2_65  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=43.09 sb=132.97
+XM2_66  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=64.49 sb=111.57
+XM2_67  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=68.77 sb=107.29
+XM2_68  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=73.05 sb=103.01
+XM2_69  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=77.33 sb=98.73
+XM2_70  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=90.17 sb=85.89
+XM2_71  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=94.45 sb=81.61
+XM2_72  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=115.85 sb=60.21
+XM2_73  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=120.13 sb=55.93
+XM2_74  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=124.41 sb=51.65
+XM2_75  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=128.69 sb=47.37
+XM2_76  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=141.53 sb=34.53
+XM2_77  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=145.81 sb=30.25
+XM2_78  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=167.21 sb=8.85
+XM2_79  x    a    tail tail sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 as=3.5 ad=3.5 ps=25.28 pd=25.28 sa=171.49 sb=4.57
 
 * load mirror
 * lvt keeps x below 0.5 V at fast_hot, and 1280 um2 keeps the flicker low. Strips
 * of one device each, in the order of layout/lde.py, one instance a finger as for the pair.
-XM3_0   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=8.85 sb=38.81
-XM3_1   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=13.13 sb=34.53
-XM3_2   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=17.41 sb=30.25
-XM3_3   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=21.69 sb=25.97
-XM3_4   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=25.97 sb=21.69
-XM3_5   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=30.25 sb=17.41
-XM3_6   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=34.53 sb=13.13
-XM3_7   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=38.81 sb=8.85
-XM3_8   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=8.85 sb=38.81
-XM3_9   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=13.13 sb=34.53
-XM3_10  d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=17.41 sb=30.25
-XM3_11  d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=21.69 sb=25.97
-XM3_12  d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=25.97 sb=21.69
-XM3_13  d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=30.25 sb=17.41
-XM3_14  d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=34.53 sb=13.13
-XM3_15  d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=38.81 sb=8.85
-XM4_0   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=8.85 sb=38.81
-XM4_1   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=13.13 sb=34.53
-XM4_2   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=17.41 sb=30.25
-XM4_3   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=21.69 sb=25.97
-XM4_4   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=25.97 sb=21.69
-XM4_5   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=30.25 sb=17.41
-XM4_6   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=34.53 sb=13.13
-XM4_7   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=38.81 sb=8.85
-XM4_8   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=8.85 sb=38.81
-XM4_9   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=13.13 sb=34.53
-XM4_10  x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=17.41 sb=30.25
-XM4_11  x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=21.69 sb=25.97
-XM4_12  x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=25.97 sb=21.69
-XM4_13  x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=30.25 sb=17.41
-XM4_14  x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=34.53 sb=13.13
-XM4_15  x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=38.81 sb=8.85
+XM3_0   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=4.57 sb=17.41
+XM3_1   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=8.85 sb=13.13
+XM3_2   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=13.13 sb=8.85
+XM3_3   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=17.41 sb=4.57
+XM3_4   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=4.57 sb=17.41
+XM3_5   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=8.85 sb=13.13
+XM3_6   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=13.13 sb=8.85
+XM3_7   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=17.41 sb=4.57
+XM3_8   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=4.57 sb=17.41
+XM3_9   d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=8.85 sb=13.13
+XM3_10  d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=13.13 sb=8.85
+XM3_11  d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=17.41 sb=4.57
+XM3_12  d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=4.57 sb=17.41
+XM3_13  d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=8.85 sb=13.13
+XM3_14  d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=13.13 sb=8.85
+XM3_15  d1   d1   s3   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=17.41 sb=4.57
+XM4_0   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=4.57 sb=17.41
+XM4_1   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=8.85 sb=13.13
+XM4_2   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=13.13 sb=8.85
+XM4_3   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=17.41 sb=4.57
+XM4_4   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=4.57 sb=17.41
+XM4_5   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=8.85 sb=13.13
+XM4_6   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=13.13 sb=8.85
+XM4_7   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=17.41 sb=4.57
+XM4_8   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=4.57 sb=17.41
+XM4_9   x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=8.85 sb=13.13
+XM4_10  x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=13.13 sb=8.85
+XM4_11  x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=17.41 sb=4.57
+XM4_12  x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=4.57 sb=17.41
+XM4_13  x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=8.85 sb=13.13
+XM4_14  x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=13.13 sb=8.85
+XM4_15  x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=2.8 ps=20.28 pd=20.28 sa=17.41 sb=4.57
 
 * mirror degeneration
 * Two strings of twelve units a side, 21 kOhm, cut the mirror's gm to a third of the

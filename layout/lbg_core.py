@@ -49,7 +49,6 @@ TRACK       = 0.70     # met1 and met2 track pitch
 TRACK3      = 1.00     # met3 track pitch
 
 PNP_PITCH   = 3.98     # the kit cell's outline
-PNP_SIDE    = 8        # devices a side, dummy ring included
 
 UNIT_GAP    = 0.80     # poly to poly between resistor strips
 HEAD        = 2.08     # poly beyond the body at each end
@@ -63,6 +62,7 @@ CHANNEL_MIN = 1.60     # poly to poly between resistor rows
 TRACK_EDGE  = 0.60     # poly edge to the first track's centre
 STUB_OFFSET = 2.00     # head stubs sit this far either side of the strip's centre
 LANE_GAP    = 1.00     # outer strip edge to the first side lane
+RESISTOR_ROWS = 5      # keeps the array about as wide as the pair's rows
 
 CAP_MARGIN  = 0.20     # met3 around capm
 CAP_CUT     = 0.40     # via3 pitch and inset under the top plate
@@ -163,14 +163,22 @@ COLLECTOR_Y = 0.385
 BASE_Y      = 1.125
 
 
-def pnp_roles():
-    """Q1 in the centre cell of 2 by 2, Q8 in the eight around it, a dummy ring outside."""
+def pnp_side(cell):
+    """Devices a side of the array: 3 by 3 cells of cell by cell devices and the dummy ring."""
+    if not isinstance(cell, int) or cell < 1:
+        raise LayoutError(f"pnp_cell {cell!r} is not a whole number of devices")
+    return 3 * cell + 2
+
+
+def pnp_roles(cell):
+    """Q1 in the centre cell, Q8 in the eight around it, a dummy ring outside."""
+    side = pnp_side(cell)
     roles = {}
-    for row in range(PNP_SIDE):
-        for column in range(PNP_SIDE):
-            if row in (0, PNP_SIDE - 1) or column in (0, PNP_SIDE - 1):
+    for row in range(side):
+        for column in range(side):
+            if row in (0, side - 1) or column in (0, side - 1):
                 roles[row, column] = "dummy"
-            elif (row - 1) // 2 == 1 and (column - 1) // 2 == 1:
+            elif (row - 1) // cell == 1 and (column - 1) // cell == 1:
                 roles[row, column] = "a"
             else:
                 roles[row, column] = "c"
@@ -181,27 +189,29 @@ def pnp_roles():
 class PnpArray:
     x: float
     y: float
+    count: int                                     # devices a side
     tracks: dict = field(default_factory=dict)     # net: [x of each met2 track]
     track_bottom: dict = field(default_factory=dict)
 
     @property
     def side(self):
-        return PNP_SIDE * PNP_PITCH
+        return self.count * PNP_PITCH
 
 
-def draw_pnp_array(canvas, x0, y0):
+def draw_pnp_array(canvas, x0, y0, cell_side):
     kit = db.Layout()
     kit.read(str(KIT_GDS))
     if not kit.has_cell(PNP_CELL):
         raise LayoutError(f"{KIT_GDS} has no cell {PNP_CELL}")
+    count = pnp_side(cell_side)
     cell = canvas.layout.create_cell(PNP_CELL)
     cell.copy_tree(kit.cell(PNP_CELL))
-    canvas.array(cell, x0, y0, PNP_SIDE, PNP_SIDE, PNP_PITCH)
-    array = PnpArray(x0, y0)
+    canvas.array(cell, x0, y0, count, count, PNP_PITCH)
+    array = PnpArray(x0, y0, count)
     side = array.side
 
     # collector rings joined across the 0.26 um gaps
-    for k in range(1, PNP_SIDE):
+    for k in range(1, count):
         edge = x0 + k * PNP_PITCH
         for layer in ("tap", "li"):
             canvas.box(layer, edge - 0.2, y0 + 0.13, edge + 0.2, y0 + side - 0.13)
@@ -211,11 +221,11 @@ def draw_pnp_array(canvas, x0, y0):
 
     # vss bar on the bottom collector ring
     canvas.box("met1", x0 + 0.2, y0 + 0.22, x0 + side - 0.2, y0 + 0.55)
-    for column in range(PNP_SIDE):
+    for column in range(count):
         for local in (0.4, 0.9, 1.4, 2.6, 3.1, 3.6):
             mcon(canvas, x0 + column * PNP_PITCH + local, y0 + COLLECTOR_Y)
 
-    roles = pnp_roles()
+    roles = pnp_roles(cell_side)
     for (row, column), role in roles.items():
         ox, oy = x0 + column * PNP_PITCH, y0 + row * PNP_PITCH
 
@@ -240,7 +250,7 @@ def draw_pnp_array(canvas, x0, y0):
             array.track_bottom[key] = min(array.track_bottom.get(key, 1e9), oy + EMITTER_Y)
 
     # vss tracks over the two dummy columns
-    for column in (0, PNP_SIDE - 1):
+    for column in (0, count - 1):
         x = snap(x0 + column * PNP_PITCH + C_TRACK_X)
         via1(canvas, x, y0 + COLLECTOR_Y)
         array.tracks.setdefault("vss", set()).add(x)
@@ -289,15 +299,18 @@ def tap_segments(sizes):
 def resistor_strings(sizes):
     strings = [String(f"R1_{k}", "b", "c", sizes["r1_series"], "R1") for k in range(sizes["r1_strings"])]
     strings += [String("R2B", "vref", "b", sizes["n_r2b"], "R2B"),
-                String("R2A", "a", tap_entry(sizes), sizes["n_r2a_body"], "R2A"),
-                String("RS3", "s3", "vss", sizes["n_deg"], "RS3"),
-                String("RS4", "s4", "vss", sizes["n_deg"], "RS4")]
+                String("R2A", "a", tap_entry(sizes), sizes["n_r2a_body"], "R2A")]
+    for side in ("3", "4"):
+        strings += [String(f"RS{side}_{k}", f"s{side}", "vss", sizes["n_deg"], f"RS{side}")
+                    for k in range(sizes.get("deg_strings", 1))]
     return strings
 
 
-def grid_shape(total, least_columns):
-    """Rows and columns of the unit grid: the most rows, odd where possible, at least least_columns wide."""
-    shapes = [(rows, -(-total // rows)) for rows in range(1, total + 1) if -(-total // rows) >= least_columns]
+def grid_shape(total, least_columns, most_rows=None):
+    """Rows and columns of the unit grid: the most rows up to most_rows, odd where possible, at least
+    least_columns wide."""
+    most_rows = total if most_rows is None else most_rows
+    shapes = [(rows, -(-total // rows)) for rows in range(1, most_rows + 1) if -(-total // rows) >= least_columns]
     if not shapes:
         raise LayoutError(f"{total} resistor units can't fill rows of at least {least_columns}")
     odd = [shape for shape in shapes if shape[0] % 2]
@@ -431,7 +444,7 @@ def plan_resistors(sizes):
     counts = {}
     for string in strings:
         counts[string.device] = counts.get(string.device, 0) + string.count
-    rows, columns = grid_shape(sum(counts.values()), len(tap_segments(sizes)))
+    rows, columns = grid_shape(sum(counts.values()), len(tap_segments(sizes)), RESISTOR_ROWS)
     slots = symmetric_slots(counts, rows, columns)
 
     # share each device's slots among its strings
@@ -523,8 +536,9 @@ def head_y(array, where):
     return snap(middle + array.length / 2 + 2.02 - 0.2)
 
 
-def draw_resistors(canvas, sizes, x0, y0):
-    """The ratio, degeneration and tap resistors, routed; x0, y0 is the lower left of the strips."""
+def draw_resistors(canvas, sizes, x0, y0, port_bottom=None):
+    """The ratio, degeneration and tap resistors, routed; x0, y0 is the lower left of the strips.
+    The tap ports run down to port_bottom (default 1 um below the strips)."""
     width, length, tap_length = sizes["unit_w"], sizes["unit_l"], sizes["tap_l"]
     strings, rows, columns, fillers = plan_resistors(sizes)
     pitch = snap(width + UNIT_GAP)
@@ -655,7 +669,7 @@ def draw_resistors(canvas, sizes, x0, y0):
         array.exits.setdefault("vss", []).append(line)
 
     # tap string: bridges at alternate ends, each tap node down a gap to the bottom edge
-    bottom = snap(y0 - 1.0)
+    bottom = snap(y0 - 1.0 if port_bottom is None else port_bottom)
     for index, (name, node) in enumerate(segments_tap, start=1):
         if index < last - 1:
             side = "bottom" if index % 2 == 1 else "top"
@@ -678,40 +692,132 @@ def draw_resistors(canvas, sizes, x0, y0):
 
 
 # ----------------------------------------------------------------------------
+# Guard rings
+# ----------------------------------------------------------------------------
+
+RING        = 0.41     # tap width
+RING_CUT    = 0.17
+WELL_TO_TAP = 0.60     # n-well edge to a p-tap ring
+
+
+@dataclass
+class Ring:
+    inner: tuple
+    outer: tuple
+    lines: dict                 # side: met1 centre line (y for bottom and top, x for left and right)
+
+
+def ptap_ring(canvas, x0, y0, x1, y1):
+    """A p-tap ring whose inner edge is x0, y0, x1, y1, contacted to met1 all round."""
+    t = RING
+    outer = (snap(x0 - t), snap(y0 - t), snap(x1 + t), snap(y1 + t))
+    lines = {"bottom": snap(y0 - t / 2), "top": snap(y1 + t / 2), "left": snap(x0 - t / 2), "right": snap(x1 + t / 2)}
+    sides = [(outer[0], outer[1], outer[2], y0, "x", lines["bottom"]), (outer[0], y1, outer[2], outer[3], "x", lines["top"]),
+             (outer[0], y0, x0, y1, "y", lines["left"]), (x1, y0, outer[2], y1, "y", lines["right"])]
+    for a0, b0, a1, b1, axis, middle in sides:
+        canvas.box("tap", a0, b0, a1, b1)
+        canvas.box("psdm", a0 - 0.125, b0 - 0.125, a1 + 0.125, b1 + 0.125)
+        # The corners belong to the bottom and top sides, so the side columns' cuts stop short of them.
+        if axis == "x":
+            low, high = a0 + 0.12, a1 - 0.12
+        else:
+            low, high = b0 + 0.06, b1 - 0.06
+        count = int((high - low - RING_CUT) / 0.34 + 1e-9) + 1
+        first = snap((low + high - RING_CUT - (count - 1) * 0.34) / 2)
+        for k in range(count):
+            c = snap(first + k * 0.34)
+            if axis == "x":
+                canvas.box("licon", c, middle - RING_CUT / 2, c + RING_CUT, middle + RING_CUT / 2)
+            else:
+                canvas.box("licon", middle - RING_CUT / 2, c, middle + RING_CUT / 2, c + RING_CUT)
+        count = int((high - low - RING_CUT) / 0.36 + 1e-9) + 1
+        first = snap((low + high - RING_CUT - (count - 1) * 0.36) / 2)
+        for k in range(count):
+            c = snap(first + k * 0.36)
+            if axis == "x":
+                canvas.box("mcon", c, middle - RING_CUT / 2, c + RING_CUT, middle + RING_CUT / 2)
+            else:
+                canvas.box("mcon", middle - RING_CUT / 2, c, middle + RING_CUT / 2, c + RING_CUT)
+        if axis == "x":
+            canvas.box("li", low - 0.08, middle - RING_CUT / 2, high + 0.08, middle + RING_CUT / 2)
+            canvas.box("met1", low - 0.06, middle - 0.115, high + 0.06, middle + 0.115)
+        else:
+            canvas.box("li", middle - RING_CUT / 2, b0 - t / 2, middle + RING_CUT / 2, b1 + t / 2)
+            canvas.box("met1", middle - 0.115, b0 - t / 2, middle + 0.115, b1 + t / 2)
+    return Ring((x0, y0, x1, y1), outer, lines)
+
+
+def unringed_wells(layout, cell):
+    """N-wells, other than the pnp bases, that no closed p-tap ring surrounds; as boxes in um."""
+    def region(layer):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+
+    wells = region(LAYERS["nwell"])
+    bases = db.Region()
+    for instance in cell.each_inst():
+        if instance.cell.name == PNP_CELL:
+            bases.insert(instance.bbox())
+    ptap = (region(LAYERS["tap"]) & region(LAYERS["psdm"])).merged()
+    holes = db.Region()
+    for polygon in ptap.each():
+        for index in range(polygon.holes()):
+            holes.insert(db.Polygon(list(polygon.each_point_hole(index))))
+    found = []
+    for well in wells.each():
+        single = db.Region(well)
+        if not (single - bases).is_empty() and not any((single - db.Region(hole)).is_empty() for hole in holes.each()):
+            found.append(tuple(round(v * layout.dbu, 3) for v in (well.bbox().left, well.bbox().bottom,
+                                                                   well.bbox().right, well.bbox().top)))
+    return found
+
+
+# ----------------------------------------------------------------------------
 # MIM capacitors
 # ----------------------------------------------------------------------------
 
-def draw_capacitor(canvas, x0, y0, w, l, bottom_line, top_line):
-    """cap_mim_m3_1, capm at x0..x0+w, y0..y0+l. The bottom plate reaches the met2 line at x = bottom_line
-    on a met3 ledge; the top plate rises on met4 to a met3 island that reaches the line at x = top_line.
-    Returns the y where each line starts."""
-    canvas.box("capm", x0, y0, x0 + w, y0 + l)
-    canvas.box("met3", bottom_line - 0.2, y0 - CAP_MARGIN, x0 + w + CAP_MARGIN, y0 + l + CAP_MARGIN)
-    canvas.box("met4", x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
-    count_x = int((w - 2 * CAP_CUT - 0.2) / CAP_CUT + 1e-9) + 1
-    count_y = int((l - 2 * CAP_CUT - 0.2) / CAP_CUT + 1e-9) + 1
-    for i in range(count_x):
-        for j in range(count_y):
-            x, y = snap(x0 + CAP_CUT + i * CAP_CUT), snap(y0 + CAP_CUT + j * CAP_CUT)
-            canvas.box("via3", x, y, x + 0.2, y + 0.2)
+CAP_GAP = 2.0     # capm to capm, the shared bottom plate's riser between
 
-    # bottom plate
+
+@dataclass
+class Capacitors:
+    lines: dict        # net: (x, y) where its met2 line starts
+    box: tuple
+
+
+def draw_capacitors(canvas, x0, y0, size_a, size_b):
+    """cap_mim_m3_1 for a (left) and b (right) on one met3 bottom plate at vref. Each top plate rises on
+    met4 at its outer corner to a met3 island, so a and b leave as mirror images; vref leaves between them."""
+    (wa, la), (wb, lb) = size_a, size_b
+    places = {"a": (x0, y0, wa, la), "b": (snap(x0 + wa + CAP_GAP), y0, wb, lb)}
+    right = places["b"][0] + wb
+    high = y0 + max(la, lb)
+    canvas.box("met3", x0 - CAP_MARGIN, y0 - CAP_MARGIN, right + CAP_MARGIN, high + CAP_MARGIN)
+    lines = {}
+    for net, (cx, cy, w, l) in places.items():
+        canvas.box("capm", cx, cy, cx + w, cy + l)
+        canvas.box("met4", cx + 0.195, cy + 0.195, cx + w - 0.195, cy + l - 0.195)
+        count_x = int((w - 2 * CAP_CUT - 0.2) / CAP_CUT + 1e-9) + 1
+        count_y = int((l - 2 * CAP_CUT - 0.2) / CAP_CUT + 1e-9) + 1
+        for i in range(count_x):
+            for j in range(count_y):
+                x, y = snap(cx + CAP_CUT + i * CAP_CUT), snap(cy + CAP_CUT + j * CAP_CUT)
+                canvas.box("via3", x, y, x + 0.2, y + 0.2)
+        tongue = snap(cx + 2.0) if net == "a" else snap(cx + w - 2.0)
+        island = snap(high + CAP_MARGIN + CAP_CLEAR + 0.3)
+        canvas.box("met4", tongue - 0.5, cy + l - 1.0, tongue + 0.5, island + 0.3)
+        canvas.box("met3", tongue - 0.5, island - 0.3, tongue + 0.5, island + 0.9)
+        square(canvas, "via3", tongue - 0.2, island, 0.2)
+        square(canvas, "via3", tongue + 0.2, island, 0.2)
+        via2(canvas, tongue, snap(island + 0.55))
+        lines[net] = (tongue, snap(island + 0.55))
+
+    # bottom plate riser in the gap
+    middle = snap(x0 + wa + CAP_GAP / 2)
     for k in range(5):
-        via2(canvas, bottom_line, snap(y0 + l - 0.6 - k * 0.6))
-
-    # top plate
-    tongue = snap(x0 + 2.0)
-    island = snap(y0 + l + CAP_MARGIN + CAP_CLEAR + 0.3)
-    canvas.box("met4", tongue - 0.5, y0 + l - 1.0, tongue + 0.5, island + 0.3)
-    canvas.box("met3", top_line - 0.2, island - 0.3, tongue + 0.5, island + 0.3)
-    square(canvas, "via3", tongue - 0.2, island, 0.2)
-    square(canvas, "via3", tongue + 0.2, island, 0.2)
-    via2(canvas, top_line, island)
-    return snap(y0 + l - 0.6 - 4 * 0.6), island
-
-
-def capacitor_height(l):
-    return l + CAP_MARGIN + CAP_CLEAR + 0.6
+        via2(canvas, middle, snap(high - 0.6 - k * 0.6))
+    lines["vref"] = (middle, snap(high - 0.6 - 4 * 0.6))
+    top = snap(high + CAP_MARGIN + CAP_CLEAR + 1.2)
+    return Capacitors(lines, (x0 - CAP_MARGIN, y0 - CAP_MARGIN, right + CAP_MARGIN, top))
 
 
 # ----------------------------------------------------------------------------
@@ -745,50 +851,79 @@ def gate_bar_y(strip, net):
     raise LayoutError(f"the strip has no gate bar on {net}")
 
 
-def gate_centres(strip, device):
-    return [snap(finger.x + strip.l / 2) for finger in strip.devices[device].fingers]
-
-
 @dataclass
-class Strips:
-    buses: dict                 # net: y of its met3 bus over the strips
-    spare: list                 # x of gate centres free for met2 lines, left to right
-    top: float
+class Block:
+    rows: list                  # per row: {net: y of its met3 bus}
+    bars: list                  # per row: {gate net: y of its met1 bar}
+    columns: list               # gate centres free in every row, left to right
+    box: tuple                  # outline of every strip's outline
 
 
-def draw_strips(canvas, strips, x0, y0, nets, bulk, gap):
-    """Strips side by side, the first one's diffusion from (x0, y0); every diffusion strap and the
-    bulk ring joined to a met3 bus of its net over the strips, each gate bar stubbed to its bus."""
-    w = strips[0].w
-    buses = {net: snap(y0 + w * (index + 1) / (len(nets) + 1)) for index, net in enumerate(nets)}
-    spare, origins = [], []
-    x = x0
-    for strip in strips:
-        origins.append(x)
-        strip.draw(canvas.top, (x, y0))
+def draw_block(canvas, option, x0, y0, nets, bulk):
+    """A group's strips at their places from lde, the first place at x0, y0. Every diffusion strap and ring
+    of a row is joined to a met3 bus of its net across the row; a gate on one of the nets is stubbed to it."""
+    strips, places = option.strips, option.places
+    rows = sorted({y for _, y, _ in places})
+    buses = [{net: snap(y0 + y + strips[0].w * (index + 1) / (len(nets) + 1)) for index, net in enumerate(nets)}
+             for y in rows]
+    bars = [{} for _ in rows]
+    taken, centres = set(), None
+    ends = [{} for _ in rows]
+    for strip, (px, py, flip) in zip(strips, places):
+        row = rows.index(py)
+        ox, oy = snap(x0 + px), snap(y0 + py)
+        strip.draw(canvas.top, (ox, oy), flip=flip)
+        here = lambda local: snap(ox + strip.local(local, flip))  # noqa: E731
         for net in nets:
             for cx in columns_of(strip, net):
-                via1(canvas, x + cx, buses[net])
-                via2(canvas, x + cx, buses[net])
-        for cx in ring_sides(strip, bulk):
-            via1(canvas, snap(x + cx), buses[bulk])
-            via2(canvas, snap(x + cx), buses[bulk])
+                via1(canvas, here(cx), buses[row][net])
+                via2(canvas, here(cx), buses[row][net])
+        sides = [here(cx) for cx in ring_sides(strip, bulk)]
+        for x in sides:
+            via1(canvas, x, buses[row][bulk])
+            via2(canvas, x, buses[row][bulk])
+        ends[row].setdefault("low", min(sides))
+        ends[row]["low"] = min(ends[row]["low"], min(sides))
+        ends[row]["high"] = max(ends[row].get("high", max(sides)), max(sides))
+        gates = set()
         for name, device in strip.devices.items():
-            gate = device.gate
-            centres = gate_centres(strip, name)
-            bar = gate_bar_y(strip, gate)
-            if gate in buses:
-                stub = snap(x + centres[0])
-                via1(canvas, stub, y0 + bar)
-                vwire(canvas, "met2", stub, y0 + bar, buses[gate])
-                via2(canvas, stub, buses[gate])
-                centres = centres[1:]
-            spare += [snap(x + centre) for centre in centres]
-        x = snap(x + strip.bbox[2] - strips[0].bbox[0] + gap)
-    for net, y in buses.items():
-        hwire(canvas, "met3", min(origins[0] + cx for cx in ring_sides(strips[0], bulk)),
-              max(origins[-1] + cx for cx in ring_sides(strips[-1], bulk)), y, WIRE3)
-    return Strips(buses, sorted(spare), snap(y0 + strips[0].bbox[3]))
+            bar = snap(oy + gate_bar_y(strip, device.gate))
+            bars[row][device.gate] = bar
+            xs = sorted(here(finger.x + strip.l / 2) for finger in device.fingers)
+            gates.update(xs)
+            if device.gate in nets:
+                via1(canvas, xs[0], bar)
+                vwire(canvas, "met2", xs[0], bar, buses[row][device.gate])
+                via2(canvas, xs[0], buses[row][device.gate])
+                taken.add(xs[0])
+        centres = gates if centres is None else centres
+        centres = centres | gates
+    for row, found in enumerate(buses):
+        for net, y in found.items():
+            hwire(canvas, "met3", ends[row]["low"], ends[row]["high"], y, WIRE3)
+    free = sorted(x for x in centres if x not in taken)
+    outline = (min(snap(x0 + px + strip.bbox[0]) for strip, (px, _, _) in zip(strips, places)),
+               min(snap(y0 + py + strip.bbox[1]) for strip, (_, py, _) in zip(strips, places)),
+               max(snap(x0 + px + strip.bbox[2]) for strip, (px, _, _) in zip(strips, places)),
+               max(snap(y0 + py + strip.bbox[3]) for strip, (_, py, _) in zip(strips, places)))
+    return Block(buses, bars, free, outline)
+
+
+def riser(canvas, block, net, x, low=None, high=None):
+    """A met2 line at x through a block's rows, joined to the net's bus or gate bar in every row."""
+    ys = []
+    for buses, bars in zip(block.rows, block.bars):
+        if net in buses:
+            via2(canvas, x, buses[net])
+            ys.append(buses[net])
+        elif net in bars:
+            via1(canvas, x, bars[net])
+            ys.append(bars[net])
+    if not ys:
+        raise LayoutError(f"no row of the block has {net}")
+    ys += [y for y in (low, high) if y is not None]
+    vwire(canvas, "met2", x, min(ys), max(ys))
+    return min(ys), max(ys)
 
 
 # ----------------------------------------------------------------------------
@@ -844,94 +979,134 @@ class Buses:
 # ----------------------------------------------------------------------------
 
 PORT_ORDER = ["vss", "vref", "tail", "x"] + [f"tap{k}" for k in range(16)]
-GLOBAL_NETS = ["vss", "vref", "a", "b", "c", "s3", "s4", "d1", "x"]
-LINES = {"a": 0.8, "vref": 1.5, "b": 2.2}      # met2 lines beside the capacitors
-BLOCK_GAP = 2.0
+GLOBAL_NETS = ["vss", "c", "s3", "s4", "vref", "a", "b", "d1", "x"]
+GAP = 1.0          # between blocks
+EDGE_GAP = 0.60    # resistor drawing to its guard ring
 
 
 def build(sizes=None):
     sizes = lde.read_sizes() if sizes is None else sizes
     figures = lde.core(sizes)
-    pair = figures.strips("pair")[0]
-    mirror = figures.strips("mirror")
+    pair, mirror = figures.kept("pair"), figures.kept("mirror")
     canvas = Canvas("lbg_core")
 
-    # capacitors and pnp array in the left column
-    left_x = 4.0
-    cap_a, cap_b = sizes["cff_a"], sizes["cff_b"]
-    a_start, vref_start = draw_capacitor(canvas, left_x, 2.0, *cap_a, LINES["a"], LINES["vref"])
-    y = snap(2.0 + capacitor_height(cap_a[1]) + CAP_CLEAR + 0.5)
-    b_start, _ = draw_capacitor(canvas, left_x, y, *cap_b, LINES["b"], LINES["vref"])
-    y = snap(y + capacitor_height(cap_b[1]) + BLOCK_GAP)
-    pnp = draw_pnp_array(canvas, left_x, y)
-    pnp_top = snap(y + pnp.side)
+    # resistor array at the bottom, in its guard ring, tap ports down to the core's edge
+    trial = Canvas("trial")
+    plan = draw_resistors(trial, sizes, 0.0, 0.0)
+    trial.finish()
+    left = min(region.bbox().left for region in trial.regions.values()) / 1000
+    right = max(region.bbox().right for region in trial.regions.values()) / 1000
+    res_x = snap(RING + EDGE_GAP - left)
+    res_y = snap(RING + EDGE_GAP + 0.2)
+    resistors = draw_resistors(canvas, sizes, res_x, res_y, port_bottom=0.0)
+    res_ring = ptap_ring(canvas, RING, RING, snap(res_x + right + EDGE_GAP), snap(res_y + plan.top + 0.2))
+    lanes = {net: x for net, (side, x) in resistors.lanes.items() if net in EXTERNAL}
+    left_lanes = [x for net, (side, x) in resistors.lanes.items() if net in EXTERNAL and side == "left"]
 
-    # resistor array, its left lanes clear of the pnp array
-    trial = draw_resistors(Canvas("trial"), sizes, 0.0, 1.0)
-    reach = max([sizes["unit_w"] / 2 - x for side, x in trial.lanes.values() if side == "left"] + [0.0])
-    res_x = snap(left_x + pnp.side + BLOCK_GAP + reach)
-    resistors = draw_resistors(canvas, sizes, res_x, 1.0)
-    right_reach = max([x for side, x in resistors.lanes.values() if side == "right"] + [resistors.column_x(resistors.columns + 1)])
+    # middle band: pnp array, mirror and the two capacitors above the mirror's left part
+    band = snap(res_ring.outer[3] + 1.2)
+    pnp_x = snap(max(left_lanes) + 0.8)
+    pnp = draw_pnp_array(canvas, pnp_x, band, sizes["pnp_cell"])
+    first = mirror.strips[0]
+    mirror_x = snap(pnp_x + pnp.side + GAP - first.bbox[0])
+    mirror_y = snap(band - first.bbox[1])
+    rows = draw_block(canvas, mirror, mirror_x, mirror_y, ["s3", "s4", "d1", "x", "vss"], "vss")
+    caps = draw_capacitors(canvas, snap(rows.box[0] + 1.0), snap(rows.box[3] + GAP + CAP_MARGIN),
+                           sizes["cff_a"], sizes["cff_b"])
+    band_top = max(pnp.y + pnp.side, caps.box[3], rows.box[3])
 
-    # mirror row right of the resistors, its top under the buses
-    bus_y = snap(max(resistors.top + 1.0, pnp_top) + BLOCK_GAP + 1.0)
-    mirror_x = snap(right_reach + BLOCK_GAP - mirror[0].bbox[0] + 1.0)
-    mirror_y = snap(bus_y - BLOCK_GAP - mirror[0].bbox[3])
-    rows = draw_strips(canvas, mirror, mirror_x, mirror_y, ["s3", "s4", "d1", "x", "vss"], "vss", 1.5)
-    buses = Buses(canvas, GLOBAL_NETS, bus_y)
+    # buses, then the pair above them
+    buses = Buses(canvas, GLOBAL_NETS, snap(band_top + 1.0))
+    block = pair.strips[0]
+    core_right = max(res_ring.outer[2], rows.box[2] + 2.5)
+    pair_width = block.bbox[2] - block.bbox[0] + 2 * (WELL_TO_TAP + RING)
+    pair_x = snap(max(0.0, (core_right - pair_width) / 2) + RING + WELL_TO_TAP - block.bbox[0])
+    pair_y = snap(buses.top + 1.0 + RING + WELL_TO_TAP - block.bbox[1])
+    stack_rows = draw_block(canvas, pair, pair_x, pair_y, ["tail", "x", "d1"], "tail")
+    well = stack_rows.box
+    canvas.box("nwell", *well)
+    pair_ring = ptap_ring(canvas, snap(well[0] - WELL_TO_TAP), snap(well[1] - WELL_TO_TAP),
+                          snap(well[2] + WELL_TO_TAP), snap(well[3] + WELL_TO_TAP))
 
-    # drops from below
+    # resistor exits: c jogs past the mirror on met1; vss lines end on the pnp and mirror rings above
+    jog = snap(res_ring.outer[3] + 0.5)
+    c_x = snap(rows.box[2] + 1.2)
+    for net, x in lanes.items():
+        if net == "c":
+            vwire(canvas, "met2", x, resistors.top + 1.0, jog)
+            via1(canvas, x, jog)
+            hwire(canvas, "met1", x, c_x, jog)
+            via1(canvas, c_x, jog)
+            buses.drop("c", c_x, jog)
+        else:
+            buses.drop(net, x, resistors.top + 1.0)
+    for x in resistors.exits["vss"]:
+        x = snap(x)
+        via1(canvas, x, res_ring.lines["top"])
+        if pnp.x + 0.3 < x < pnp.x + pnp.side - 0.3:
+            target = snap(pnp.y + COLLECTOR_Y)
+        else:
+            target = snap(rows.box[1] + RING / 2)
+        vwire(canvas, "met2", x, resistors.top + 1.0, target)
+        via1(canvas, x, target)
+
+    # pnp tracks up to the buses
     for net in ("a", "c", "vss"):
         for x in pnp.tracks.get(net, []):
             buses.drop(net, x, pnp.track_bottom[net, x])
-    for net, xs in resistors.exits.items():
-        for x in xs:
-            buses.drop(net, x, resistors.top + 1.0)
-    buses.drop("a", LINES["a"], a_start)
-    buses.drop("b", LINES["b"], b_start)
-    buses.drop("vref", LINES["vref"], vref_start)
-    spare = list(rows.spare)
-    for net in ("s3", "s4", "d1", "x", "vss"):
-        x = buses.free(spare, rows.buses[net], buses.top)
-        spare.remove(x)
-        via2(canvas, x, rows.buses[net])
-        buses.drop(net, x, rows.buses[net])
 
-    # input pair above the buses
-    pair_x = snap(-pair.bbox[0] + 0.5)
-    pair_y = snap(buses.top + BLOCK_GAP + 1.0 - pair.bbox[1])
-    strip = draw_strips(canvas, [pair], pair_x, pair_y, ["tail", "x", "d1"], "tail", 0.0)
-    gates = list(strip.spare)
-    for net in ("a", "b"):
-        bar = pair_y + gate_bar_y(pair, net)
-        x = buses.free(gates, buses.bottom, bar)
-        gates.remove(x)
-        via1(canvas, x, bar)
-        buses.drop(net, x, bar)
+    # capacitor lines, then the mirror's risers right of the capacitors
+    for net in ("a", "b", "vref"):
+        x, y = caps.lines[net]
+        buses.drop(net, x, y)
+    spare = [x for x in rows.columns if x > caps.box[2] + 1.0]
+    for net in ("s3", "s4", "d1", "x", "vss"):
+        x = buses.free(spare, rows.box[1], buses.top)
+        spare.remove(x)
+        low, high = riser(canvas, rows, net, x)
+        buses.drop(net, x, high)
+
+    # pair: a and b risers placed as mirror images about the rows' middle
+    middle = (well[0] + well[2]) / 2
+    columns = stack_rows.columns
+    left_half = [x for x in columns if x < middle - 6.0]
+    for net, side in (("a", -1), ("b", 1)):
+        x = left_half[-1] if side < 0 else snap(2 * middle - left_half[-1])
+        if x not in columns:
+            raise LayoutError(f"the rows have no gate centre at {x} to mirror the a riser")
+        columns.remove(x)
+        low, _ = riser(canvas, stack_rows, net, x)
+        buses.drop(net, x, low)
+    left_half.pop()
     for net in ("d1", "x"):
-        x = buses.free(gates, buses.bottom, strip.buses[net])
-        gates.remove(x)
-        via2(canvas, x, strip.buses[net])
-        buses.drop(net, x, strip.buses[net])
+        x = buses.free([c for c in columns if c < middle], buses.bottom, well[3])
+        columns.remove(x)
+        low, _ = riser(canvas, stack_rows, net, x)
+        buses.drop(net, x, low)
+    x = buses.free([c for c in columns if c > middle + 12.0], buses.bottom, pair_ring.lines["bottom"])
+    via1(canvas, x, pair_ring.lines["bottom"])
+    buses.drop("vss", x, pair_ring.lines["bottom"])
 
     # ports
-    top = strip.top
-    for net in ("tail", "x"):
-        x = gates.pop(len(gates) // 2 + (net == "x") * 4)
-        vwire(canvas, "met2", x, strip.buses[net], top - WIRE / 2)
-        via2(canvas, x, strip.buses[net])
+    top = pair_ring.outer[3]
+    for net, offset in (("tail", 12.0), ("x", 20.0)):
+        x = min((c for c in columns if c > middle + offset), key=lambda c: c)
+        columns.remove(x)
+        riser(canvas, stack_rows, net, x, high=top - WIRE / 2)
         canvas.label("met2", net, x, top - 0.16)
     for net in ("vss", "vref"):
         buses.reach[net].append(WIRE3 / 2)
         canvas.label("met3", net, 0.2, buses.y[net])
     for net, x in resistors.ports.items():
-        canvas.label("met2", net, x, resistors.bottom + 0.16)
+        canvas.label("met2", net, x, 0.16)
     labelled = sorted(text for _, text, _, _ in canvas.texts)
     if labelled != sorted(PORT_ORDER):
         raise LayoutError(f"ports labelled: {' '.join(labelled)}; the schematic has {' '.join(PORT_ORDER)}")
     buses.finish()
     canvas.finish()
-    return canvas, figures, dict(pnp=pnp, resistors=resistors, mirror=rows, pair=strip, buses=buses)
+    parts = dict(pnp=pnp, resistors=resistors, mirror=rows, pair=stack_rows, buses=buses, capacitors=caps,
+                 rings=dict(resistors=res_ring, pair=pair_ring))
+    return canvas, figures, parts
 
 
 def centroids(resistors):

@@ -15,10 +15,19 @@ PAIR = {"M1": ("d1", "b", "tail"), "M2": ("x", "a", "tail")}
 PAIR_BULK = "tail"
 MIRROR = {"M3": ("d1", "d1", "s3"), "M4": ("x", "d1", "s4")}
 MIRROR_BULK = "vss"
-MIRROR_PLACEMENT = "ABBA"       # one strip a letter
 MODELS = {"pair": "pfet_01v8_lvt", "mirror": "nfet_01v8_lvt"}
 
-DUMMIES = 2
+# Every pair row holds the same unit order, and the rows marked here are
+# drawn mirrored, so M1 takes M2's places there (rows cross-coupled). The
+# mirror is a grid of strips, one device a strip, one letter a strip,
+# bottom row first.
+PAIR_ROWS        = 4
+PAIR_FLIPS       = (False, True, True, False)
+MIRROR_PLACEMENT = ("ABBA", "BAAB")
+PAIR_ROW_GAP     = 0.30     # well to well, filled with n-well; keeps the rows' nsdm 0.41 apart
+MIRROR_GAP       = 0.65     # ring to ring, keeps the rings' psdm 0.40 apart
+
+DUMMIES = 1
 LIMIT_PCT = 2.0
 TARGET_PCT = 0.2
 
@@ -83,43 +92,83 @@ def alpha(strips, name):
     return 1 / (1 / (2 * sa) + 1 / (2 * sb)), sa, sb
 
 
-def centroid(strips, name):
-    """Mean gate centre along the strip, um; strips laid end to end."""
-    positions, offset = [], 0.0
-    for strip in strips:
+def gate_centres(strips, places, name):
+    """(x, y) of every gate centre of a device, um, strips at their places (x, y, mirrored)."""
+    points = []
+    for strip, (x, y, flip) in zip(strips, places):
         if name in strip.devices:
-            positions.extend(offset + finger.x + strip.l / 2 for finger in strip.devices[name].fingers)
-        offset += strip.length
-    return sum(positions) / len(positions)
+            for finger in strip.devices[name].fingers:
+                along = finger.x + strip.l / 2
+                points.append((x + (strip.length - along if flip else along), y + strip.w / 2))
+    if not points:
+        raise ValueError(f"no strip holds {name}")
+    return points
+
+
+def moments(points, centre):
+    """First and second moments about centre: (mean x, mean y, mean x2, mean y2), um and um2."""
+    count = len(points)
+    dx = [x - centre[0] for x, _ in points]
+    dy = [y - centre[1] for _, y in points]
+    return (sum(dx) / count, sum(dy) / count,
+            sum(v * v for v in dx) / count, sum(v * v for v in dy) / count)
+
+
+def moment_difference(strips, places, first, second):
+    """First minus second device: (dx, dy, dxx, dyy), um and um2, about the middle of all gates."""
+    one, other = gate_centres(strips, places, first), gate_centres(strips, places, second)
+    every = one + other
+    centre = ((min(x for x, _ in every) + max(x for x, _ in every)) / 2,
+              (min(y for _, y in every) + max(y for _, y in every)) / 2)
+    return tuple(a - b for a, b in zip(moments(one, centre), moments(other, centre)))
 
 
 @dataclass
 class Option:
     group: str                  # "pair" or "mirror"
     name: str
-    order: str                  # unit order, one letter a unit (pair) or a strip (mirror)
+    order: str                  # unit order of each row (pair), strips row by row (mirror)
     strips: list
     devices: tuple
+    places: list                # (x, y, mirrored) of each strip, diffusion corner in um
     alpha: dict = field(default_factory=dict)
     sa: dict = field(default_factory=dict)
     sb: dict = field(default_factory=dict)
     difference_pct: float = 0.0
+    moments: tuple = ()         # first minus second device: dx, dy (um), dxx, dyy (um2)
     centroid_um: float = 0.0
+    second_um2: float = 0.0
+    row_um: float = 0.0         # largest centroid offset on one strip
 
     def __post_init__(self):
         for name in self.devices:
             self.alpha[name], self.sa[name], self.sb[name] = alpha(self.strips, name)
         first, second = self.devices
         self.difference_pct = mismatch_pct(self.alpha[first], self.alpha[second])
-        self.centroid_um = abs(centroid(self.strips, first) - centroid(self.strips, second))
+        self.moments = moment_difference(self.strips, self.places, first, second)
+        self.centroid_um = (self.moments[0] ** 2 + self.moments[1] ** 2) ** 0.5
+        self.second_um2 = max(abs(self.moments[2]), abs(self.moments[3]))
+        self.row_um = max(abs(moment_difference([strip], [place], first, second)[0])
+                          for strip, place in zip(self.strips, self.places)
+                          if first in strip.devices and second in strip.devices) if len(self.strips[0].devices) == 2 else 0.0
 
 
 # ----------------------------------------------------------------------------
 # Orders
 # ----------------------------------------------------------------------------
 
+def thue_morse(count):
+    """First count letters of the Thue-Morse sequence, A for 0."""
+    return "".join("AB"[bin(k).count("1") % 2] for k in range(count))
+
+
+def turned(order):
+    """The order reversed with A and B exchanged."""
+    return order[::-1].translate(str.maketrans("AB", "BA"))
+
+
 def pair_orders(count):
-    """Named unit orders of count units a device."""
+    """Named unit orders of count units a device, for one row."""
     half = count // 2
     orders = {
         "common centroid ABBA": "ABBA" * half + "AB" * (count % 2),
@@ -129,51 +178,66 @@ def pair_orders(count):
         "symmetric": "A" * half + "B" * count + "A" * (count - half),
         "blocks": "A" * count + "B" * count,
     }
-    # Mirrored and swapped onto itself, so alphas are equal, with both centroids in the middle
+    # An order equal to itself reversed with A and B exchanged gives equal alphas and
+    # equal first and second moments along the row.
     if count % 4 == 0:
         orders["balanced ABBABAAB"] = "ABBABAAB" * (count // 4)
+    orders["balanced Thue-Morse"] = thue_morse(count) + turned(thue_morse(count))
     for name, order in orders.items():
         if order.count("A") != count or order.count("B") != count:
             raise ValueError(f"order {name} has {order.count('A')} and {order.count('B')} units, not {count}")
     return orders
 
 
-def pair_options(sizes, dummies=DUMMIES):
+def pair_options(sizes, dummies=DUMMIES, flips=PAIR_FLIPS):
     w, l, nf = finger_size(sizes, "pair")
-    if nf % 2:
-        raise ValueError(f"pair_nf {nf} is odd; the pair is drawn in units of two fingers around a drain")
+    rows = len(flips)
+    if nf % (2 * rows):
+        raise ValueError(f"pair_nf {nf} does not split into units of two fingers around a drain in {rows} rows")
     options = []
-    for name, unit_order in pair_orders(nf // 2).items():
-        strip = stack(MODELS["pair"], w, l, nf, dummies, units(unit_order), PAIR, bulk=PAIR_BULK, tap=True)
-        options.append(Option("pair", name, unit_order, [strip], tuple(PAIR)))
+    for name, unit_order in pair_orders(nf // 2 // rows).items():
+        strips = [stack(MODELS["pair"], w, l, nf // rows, dummies, units(unit_order), PAIR, bulk=PAIR_BULK, tap=True)
+                  for _ in range(rows)]
+        height = strips[0].bbox[3] - strips[0].bbox[1] + PAIR_ROW_GAP
+        places = [(0.0, round(row * height, 3), flip) for row, flip in enumerate(flips)]
+        options.append(Option("pair", name, unit_order, strips, tuple(PAIR), places))
     return options
 
 
-def mirror_options(sizes, dummies=DUMMIES):
+def mirror_options(sizes, dummies=DUMMIES, placement=MIRROR_PLACEMENT):
     w, l, nf = finger_size(sizes, "mir")
-    strips_each = MIRROR_PLACEMENT.count("A")
+    letters = "".join(placement)
+    strips_each = letters.count("A")
+    if strips_each != letters.count("B") or set(letters) - set("AB"):
+        raise ValueError(f"mirror placement {placement} does not give both devices equal strips")
     if nf % strips_each:
         raise ValueError(f"mir_nf {nf} does not split into {strips_each} strips a device")
     names = list(MIRROR)
-    strips = []
-    for letter in MIRROR_PLACEMENT:
-        name = names["AB".index(letter)]
-        strips.append(stack(MODELS["mirror"], w, l, nf // strips_each, dummies,
-                            devices={name: MIRROR[name]}, bulk=MIRROR_BULK, tap=True))
-    return [Option("mirror", "one strip a device", MIRROR_PLACEMENT, strips, tuple(MIRROR))]
+    strips, places = [], []
+    for row, line in enumerate(placement):
+        for column, letter in enumerate(line):
+            name = names["AB".index(letter)]
+            strip = stack(MODELS["mirror"], w, l, nf // strips_each, dummies,
+                          devices={name: MIRROR[name]}, bulk=MIRROR_BULK, tap=True)
+            width, height = strip.bbox[2] - strip.bbox[0], strip.bbox[3] - strip.bbox[1]
+            strips.append(strip)
+            places.append((round(column * (width + MIRROR_GAP), 3), round(row * (height + MIRROR_GAP), 3), False))
+    return [Option("mirror", "one strip a device", " ".join(placement), strips, tuple(MIRROR), places)]
 
 
 def choose(options):
     """The kept option and the best difference found.
 
-    Among the options within the target, the one of least centroid offset is
-    kept, so a gradient across the strip cancels too; otherwise the least
-    difference within the limit. None is kept when no option is within it.
+    Among the options within the target, the one of least centroid offset,
+    then least second-moment difference, is kept, so linear and quadratic
+    gradients cancel too; otherwise the least difference within the limit.
+    None is kept when no option is within it.
     """
     best = min(options, key=lambda option: option.difference_pct)
     on_target = [option for option in options if option.difference_pct <= TARGET_PCT]
     if on_target:
-        kept = min(on_target, key=lambda option: (option.centroid_um, option.difference_pct))
+        kept = min(on_target, key=lambda option: (round(option.centroid_um, 6), round(option.second_um2, 6),
+                                                   round(option.row_um, 6), option.difference_pct))
     elif best.difference_pct <= LIMIT_PCT:
         kept = best
     else:
@@ -200,11 +264,17 @@ class Core:
                    for kept, best in ((self.pair_kept, self.pair_best), (self.mirror_kept, self.mirror_best))]
         return max(figures)
 
-    def strips(self, group):
+    def kept(self, group):
         option = self.pair_kept if group == "pair" else self.mirror_kept
         if option is None:
             raise ValueError(f"no order of the {group} is within {LIMIT_PCT} %")
-        return option.strips
+        return option
+
+    def strips(self, group):
+        return self.kept(group).strips
+
+    def places(self, group):
+        return self.kept(group).places
 
     def fingers(self):
         """{device: [per-finger values]} of the kept orders."""
@@ -273,10 +343,12 @@ def report(core_figures):
         for option in options:
             first, second = option.devices
             mark = "kept" if option is kept else ""
+            dx, dy, dxx, dyy = option.moments
             lines.append(
                 f"{group:<7} {option.name:<22} alpha {first} {option.alpha[first]:8.4f} um  "
                 f"{second} {option.alpha[second]:8.4f} um  difference {option.difference_pct:7.4f} %  "
-                f"centroids {option.centroid_um:7.2f} um apart  {mark}")
+                f"moments dx {dx:+7.3f} dy {dy:+7.3f} um  dxx {dxx:+9.2f} dyy {dyy:+9.2f} um2  "
+                f"row dx {option.row_um:6.3f} um  {mark}")
         lines.append(f"{group:<7} best difference {best.difference_pct:.4f} % ({best.name}); "
                      f"kept {kept.name if kept else 'none, no order within ' + str(LIMIT_PCT) + ' %'}")
     return lines

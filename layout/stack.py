@@ -446,16 +446,24 @@ class Stack:
     # Drawing
     # ------------------------------------------------------------------------
 
-    def draw(self, cell, origin=(0.0, 0.0), labels=False):
-        """Draw into a klayout.db cell with its diffusion's corner at origin (um)."""
+    def local(self, x, flip=False):
+        """x of a local point (um) on the strip drawn mirrored or not."""
+        return self.length - x if flip else x
+
+    def draw(self, cell, origin=(0.0, 0.0), labels=False, flip=False):
+        """Draw into a klayout.db cell with its diffusion's corner at origin (um), mirrored
+        about the strip's middle when flip is set."""
         import klayout.db as kdb
 
         layout = cell.layout()
         if abs(layout.dbu - 0.001) > 1e-12:
             raise StackError(f"the layout's database unit is {layout.dbu} um, not 0.001")
         dx, dy = round(origin[0] * 1000), round(origin[1] * 1000)
+        total = round(self.length * 1000)
         regions = {}
         for layer, (x0, y0, x1, y1) in self._shapes:
+            if flip:
+                x0, x1 = total - x1, total - x0
             regions.setdefault(layer, kdb.Region()).insert(kdb.Box(x0 + dx, y0 + dy, x1 + dx, y1 + dy))
         for layer, region in regions.items():
             target = layout.layer(*LAYERS[layer])
@@ -466,6 +474,8 @@ class Stack:
         if labels:
             for net, shapes in self.pins.items():
                 _, (x0, y0, x1, y1) = shapes[0]
+                if flip:
+                    x0, x1 = self.length - x1, self.length - x0
                 where = kdb.DTrans(origin[0] + (x0 + x1) / 2, origin[1] + (y0 + y1) / 2)
                 cell.shapes(layout.layer(*LAYERS["met1.label"])).insert(kdb.DText(net, where))
                 cell.shapes(layout.layer(*LAYERS["met1.pin"])).insert(
@@ -474,7 +484,7 @@ class Stack:
 
 
 def stack(kind, w, l, nf, dummies, order=None, devices=None, bulk=None, tap=False,
-          cell=None, origin=(0.0, 0.0), labels=False):
+          cell=None, origin=(0.0, 0.0), labels=False, flip=False):
     """One diffusion strip of nf fingers per device, with dummies at each end.
 
     kind      "nfet_01v8_lvt" or "pfet_01v8_lvt"
@@ -492,6 +502,7 @@ def stack(kind, w, l, nf, dummies, order=None, devices=None, bulk=None, tap=Fals
     bulk      net of the well or substrate, used for the tap ring
     tap       draw a tap ring (n-tap in the n-well for pfet, p-tap for nfet)
     cell      a klayout.db Cell to draw into at origin (um); None draws nothing
+    flip      draw the strip mirrored about its middle
 
     Returns a Stack (its docstring lists what it answers). Raises StackError
     with the reason for a garbled size, an unknown kind or a joining order.
@@ -500,7 +511,7 @@ def stack(kind, w, l, nf, dummies, order=None, devices=None, bulk=None, tap=Fals
         devices = {"A": ("d", "g", "s")}
     strip = Stack(kind, w, l, nf, dummies, order, dict(devices), bulk, tap)
     if cell is not None:
-        strip.draw(cell, origin, labels)
+        strip.draw(cell, origin, labels, flip)
     return strip
 
 
