@@ -10,7 +10,7 @@ from types import SimpleNamespace
 import pytest
 
 from layout import lde
-from layout.stack import stack
+from layout.stack import stack, units
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "lde"
@@ -52,8 +52,8 @@ def test_alpha_over_two_strips():
     assert value == pytest.approx(0.643566, abs=1e-6)
 
 
-def option(difference, centroid):
-    return SimpleNamespace(difference_pct=difference, centroid_um=centroid)
+def option(difference, centroid, second=0.0, row=0.0):
+    return SimpleNamespace(difference_pct=difference, centroid_um=centroid, second_um2=second, row_um=row)
 
 
 def test_choose_prefers_centroid_within_target():
@@ -64,6 +64,15 @@ def test_choose_prefers_centroid_within_target():
         kept, best = lde.choose(options)
         assert kept is near
         assert best is exact
+
+
+def test_choose_then_prefers_second_moment_and_rows():
+    flat = option(0.0, 0.0, second=0.0, row=8.0)
+    bowed = option(0.0, 0.0, second=5.0, row=0.0)
+    local = option(0.1, 0.0, second=0.0, row=1.0)
+    for options in ([flat, bowed, local], [local, bowed, flat]):
+        kept, _ = lde.choose(options)
+        assert kept is local
 
 
 def test_choose_least_difference_within_limit():
@@ -83,13 +92,87 @@ def test_choose_keeps_nothing_beyond_limit():
 # ----------------------------------------------------------------------------
 
 def test_core_keeps_balanced_order():
+    # 4 units a device in each of the 4 rows: ABBABAAB is balanced in every row
     core = lde.core(SMALL)
     assert core.pair_kept.name == "balanced ABBABAAB"
     assert core.pair_kept.centroid_um == pytest.approx(0.0, abs=1e-9)
+    assert core.pair_kept.row_um == pytest.approx(0.0, abs=1e-9)
     assert core.alpha_mismatch_pct() < 1e-9
     # the end-heavy common centroid order is reported but not kept
     ends = [item for item in core.pair if item.name == "common centroid ABBA"][0]
     assert ends.difference_pct > lde.TARGET_PCT
+    assert [flip for _, _, flip in core.places("pair")] == list(lde.PAIR_FLIPS)
+
+
+def test_thue_morse_order_is_turned_onto_itself():
+    for count in (1, 5, 10):
+        order = lde.pair_orders(count)["balanced Thue-Morse"]
+        assert lde.turned(order) == order
+    assert lde.pair_orders(2)["balanced Thue-Morse"] == "ABAB"
+    assert lde.turned("AAB") == "ABB"
+
+
+# ----------------------------------------------------------------------------
+# Moments
+# ----------------------------------------------------------------------------
+
+def strip_of(order):
+    nets = {"M1": ("d1", "b", "tail"), "M2": ("x", "a", "tail")}
+    return stack("pfet_01v8_lvt", 1.0, 1.0, order.count("A"), 0, order, nets)
+
+
+def test_moments_of_an_order_that_cancels_the_gradient_only():
+    # w 1, l 1, no dummies: gate centres at 0.79 + 1.28 i, middle 2.71.
+    # ABBA: M1 at -1.92, +1.92 and M2 at -0.64, +0.64, so dx 0 and
+    # dxx = 1.92^2 - 0.64^2 = 3.2768 um2
+    strip = strip_of("ABBA")
+    dx, dy, dxx, dyy = lde.moment_difference([strip], [(0.0, 0.0, False)], "M1", "M2")
+    assert (dx, dy, dyy) == pytest.approx((0.0, 0.0, 0.0), abs=1e-9)
+    assert dxx == pytest.approx(3.2768, abs=1e-6)
+    # both orders of the devices
+    dx, _, dxx, _ = lde.moment_difference([strip], [(0.0, 0.0, False)], "M2", "M1")
+    assert (dx, dxx) == pytest.approx((0.0, -3.2768), abs=1e-6)
+
+
+def test_moments_of_an_order_that_does_not_cancel():
+    # AABB: M1 at -1.92, -0.64 and M2 at +0.64, +1.92, so dx = -2.56 um, dxx 0
+    strip = strip_of("AABB")
+    dx, dy, dxx, dyy = lde.moment_difference([strip], [(0.0, 0.0, False)], "M1", "M2")
+    assert dx == pytest.approx(-2.56, abs=1e-9)
+    assert (dy, dxx, dyy) == pytest.approx((0.0, 0.0, 0.0), abs=1e-9)
+    # the same strip mirrored turns the sign, and a mirrored row above cancels it
+    flipped = lde.moment_difference([strip], [(0.0, 0.0, True)], "M1", "M2")
+    assert flipped[0] == pytest.approx(2.56, abs=1e-9)
+    both = lde.moment_difference([strip, strip], [(0.0, 0.0, False), (0.0, 5.0, True)], "M1", "M2")
+    assert both == pytest.approx((0.0, 0.0, 0.0, 0.0), abs=1e-9)
+
+
+def test_moments_of_a_second_order_balanced_order():
+    # ABBABAAB in units of two fingers: equal first and second moments
+    strip = strip_of(units("ABBABAAB"))
+    assert lde.moment_difference([strip], [(0.0, 0.0, False)], "M1", "M2") == pytest.approx((0, 0, 0, 0), abs=1e-9)
+
+
+def test_moments_across_rows():
+    # A above B: dy is the row pitch, dyy zero about the middle
+    one = stack("nfet_01v8_lvt", 1.0, 1.0, 1, 0, devices={"M3": ("d1", "d1", "s3")})
+    other = stack("nfet_01v8_lvt", 1.0, 1.0, 1, 0, devices={"M4": ("x", "d1", "s4")})
+    dx, dy, dxx, dyy = lde.moment_difference([one, other], [(0.0, 4.0, False), (0.0, 0.0, False)], "M3", "M4")
+    assert (dx, dxx, dyy) == pytest.approx((0.0, 0.0, 0.0), abs=1e-9)
+    assert dy == pytest.approx(4.0, abs=1e-9)
+
+
+def test_moments_of_a_missing_device_fail():
+    with pytest.raises(ValueError, match="no strip holds M3"):
+        lde.moment_difference([strip_of("ABBA")], [(0.0, 0.0, False)], "M3", "M1")
+
+
+def test_kept_mirror_cancels_second_order():
+    core = lde.core(SMALL)
+    assert core.mirror_kept.moments == pytest.approx((0.0, 0.0, 0.0, 0.0), abs=1e-9)
+    figures = bench("lde").figures(core)
+    for key in ("pair_moment_dx_um", "pair_moment_dyy_um2", "mirror_moment_dxx_um2"):
+        assert figures[key] == 0.0
 
 
 def test_every_order_has_its_units():
@@ -114,9 +197,9 @@ def test_bench_prints_failing_figure():
     assert figures["mirror_kept_orders"] == 1
 
 
-def test_odd_pair_refused():
-    with pytest.raises(ValueError, match="odd"):
-        lde.core(dict(SMALL, pair_nf=7))
+def test_pair_that_does_not_split_into_rows_refused():
+    with pytest.raises(ValueError, match="does not split"):
+        lde.core(dict(SMALL, pair_nf=28))
 
 
 # ----------------------------------------------------------------------------
@@ -186,7 +269,7 @@ def test_placement_replaces_every_device():
     core = lde.core(SMALL)
     _, subckt, _ = lde.split_subckt(SCHEMATIC, "lbg_core")
     placed = lde.placement_core(subckt, core)
-    for name, count in (("M1", 8), ("M2", 8), ("M3", 4), ("M4", 4)):
+    for name, count in (("M1", 32), ("M2", 32), ("M3", 4), ("M4", 4)):
         assert len(re.findall(rf"^X{name}_\d+ ", placed, re.MULTILINE)) == count
         assert not re.search(rf"^X{name}\s", placed, re.MULTILINE)
     assert placed.rstrip().endswith(".ends lbg_core")

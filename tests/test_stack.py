@@ -201,3 +201,18 @@ def test_klayout_drc(tmp_path):
     text = report.read_text()
     assert "<items>" in text or "<items/>" in text, "the DRC report has no item list"
     assert text.count("<item>") == 0
+
+
+def test_mirrored_drawing(tmp_path):
+    import klayout.db as kdb
+
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    plain, turned = layout.create_cell("plain"), layout.create_cell("turned")
+    strip = stack("pfet_01v8_lvt", 2.0, 0.5, 2, 1, "AABB", PAIR, bulk="tail", tap=True, cell=plain)
+    strip.draw(turned, flip=True)
+    mirror = kdb.Trans(kdb.Trans.M90, round(strip.length * 1000), 0)
+    for layer in (layout.layer(65, 20), layout.layer(66, 20), layout.layer(68, 20)):
+        expected = kdb.Region(plain.shapes(layer)).transformed(mirror)
+        assert (expected ^ kdb.Region(turned.shapes(layer))).is_empty()
+    assert strip.local(0.29, flip=True) == pytest.approx(strip.length - 0.29)
