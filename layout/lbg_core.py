@@ -46,7 +46,7 @@ CUTS = {"licon", "mcon", "via1", "via2", "via3"}
 WIRE        = 0.32     # met1 and met2 wires, equal to the via1 pads
 WIRE3       = 0.40     # met3 wires
 TRACK       = 0.70     # met1 and met2 track pitch
-TRACK3      = 1.00     # met3 track pitch
+TRACK3      = 0.80     # met3 track pitch
 
 PNP_PITCH   = 3.98     # the kit cell's outline
 
@@ -785,14 +785,17 @@ class Capacitors:
 
 
 def draw_capacitors(canvas, x0, y0, size_a, size_b):
-    """cap_mim_m3_1 for a (left) and b (right) on one met3 bottom plate at vref. Each top plate rises on
-    met4 at its outer corner to a met3 island, so a and b leave as mirror images; vref leaves between them."""
+    """cap_mim_m3_1 for a (left) and b (right) on one met3 bottom plate at vref. Each top plate leaves on
+    met4 near its top outer corner for a met3 island beside the bottom plate, so a and b leave as mirror
+    images; vref leaves between them. x0 is the left edge of a's island."""
     (wa, la), (wb, lb) = size_a, size_b
-    places = {"a": (x0, y0, wa, la), "b": (snap(x0 + wa + CAP_GAP), y0, wb, lb)}
+    left = snap(x0 + 1.0 + CAP_CLEAR + CAP_MARGIN)
+    places = {"a": (left, y0, wa, la), "b": (snap(left + wa + CAP_GAP), y0, wb, lb)}
     right = places["b"][0] + wb
     high = y0 + max(la, lb)
-    canvas.box("met3", x0 - CAP_MARGIN, y0 - CAP_MARGIN, right + CAP_MARGIN, high + CAP_MARGIN)
+    canvas.box("met3", left - CAP_MARGIN, y0 - CAP_MARGIN, right + CAP_MARGIN, high + CAP_MARGIN)
     lines = {}
+    island_y = snap(high - 1.5)
     for net, (cx, cy, w, l) in places.items():
         canvas.box("capm", cx, cy, cx + w, cy + l)
         canvas.box("met4", cx + 0.195, cy + 0.195, cx + w - 0.195, cy + l - 0.195)
@@ -802,22 +805,24 @@ def draw_capacitors(canvas, x0, y0, size_a, size_b):
             for j in range(count_y):
                 x, y = snap(cx + CAP_CUT + i * CAP_CUT), snap(cy + CAP_CUT + j * CAP_CUT)
                 canvas.box("via3", x, y, x + 0.2, y + 0.2)
-        tongue = snap(cx + 2.0) if net == "a" else snap(cx + w - 2.0)
-        island = snap(high + CAP_MARGIN + CAP_CLEAR + 0.3)
-        canvas.box("met4", tongue - 0.5, cy + l - 1.0, tongue + 0.5, island + 0.3)
-        canvas.box("met3", tongue - 0.5, island - 0.3, tongue + 0.5, island + 0.9)
-        square(canvas, "via3", tongue - 0.2, island, 0.2)
-        square(canvas, "via3", tongue + 0.2, island, 0.2)
-        via2(canvas, tongue, snap(island + 0.55))
-        lines[net] = (tongue, snap(island + 0.55))
+        if net == "a":
+            island = snap(left - CAP_MARGIN - CAP_CLEAR - 0.5)
+            canvas.box("met4", island - 0.5, island_y - 0.5, cx + 1.0, island_y + 0.5)
+        else:
+            island = snap(right + CAP_MARGIN + CAP_CLEAR + 0.5)
+            canvas.box("met4", cx + w - 1.0, island_y - 0.5, island + 0.5, island_y + 0.5)
+        canvas.box("met3", island - 0.5, island_y - 0.5, island + 0.5, island_y + 1.1)
+        square(canvas, "via3", island - 0.2, island_y, 0.2)
+        square(canvas, "via3", island + 0.2, island_y, 0.2)
+        via2(canvas, island, snap(island_y + 0.75))
+        lines[net] = (island, snap(island_y + 0.75))
 
     # bottom plate riser in the gap
-    middle = snap(x0 + wa + CAP_GAP / 2)
+    middle = snap(left + wa + CAP_GAP / 2)
     for k in range(5):
         via2(canvas, middle, snap(high - 0.6 - k * 0.6))
     lines["vref"] = (middle, snap(high - 0.6 - 4 * 0.6))
-    top = snap(high + CAP_MARGIN + CAP_CLEAR + 1.2)
-    return Capacitors(lines, (x0 - CAP_MARGIN, y0 - CAP_MARGIN, right + CAP_MARGIN, top))
+    return Capacitors(lines, (x0, y0 - CAP_MARGIN, snap(lines["b"][0] + 0.5), high + CAP_MARGIN))
 
 
 # ----------------------------------------------------------------------------
@@ -1011,14 +1016,14 @@ def build(sizes=None):
     mirror_x = snap(pnp_x + pnp.side + GAP - first.bbox[0])
     mirror_y = snap(band - first.bbox[1])
     rows = draw_block(canvas, mirror, mirror_x, mirror_y, ["s3", "s4", "d1", "x", "vss"], "vss")
-    caps = draw_capacitors(canvas, snap(rows.box[0] + 1.0), snap(rows.box[3] + GAP + CAP_MARGIN),
+    caps = draw_capacitors(canvas, snap(rows.box[0] + 0.5), snap(rows.box[3] + GAP + CAP_MARGIN),
                            sizes["cff_a"], sizes["cff_b"])
-    band_top = max(pnp.y + pnp.side, caps.box[3], rows.box[3])
+    band_top = max(pnp.y + pnp.side + 1.0, caps.box[3] + CAP_CLEAR + WIRE3 / 2, rows.box[3] + 1.0)
 
     # buses, then the pair above them
-    buses = Buses(canvas, GLOBAL_NETS, snap(band_top + 1.0))
+    buses = Buses(canvas, GLOBAL_NETS, snap(band_top))
     block = pair.strips[0]
-    core_right = max(res_ring.outer[2], rows.box[2] + 2.5)
+    core_right = max(res_ring.outer[2], rows.box[2])
     pair_width = block.bbox[2] - block.bbox[0] + 2 * (WELL_TO_TAP + RING)
     pair_x = snap(max(0.0, (core_right - pair_width) / 2) + RING + WELL_TO_TAP - block.bbox[0])
     pair_y = snap(buses.top + 1.0 + RING + WELL_TO_TAP - block.bbox[1])
@@ -1029,8 +1034,9 @@ def build(sizes=None):
                           snap(well[2] + WELL_TO_TAP), snap(well[3] + WELL_TO_TAP))
 
     # resistor exits: c jogs past the mirror on met1; vss lines end on the pnp and mirror rings above
+    # c rises in the gap between the pnp array and the mirror
     jog = snap(res_ring.outer[3] + 0.5)
-    c_x = snap(rows.box[2] + 1.2)
+    c_x = snap((pnp.x + pnp.side + rows.box[0]) / 2)
     for net, x in lanes.items():
         if net == "c":
             vwire(canvas, "met2", x, resistors.top + 1.0, jog)
