@@ -4,10 +4,15 @@
 
 import ast
 import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from layout.stack import stack, units
+# Run as a script, the project's root is not on the path.
+if __name__ == "__main__":
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from layout.stack import stack, units  # noqa: E402
 
 CORE_SCRIPT = Path(__file__).resolve().parents[1] / "circuit" / "lbg_core.py"
 

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "layout" / "lbg_core.gds"
 PNG = ROOT / "doc" / "layout.png"
 STYLE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-WIDTH = 1400
+WIDTH = 640
 
 # Layers left out of the picture: the kit cell's notes, labels and pins
 HIDDEN_PURPOSES = {5, 16}
