@@ -307,14 +307,19 @@ def resistor_strings(sizes):
 
 
 def grid_shape(total, least_columns, most_rows=None):
-    """Rows and columns of the unit grid: the most rows up to most_rows, odd where possible, at least
-    least_columns wide."""
+    """Rows and columns of the unit grid: the most rows up to most_rows and an odd count of columns
+    where possible, at least least_columns wide."""
     most_rows = total if most_rows is None else most_rows
     shapes = [(rows, -(-total // rows)) for rows in range(1, most_rows + 1) if -(-total // rows) >= least_columns]
     if not shapes:
         raise LayoutError(f"{total} resistor units can't fill rows of at least {least_columns}")
     odd = [shape for shape in shapes if shape[0] % 2]
-    return max(odd or shapes)
+    rows, columns = max(odd or shapes)
+
+    # An odd grid has a centre slot, which a device of odd count takes to keep its centroid.
+    if rows % 2 and not columns % 2:
+        columns += 1
+    return rows, columns
 
 
 def symmetric_slots(counts, rows, columns):
@@ -872,7 +877,7 @@ def draw_block(canvas, option, x0, y0, nets, bulk):
     buses = [{net: snap(y0 + y + strips[0].w * (index + 1) / (len(nets) + 1)) for index, net in enumerate(nets)}
              for y in rows]
     bars = [{} for _ in rows]
-    taken, centres = set(), None
+    taken, centres = set(), [set() for _ in rows]
     ends = [{} for _ in rows]
     for strip, (px, py, flip) in zip(strips, places):
         row = rows.index(py)
@@ -901,12 +906,11 @@ def draw_block(canvas, option, x0, y0, nets, bulk):
                 vwire(canvas, "met2", xs[0], bar, buses[row][device.gate])
                 via2(canvas, xs[0], buses[row][device.gate])
                 taken.add(xs[0])
-        centres = gates if centres is None else centres
-        centres = centres | gates
+        centres[row] |= gates
     for row, found in enumerate(buses):
         for net, y in found.items():
             hwire(canvas, "met3", ends[row]["low"], ends[row]["high"], y, WIRE3)
-    free = sorted(x for x in centres if x not in taken)
+    free = sorted(x for x in set.intersection(*centres) if x not in taken)
     outline = (min(snap(x0 + px + strip.bbox[0]) for strip, (px, _, _) in zip(strips, places)),
                min(snap(y0 + py + strip.bbox[1]) for strip, (_, py, _) in zip(strips, places)),
                max(snap(x0 + px + strip.bbox[2]) for strip, (px, _, _) in zip(strips, places)),
@@ -1159,13 +1163,27 @@ def finger_table(figures):
 
 def main():
     canvas, figures, parts = build()
+    bare = unringed_wells(canvas.layout, canvas.top)
+    if bare:
+        raise LayoutError(f"n-wells outside every p-tap ring: {bare}")
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     canvas.layout.write(str(OUTPUT))
     FINGERS.write_text(json.dumps({"cell": "lbg_core", "layout": str(OUTPUT.relative_to(ROOT)),
                                    "groups": finger_table(figures)}, indent=1) + "\n")
     box = canvas.top.dbbox()
-    resistors = parts["resistors"]
-    print(f"wrote {OUTPUT.relative_to(ROOT)}: {box.width():.2f} by {box.height():.2f} um")
+    resistors, pnp = parts["resistors"], parts["pnp"]
+    print(f"wrote {OUTPUT.relative_to(ROOT)}: {box.width():.2f} by {box.height():.2f} um, "
+          f"{box.width() * box.height():.0f} um2")
+
+    # block outlines
+    blocks = {"resistor array and ring": parts["rings"]["resistors"].outer,
+              "pnp array": (pnp.x, pnp.y, pnp.x + pnp.side, pnp.y + pnp.side),
+              "mirror": parts["mirror"].box,
+              "capacitors": parts["capacitors"].box,
+              "pair and ring": parts["rings"]["pair"].outer}
+    for name, (x0, y0, x1, y1) in blocks.items():
+        print(f"  {name:<24} {x1 - x0:7.2f} by {y1 - y0:6.2f} um at ({x0:.2f}, {y0:.2f})")
+    print("every n-well other than the pnp bases lies inside a p-tap ring")
     print(f"resistor array: {resistors.rows} rows of {resistors.columns} units between dummies")
     for device, (dx, dy) in sorted(centroids(resistors).items()):
         if device != "dummy":
