@@ -866,7 +866,13 @@ class Block:
     rows: list                  # per row: {net: y of its met3 bus}
     bars: list                  # per row: {gate net: y of its met1 bar}
     columns: list               # gate centres free in every row, left to right
-    box: tuple                  # outline of every strip's outline
+    box: tuple                  # bounding box of the strips' outlines
+    spans: list                 # x extent of each strip of the bottom row
+
+
+def placed(strip, origin, flip, local):
+    """x in the core of a local x on a strip drawn at origin, mirrored or not."""
+    return snap(origin + strip.local(local, flip))
 
 
 def draw_block(canvas, option, x0, y0, nets, bulk):
@@ -883,23 +889,21 @@ def draw_block(canvas, option, x0, y0, nets, bulk):
         row = rows.index(py)
         ox, oy = snap(x0 + px), snap(y0 + py)
         strip.draw(canvas.top, (ox, oy), flip=flip)
-        here = lambda local: snap(ox + strip.local(local, flip))  # noqa: E731
         for net in nets:
             for cx in columns_of(strip, net):
-                via1(canvas, here(cx), buses[row][net])
-                via2(canvas, here(cx), buses[row][net])
-        sides = [here(cx) for cx in ring_sides(strip, bulk)]
+                via1(canvas, placed(strip, ox, flip, cx), buses[row][net])
+                via2(canvas, placed(strip, ox, flip, cx), buses[row][net])
+        sides = [placed(strip, ox, flip, cx) for cx in ring_sides(strip, bulk)]
         for x in sides:
             via1(canvas, x, buses[row][bulk])
             via2(canvas, x, buses[row][bulk])
-        ends[row].setdefault("low", min(sides))
-        ends[row]["low"] = min(ends[row]["low"], min(sides))
-        ends[row]["high"] = max(ends[row].get("high", max(sides)), max(sides))
+        ends[row] = {"low": min(ends[row].get("low", sides[0]), *sides),
+                     "high": max(ends[row].get("high", sides[0]), *sides)}
         gates = set()
         for name, device in strip.devices.items():
             bar = snap(oy + gate_bar_y(strip, device.gate))
             bars[row][device.gate] = bar
-            xs = sorted(here(finger.x + strip.l / 2) for finger in device.fingers)
+            xs = sorted(placed(strip, ox, flip, finger.x + strip.l / 2) for finger in device.fingers)
             gates.update(xs)
             if device.gate in nets:
                 via1(canvas, xs[0], bar)
@@ -915,7 +919,9 @@ def draw_block(canvas, option, x0, y0, nets, bulk):
                min(snap(y0 + py + strip.bbox[1]) for strip, (_, py, _) in zip(strips, places)),
                max(snap(x0 + px + strip.bbox[2]) for strip, (px, _, _) in zip(strips, places)),
                max(snap(y0 + py + strip.bbox[3]) for strip, (_, py, _) in zip(strips, places)))
-    return Block(buses, bars, free, outline)
+    spans = sorted((snap(x0 + px + strip.bbox[0]), snap(x0 + px + strip.bbox[2]))
+                   for strip, (px, py, _) in zip(strips, places) if py == rows[0])
+    return Block(buses, bars, free, outline, spans)
 
 
 def riser(canvas, block, net, x, low=None, high=None):
@@ -1037,8 +1043,8 @@ def build(sizes=None):
     pair_ring = ptap_ring(canvas, snap(well[0] - WELL_TO_TAP), snap(well[1] - WELL_TO_TAP),
                           snap(well[2] + WELL_TO_TAP), snap(well[3] + WELL_TO_TAP))
 
-    # resistor exits: c jogs past the mirror on met1; vss lines end on the pnp and mirror rings above
-    # c rises in the gap between the pnp array and the mirror
+    # resistor exits: c jogs on met1 to the gap between the pnp array and the mirror; the vss lines end on
+    # the pnp array's collector bar and the mirror's ring above them
     jog = snap(res_ring.outer[3] + 0.5)
     c_x = snap((pnp.x + pnp.side + rows.box[0]) / 2)
     for net, x in lanes.items():
@@ -1055,8 +1061,10 @@ def build(sizes=None):
         via1(canvas, x, res_ring.lines["top"])
         if pnp.x + 0.3 < x < pnp.x + pnp.side - 0.3:
             target = snap(pnp.y + COLLECTOR_Y)
-        else:
+        elif any(low + 0.3 < x < high - 0.3 for low, high in rows.spans):
             target = snap(rows.box[1] + RING / 2)
+        else:
+            raise LayoutError(f"the resistors' vss line at x = {x} meets neither the pnp array nor a mirror ring")
         vwire(canvas, "met2", x, resistors.top + 1.0, target)
         via1(canvas, x, target)
 
@@ -1073,7 +1081,7 @@ def build(sizes=None):
     for net in ("s3", "s4", "d1", "x", "vss"):
         x = buses.free(spare, rows.box[1], buses.top)
         spare.remove(x)
-        low, high = riser(canvas, rows, net, x)
+        _, high = riser(canvas, rows, net, x)
         buses.drop(net, x, high)
 
     # pair: a and b risers placed as mirror images about the rows' middle
@@ -1087,7 +1095,6 @@ def build(sizes=None):
         columns.remove(x)
         low, _ = riser(canvas, stack_rows, net, x)
         buses.drop(net, x, low)
-    left_half.pop()
     for net in ("d1", "x"):
         x = buses.free([c for c in columns if c < middle], buses.bottom, well[3])
         columns.remove(x)
