@@ -569,7 +569,17 @@ def draw_resistors(canvas, sizes, x0, y0, port_bottom=None):
         cx = array.column_x(unit.column)
         heads.setdefault((unit.row, unit.nets["bottom"]), []).append((snap(cx + STUB_OFFSET), ("bottom", unit.row)))
         heads.setdefault((unit.row + 1, unit.nets["top"]), []).append((snap(cx - STUB_OFFSET), ("top", unit.row)))
-    heads.setdefault((0, tap_entry(sizes)), []).append((snap(array.tap_x(1) - STUB_OFFSET), ("tap", 1)))
+
+    # The tap row's pitch differs from the units', so its entry stub takes the first place on its head
+    # clear of the row's own stubs.
+    taken = [x for (channel, _), found in heads.items() if channel == 0 for x, _ in found]
+    for offset in (-STUB_OFFSET, STUB_OFFSET, -1.2, 1.2, -0.4, 0.4):
+        entry = snap(array.tap_x(1) + offset)
+        if all(abs(entry - other) >= TRACK for other in taken):
+            break
+    else:
+        raise LayoutError(f"no place for the tap row's entry stub near x = {array.tap_x(1)}")
+    heads.setdefault((0, tap_entry(sizes)), []).append((entry, ("tap", 1)))
     stubs = {}
     for (channel, net), found in heads.items():
         for x, _ in found:
@@ -1044,7 +1054,7 @@ def build(sizes=None):
                           snap(well[2] + WELL_TO_TAP), snap(well[3] + WELL_TO_TAP))
 
     # resistor exits: c jogs on met1 to the gap between the pnp array and the mirror; the vss lines end on
-    # the pnp array's collector bar and the mirror's ring above them
+    # the pnp array's collector bar or a mirror ring above them, else on the vss bus
     jog = snap(res_ring.outer[3] + 0.5)
     c_x = snap((pnp.x + pnp.side + rows.box[0]) / 2)
     for net, x in lanes.items():
@@ -1064,7 +1074,8 @@ def build(sizes=None):
         elif any(low + 0.3 < x < high - 0.3 for low, high in rows.spans):
             target = snap(rows.box[1] + RING / 2)
         else:
-            raise LayoutError(f"the resistors' vss line at x = {x} meets neither the pnp array nor a mirror ring")
+            buses.drop("vss", x, resistors.top + 1.0)
+            continue
         vwire(canvas, "met2", x, resistors.top + 1.0, target)
         via1(canvas, x, target)
 
