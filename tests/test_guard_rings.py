@@ -85,3 +85,17 @@ def test_pnp_side_of_the_cell_count():
     assert roles[8, 8] == "a" and roles[5, 5] == "c" and roles[6, 6] == "a"
     with pytest.raises(lbg_core.LayoutError):
         lbg_core.pnp_side(0)
+
+
+@pytest.mark.parametrize("change", [
+    dict(pnp_cell=4),
+    dict(pair_w=1600, pair_nf=64),
+    dict(r1_strings=4),
+    dict(n_r2a_fine=0, tap_l=2.7, n_r2b=25, n_r2a_body=21),
+])
+def test_other_sizes_draw_with_their_rings(change):
+    sizes = dict(lbg_core.lde.read_sizes(), **change)
+    canvas, figures, parts = lbg_core.build(sizes)
+    assert unringed_wells(canvas.layout, canvas.top) == []
+    assert parts["pnp"].count == lbg_core.pnp_side(sizes["pnp_cell"])
+    assert figures.alpha_mismatch_pct() <= lbg_core.lde.LIMIT_PCT
