@@ -23,10 +23,10 @@ MIRROR_BULK = "vss"
 MODELS = {"pair": "pfet_01v8_lvt", "mirror": "nfet_01v8_lvt"}
 
 # Every pair row holds the same unit order, and the rows marked here are
-# drawn mirrored, so M1 takes M2's places there (rows cross-coupled). The
-# mirror is a grid of strips, one device a strip, one letter a strip,
-# bottom row first.
-PAIR_ROWS        = 4
+# drawn mirrored, so M1 takes M2's places there (rows cross-coupled). Each
+# row keeps its own strip, so a stress error of the strip shows in alpha
+# rather than cancelling between rows. The mirror is a grid of strips, one
+# device a strip, one letter a strip, bottom row first.
 PAIR_FLIPS       = (False, True, True, False)
 MIRROR_PLACEMENT = ("ABBA", "BAAB")
 PAIR_ROW_GAP     = 0.30     # well to well, filled with n-well; keeps the rows' nsdm 0.41 apart
@@ -153,9 +153,10 @@ class Option:
         self.moments = moment_difference(self.strips, self.places, first, second)
         self.centroid_um = (self.moments[0] ** 2 + self.moments[1] ** 2) ** 0.5
         self.second_um2 = max(abs(self.moments[2]), abs(self.moments[3]))
-        self.row_um = max(abs(moment_difference([strip], [place], first, second)[0])
-                          for strip, place in zip(self.strips, self.places)
-                          if first in strip.devices and second in strip.devices) if len(self.strips[0].devices) == 2 else 0.0
+        shared = [(strip, place) for strip, place in zip(self.strips, self.places)
+                  if first in strip.devices and second in strip.devices]
+        self.row_um = max((abs(moment_difference([strip], [place], first, second)[0]) for strip, place in shared),
+                          default=0.0)
 
 
 # ----------------------------------------------------------------------------
