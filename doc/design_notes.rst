@@ -472,6 +472,72 @@ annotation writes from the extraction. Fix: the extraction runs from
 ``layout/extract.toml``, the same library without the annotated netlist,
 and ``make extract`` annotates its result.
 
+5.3 No row order both matched alpha and cancelled the row's centroid
+---------------------------------------------------------------------
+
+The second cut draws the pair (80 fingers a side) in four rows of ten
+two-finger units a side. Within one row no order keeps alpha equal and
+also puts both devices' centroids at the row's middle: the A positions
+would have to sum to 95, which needs 22.5 units in the first half. Swapping
+the devices in alternate rows would equalise alpha by construction, and
+would also hide the planted fault with the dummies at one end. Fix: every
+row has the same order (units ABBABAABBABAABBABAAB, alphas equal to print precision),
+and rows 1 and 2 are drawn mirrored, so the 1.71 um centroid offset within
+a row cancels between the rows. The lde bench prints the first and second
+moments of M1 against M2 and M3 against M4 along both axes, all zero.
+
+5.4 Resistor exits offset twice
+-------------------------------
+
+The first LVS of the redrawn core found 18 resistors against 20: the exit
+lanes of the strings to a, b, c and vref were offset by the array's origin
+although their x was already absolute, so those strings were open. Fix:
+the lanes take the absolute x.
+
+5.5 Implant and cut spacing of the new rows and rings
+-----------------------------------------------------
+
+Both DRC decks found four kinds of error in the first redrawn core. The
+guard rings' side cuts overlapped the corner cuts (licon.1, ct.1, mcon.1),
+the stacked pair rows' n-tap implants were 0.11 um apart (nsdm.1), the
+mirror strips' p-tap implants 0.05 um apart (psdm.1), and the MIM bottom
+plate lay 0.8 um from the vss bus (capm.2b_a, capm.11). Fix: side cuts
+stop short of the corners, pair rows are 0.3 um apart with n-well in the
+gap, mirror strips 0.65 um apart, and the buses start 1.5 um plus half a
+wire above the plate.
+
+5.6 Area of the first compact floorplan
+---------------------------------------
+
+The first floorplan with the larger devices was 69,100 um2, with the
+resistors in a grid of 7 by 17 units. Five rows of resistors gave
+62,140 um2, and the capacitors' islands beside the plate, c rising between
+the pnp array and the mirror, and a bus pitch of 0.8 um gave 59,790 um2.
+A grid of 5 by 25 units ends at 59,399 um2 (row core_area, at most
+60,000 um2). The margin is about 600 um2, so a resistor count past 125
+units, which widens the grid to 27 columns, needs another floorplan.
+
+5.7 R2a's centroid on an even grid
+----------------------------------
+
+With 24 columns R2a's centroid sat 0.142 um off the array's centre, because
+its 23rd unit had no centre slot. Fix: the grid has an odd number of
+columns.
+
+5.8 Noise contributors blind on the extracted core
+--------------------------------------------------
+
+Magic numbers the extracted devices X0, X1 and so on, so the noise bench's
+grouping by instance name listed single units and fingers, which carried 9
+to 17 % of the power, and never the pair or the mirror (design review,
+RV20). Fix: an extracted cell's devices are grouped by kind and terminal
+nets (MOS fingers by model, gate, bulk and drain and source nets, pnp by
+emitter, resistor units joined along nets that only two unit ends meet),
+and each group takes the name of the schematic element that the same
+grouping of the schematic puts under its key. R2a's end net is not
+labelled in the layout, so R2a, its fine segment and the top tap segment
+show as one group (xr2a+xrf+xrt).
+
 6. Model
 ========
 
