@@ -42,7 +42,7 @@ PARALLEL_RUNS = 2
 
 # block bias
 BRANCH_CURRENT = 5.3e-6
-SECOND_CURRENT = 1.5 * BRANCH_CURRENT
+SECOND_SHARE = 1.5
 RESISTOR_CURRENT = 5e-6
 PAIR_SOURCE_V = 1.2
 SWITCH_VREF_V = 1.2
@@ -399,8 +399,9 @@ def kit_device(instance):
     return f"m{instance.model.lower()}"
 
 
-def block_dc_deck(header, netlist, core, kinds, vdd):
-    """VBE, resistor elements and the closed switch over temperature."""
+def block_dc_deck(header, netlist, core, kinds, vdd, q1_current=BRANCH_CURRENT, q8_current=BRANCH_CURRENT):
+    """VBE, resistor elements and the closed switch over temperature, the
+    Q1 and Q8 groups at their branch currents of 27 C."""
     lines = deck_head("lbg model blocks: VBE, resistors and switch over temperature", header, netlist)
 
     # The core's branch current is PTAT over the body's own coefficient, so
@@ -414,9 +415,9 @@ def block_dc_deck(header, netlist, core, kinds, vdd):
               f".param branch_norm = {{1 + branch_tc1 * {27 - tnom:g} + branch_tc2 * {(27 - tnom) ** 2:g}}}"]
     path = (f"(temper + {lbg_model.KELVIN}) / {27 + lbg_model.KELVIN} * branch_norm"
             f" / (1 + branch_tc1 * (temper - {tnom:g}) + branch_tc2 * (temper - {tnom:g})^2)")
-    for block, devices, current in [("q1", core.q1, BRANCH_CURRENT), ("q1b", core.q1, SECOND_CURRENT),
-                                    ("q8", core.q8[:CELL_DEVICES], BRANCH_CURRENT / cell),
-                                    ("q8b", core.q8[:CELL_DEVICES], SECOND_CURRENT / cell)]:
+    for block, devices, current in [("q1", core.q1, q1_current), ("q1b", core.q1, SECOND_SHARE * q1_current),
+                                    ("q8", core.q8[:CELL_DEVICES], q8_current / cell),
+                                    ("q8b", core.q8[:CELL_DEVICES], SECOND_SHARE * q8_current / cell)]:
         lines += [f"bi{block} 0 n_{block} i = {current:.6g} * {path}", f"vi{block} n_{block} e_{block} 0",
                   f"vb{block} b_{block} 0 0", *pnp_lines(block, devices, f"e_{block}", f"b_{block}")]
     lines.append("")
@@ -704,9 +705,9 @@ def element_kinds(core):
     return kinds
 
 
-def run_block_dc(folder, header, netlist, core, vdd):
+def run_block_dc(folder, header, netlist, core, vdd, q1_current=BRANCH_CURRENT, q8_current=BRANCH_CURRENT):
     kinds = element_kinds(core)
-    text, vectors = block_dc_deck(header, netlist, core, kinds, vdd)
+    text, vectors = block_dc_deck(header, netlist, core, kinds, vdd, q1_current, q8_current)
     (folder / "blocks_dc.dat").unlink(missing_ok=True)
     run_deck(folder, "blocks_dc", text)
     check_errors(folder, "blocks_dc")
@@ -879,7 +880,15 @@ def build_parameters(folder, header, netlist, core, vdd, temp_c, corner):
                  *{MISMATCH_VTH.format(model=side[0].model.lower()) for side in core.pair + core.mirror}]
     kit = kit_coefficients(header, kit_names)
 
+    # VBE along the core's own currents
+    # Q1 and Q8 carry unequal currents once R2a and R2b differ. A first pass
+    # at the plain branch current gives the loop's currents at 27 C, and the
+    # cells run again along them.
     temps, data, kinds = run_block_dc(folder, header, netlist, core, vdd)
+    pnp, resistors, switch, residual = dc_parameters(temps, data, kinds, core, kit, temp_c)
+    first = lbg_model.solve_loop(lbg_model.NOMINAL_TEMP, lbg_model.MIDDLE_CODE,
+                                 {"temp_c": temp_c, "pnp": pnp, "resistors": resistors, "switch": switch})
+    temps, data, kinds = run_block_dc(folder, header, netlist, core, vdd, float(first["i1"]), float(first["i2"]))
     pnp, resistors, switch, residual = dc_parameters(temps, data, kinds, core, kit, temp_c)
 
     # The noise blocks run at the model's own branch currents at this corner.

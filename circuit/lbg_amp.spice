@@ -46,7 +46,7 @@ XM7_18  vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=
 XM7_19  vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
 
 * compensation
-XCC     x     cz    sky130_fd_pr__cap_mim_m3_1 w=58 l=58        ; 6.8 pF for about 200 kHz crossover
-XRZ     cz    vref  vss   sky130_fd_pr__res_xhigh_po w=1.41 l=13.5  ; 20 kOhm
+XCC     x     cz    sky130_fd_pr__cap_mim_m3_1 w=82 l=82        ; 6.8 pF for about 200 kHz crossover
+XRZ     cz    vref  vss   sky130_fd_pr__res_xhigh_po w=1.41 l=20.25  ; 20 kOhm
 
 .ends lbg_amp

@@ -11,8 +11,8 @@ from layout import lde  # noqa: E402
 
 SIZES = dict(
     unit_w=5.73, unit_l=10.0,      # 3.55 kOhm unit
-    tap_l=2.6,                     # about a quarter unit, 2.8 mV a code
-    r1_series=8, r1_strings=3, n_r2b=24, n_r2a_body=23, n_r2a_fine=1,
+    tap_l=2.6,
+    r1_series=14, r1_strings=3, n_r2b=35, n_r2a_body=19, n_r2a_fine=2,
     cff_a=(27, 27), cff_b=(27, 27),
     pnp_cell=5,                    # devices a side of each of the 3 by 3 cells
     pair_w=2000, pair_l=4, pair_nf=80,  # 25 um fingers keep the p-diffusion within 15 um of the n-tap ring (LU.3)

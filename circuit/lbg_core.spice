@@ -248,7 +248,13 @@ XR1_0_3  r1_0_3  r1_0_4  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR1_0_4  r1_0_4  r1_0_5  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR1_0_5  r1_0_5  r1_0_6  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR1_0_6  r1_0_6  r1_0_7  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
-XR1_0_7  r1_0_7  c       vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_0_7  r1_0_7  r1_0_8  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_0_8  r1_0_8  r1_0_9  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_0_9  r1_0_9  r1_0_10 vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_0_10 r1_0_10 r1_0_11 vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_0_11 r1_0_11 r1_0_12 vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_0_12 r1_0_12 r1_0_13 vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_0_13 r1_0_13 c       vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR1_1_0  b       r1_1_1  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR1_1_1  r1_1_1  r1_1_2  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR1_1_2  r1_1_2  r1_1_3  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
@@ -256,7 +262,13 @@ XR1_1_3  r1_1_3  r1_1_4  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR1_1_4  r1_1_4  r1_1_5  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR1_1_5  r1_1_5  r1_1_6  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR1_1_6  r1_1_6  r1_1_7  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
-XR1_1_7  r1_1_7  c       vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_1_7  r1_1_7  r1_1_8  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_1_8  r1_1_8  r1_1_9  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_1_9  r1_1_9  r1_1_10 vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_1_10 r1_1_10 r1_1_11 vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_1_11 r1_1_11 r1_1_12 vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_1_12 r1_1_12 r1_1_13 vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_1_13 r1_1_13 c       vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR1_2_0  b       r1_2_1  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR1_2_1  r1_2_1  r1_2_2  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR1_2_2  r1_2_2  r1_2_3  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
@@ -264,7 +276,13 @@ XR1_2_3  r1_2_3  r1_2_4  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR1_2_4  r1_2_4  r1_2_5  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR1_2_5  r1_2_5  r1_2_6  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR1_2_6  r1_2_6  r1_2_7  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
-XR1_2_7  r1_2_7  c       vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_2_7  r1_2_7  r1_2_8  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_2_8  r1_2_8  r1_2_9  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_2_9  r1_2_9  r1_2_10 vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_2_10 r1_2_10 r1_2_11 vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_2_11 r1_2_11 r1_2_12 vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_2_12 r1_2_12 r1_2_13 vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR1_2_13 r1_2_13 c       vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 
 * R2b
 XR2B_0   vref    r2b_1   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
@@ -290,7 +308,18 @@ XR2B_19  r2b_19  r2b_20  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR2B_20  r2b_20  r2b_21  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR2B_21  r2b_21  r2b_22  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR2B_22  r2b_22  r2b_23  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
-XR2B_23  r2b_23  b       vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR2B_23  r2b_23  r2b_24  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR2B_24  r2b_24  r2b_25  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR2B_25  r2b_25  r2b_26  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR2B_26  r2b_26  r2b_27  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR2B_27  r2b_27  r2b_28  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR2B_28  r2b_28  r2b_29  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR2B_29  r2b_29  r2b_30  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR2B_30  r2b_30  r2b_31  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR2B_31  r2b_31  r2b_32  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR2B_32  r2b_32  r2b_33  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR2B_33  r2b_33  r2b_34  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XR2B_34  r2b_34  b       vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 
 * R2a body
 * 23 units and one tap segment put the best code near 8 with the body's
@@ -314,12 +343,9 @@ XR2A_14  r2a_14  r2a_15  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR2A_15  r2a_15  r2a_16  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR2A_16  r2a_16  r2a_17  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR2A_17  r2a_17  r2a_18  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
-XR2A_18  r2a_18  r2a_19  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
-XR2A_19  r2a_19  r2a_20  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
-XR2A_20  r2a_20  r2a_21  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
-XR2A_21  r2a_21  r2a_22  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
-XR2A_22  r2a_22  r2a_fine vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
-XRF_0    r2a_fine r2a_top vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
+XR2A_18  r2a_18  r2a_fine vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
+XRF_0    r2a_fine r2a_fine_1 vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
+XRF_1    r2a_fine_1 r2a_top vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
 
 * R2a tap string
 * Segments of 0.95 kOhm with their heads give about 2.8 mV a code. The switch on tapK

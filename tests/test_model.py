@@ -445,6 +445,20 @@ def test_vth_sigma_over_the_side_area(small_core):
     assert bench.vth_sigma(small_core.pair[0], 10.9e-3) == pytest.approx(10.9e-3 / math.sqrt(200))
 
 
+
+@pytest.mark.parametrize("q1_current, q8_current", [(7e-6, 4e-6), (4e-6, 7e-6)])
+def test_cells_follow_their_branch_currents(small_core, q1_current, q8_current):
+    kinds = bench.element_kinds(small_core)
+    text, _ = bench.block_dc_deck("header.spice", "cells.spice", small_core, kinds, 1.8, q1_current, q8_current)
+    sources = {line.split()[0]: float(line.split("=")[1].split("*")[0]) for line in text.splitlines()
+               if line.startswith("biq")}
+    # Q1 whole at its current; four of Q8's eight devices at half of it
+    assert sources["biq1"] == pytest.approx(q1_current)
+    assert sources["biq1b"] == pytest.approx(1.5 * q1_current)
+    assert sources["biq8"] == pytest.approx(q8_current / 2)
+    assert sources["biq8b"] == pytest.approx(1.5 * q8_current / 2)
+
+
 # ----------------------------------------------------------------------------
 # Bench: fits
 # ----------------------------------------------------------------------------
