@@ -20,7 +20,7 @@ XM5_8   tail  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=
 XM5_9   tail  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
 
 * stage 2
-XM6     vref  x     vss   vss   sky130_fd_pr__nfet_01v8 w=128 l=2 nf=8 as=20.88 ad=18.56 ps=171.2 pd=132.6 sa=0.29 sb=0.29 sd=0.28  ; weak inversion, 120 uS at 7 uA at fast_hot
+XM6     vref  x     vss   vss   sky130_fd_pr__nfet_01v8 w=128 l=2 nf=8 as=20.88 ad=18.56 ps=171.2 pd=132.6 sa=0.29 sb=0.29 sd=0.28  ; weak inversion, 170 uS at 9.9 uA at fast_hot
 
 * stage-2 source
 * 20 uA covers the core, RB and at least 4 uA in M6 at fast_hot.
@@ -46,7 +46,11 @@ XM7_18  vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=
 XM7_19  vref  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
 
 * compensation
-XCC     x     cz    sky130_fd_pr__cap_mim_m3_1 w=82 l=82        ; 6.8 pF for about 200 kHz crossover
-XRZ     cz    vref  vss   sky130_fd_pr__res_xhigh_po w=1.41 l=20.25  ; 20 kOhm
+* With the pair of 8000 um2 and R2a below R2b the loop gain at fast_hot flattens near
+* -6 dB above 300 kHz while its phase falls, and 6.8 pF left 7.5 dB of gain margin.
+* Twice the capacitance takes the crossover down to 160 kHz there (13 dB), and 30 kOhm
+* adds the phase back near it.
+XCC     x     cz    sky130_fd_pr__cap_mim_m3_1 w=82 l=82        ; 13.6 pF
+XRZ     cz    vref  vss   sky130_fd_pr__res_xhigh_po w=1.41 l=20.25 ; 30 kOhm, zero near 390 kHz
 
 .ends lbg_amp

@@ -11,8 +11,9 @@ from layout import lde  # noqa: E402
 
 SIZES = dict(
     unit_w=5.73, unit_l=10.0,      # 3.55 kOhm unit
-    tap_l=2.6,
-    r1_series=14, r1_strings=3, n_r2b=35, n_r2a_body=19, n_r2a_fine=2,
+    tap_l=2.6,                     # 0.95 kOhm, 2.65 to 3.14 mV a code
+    r1_series=14, r1_strings=3,    # R2b / R1 = 7.5
+    n_r2b=35, n_r2a_body=19, n_r2a_fine=2,  # R2a 0.62 of R2b at code 8: best code 9, 10, 9
     cff_a=(27, 27), cff_b=(27, 27),
     pnp_cell=5,                    # devices a side of each of the 3 by 3 cells
     pair_w=2000, pair_l=4, pair_nf=80,  # 25 um fingers keep the p-diffusion within 15 um of the n-tap ring (LU.3)
@@ -63,9 +64,11 @@ def unit_string(name, start, end, count, middle):
 
 emit("* R1")
 emit("* Every ratio resistor is a 3.55 kOhm unit (w 5.73, l 10) drawn as its own instance,")
-emit("* so the layout can interdigitate R1, R2a and R2b. R2/R1 is 8.0 for zero TC near 1.21 V.")
-emit("* R1 is three strings of nine units, 1540 um2, because its ratio error reaches vref")
-emit("* at 0.46 V per unit change: 0.12 % a sigma, 0.55 mV.")
+emit("* so the layout can interdigitate R1, R2a and R2b. R2a is 0.62 of R2b, so Q1 runs at")
+emit("* 1.6 times Q8's current and the drop across R1 is VT ln 13. The loop's offset gain")
+emit("* falls from 11.5 with equal branches to 9.4, and the pair's and the mirror's share")
+emit("* of the spread with it. The two branches draw 11 uA together at tt, as equal ones did.")
+emit("* R1 is three strings of 14 units, 2400 um2, for 0.5 mV at vref.")
 for string in range(SIZES["r1_strings"]):
     unit_string(f"R1_{string}", "b", "c", SIZES["r1_series"], f"r1_{string}")
 emit("")
@@ -73,16 +76,16 @@ emit("* R2b")
 unit_string("R2B", "vref", "b", SIZES["n_r2b"], "r2b")
 emit("")
 emit("* R2a body")
-emit("* 23 units and one tap segment put the best code near 8 with the body's")
-emit("* temperature coefficient in place. With the 22 units of a plain ratio, where")
-emit("* the branches match at code 8, the best code was 1 to 4 (design note 4.4).")
+emit("* 19 units and two tap segments put the best code at 9, 10 and 9 (tt, slow_cold,")
+emit("* fast_hot) and vref at code 8 at 1.227 V at tt. The code of least TC sits near")
+emit("* 1.230 V, so a lower best code would take code 8 over the 1.23 V window.")
 unit_string("R2A", "a", "r2a_fine", SIZES["n_r2a_body"], "r2a")
 fine = ["r2a_fine"] + [f"r2a_fine_{i}" for i in range(1, SIZES["n_r2a_fine"])] + ["r2a_top"]
 for i in range(SIZES["n_r2a_fine"]):
     emit(res(f"RF_{i}", fine[i], fine[i + 1], unit_w, SIZES["tap_l"]))
 emit("")
 emit("* R2a tap string")
-emit("* Segments of 0.95 kOhm with their heads give about 2.8 mV a code. The switch on tapK")
+emit("* Segments of 0.95 kOhm with their heads give about 2.9 mV a code. The switch on tapK")
 emit("* shorts the segments beyond it, so VREF rises with K.")
 nodes = ["r2a_top"] + [f"tap{k}" for k in range(15, -1, -1)]
 for i in range(16):
@@ -91,7 +94,7 @@ emit("")
 
 emit("* feed-forward capacitors")
 emit("* Equal on both branches. While VREF rises from zero the pnp carry nanoamps, so")
-emit("* each node follows VREF through its capacitor against the pair's 34 pF of gate;")
+emit("* each node follows VREF through its capacitor against the pair's gate capacitance;")
 emit("* a larger capacitor on node b lifted it over node a, and the loop pulled VREF back")
 emit("* into the start-up in some mismatch samples.")
 w, l = SIZES["cff_a"]
@@ -103,7 +106,7 @@ emit("")
 placement = lde.core(SIZES)
 pair_lines = lde.finger_lines(placement, ("M1", "M2"))
 emit("* input pair")
-emit("* 5 uA a side and 8000 um2 for 1.8 mV at vref, wells at tail. Every finger is its")
+emit("* 5 uA a side and 8000 um2 for 1.6 mV at vref, wells at tail. Every finger is its")
 emit("* own instance with the sa, sb and junctions of its place on the strip, as")
 emit(f"* layout/lde.py places it ({placement.pair_kept.name} order). BSIM4's own sum")
 emit("* over nf would assume equal spacing.")
@@ -119,7 +122,7 @@ emit("")
 emit("* mirror degeneration")
 emit("* Two strings of twelve units a side, 21 kOhm, cut the mirror's gm to a third of the")
 emit("* pair's and drop 0.11 V. The mirror's current then follows the resistor ratio, so")
-emit("* each side has 1380 um2: 0.13 % a sigma, 0.7 mV at vref through the loop's gain.")
+emit("* each side has 1380 um2: 0.13 % a sigma. Mirror and degeneration give 0.9 mV at vref.")
 emit("* One element a string: ngspice runs each body as a behavioural element, and a node")
 emit("* between two bodies can settle at 1e15 V, where the card's voltage coefficient turns")
 emit("* them negative. LVS merges the layout's series units.")

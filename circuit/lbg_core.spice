@@ -238,9 +238,11 @@ XQ8_199  vss   vss   c     sky130_fd_pr__pnp_05v5_W0p68L0p68
 
 * R1
 * Every ratio resistor is a 3.55 kOhm unit (w 5.73, l 10) drawn as its own instance,
-* so the layout can interdigitate R1, R2a and R2b. R2/R1 is 8.0 for zero TC near 1.21 V.
-* R1 is three strings of nine units, 1540 um2, because its ratio error reaches vref
-* at 0.46 V per unit change: 0.12 % a sigma, 0.55 mV.
+* so the layout can interdigitate R1, R2a and R2b. R2a is 0.62 of R2b, so Q1 runs at
+* 1.6 times Q8's current and the drop across R1 is VT ln 13. The loop's offset gain
+* falls from 11.5 with equal branches to 9.4, and the pair's and the mirror's share
+* of the spread with it. The two branches draw 11 uA together at tt, as equal ones did.
+* R1 is three strings of 14 units, 2400 um2, for 0.5 mV at vref.
 XR1_0_0  b       r1_0_1  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR1_0_1  r1_0_1  r1_0_2  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR1_0_2  r1_0_2  r1_0_3  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
@@ -322,9 +324,9 @@ XR2B_33  r2b_33  r2b_34  vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR2B_34  r2b_34  b       vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 
 * R2a body
-* 23 units and one tap segment put the best code near 8 with the body's
-* temperature coefficient in place. With the 22 units of a plain ratio, where
-* the branches match at code 8, the best code was 1 to 4 (design note 4.4).
+* 19 units and two tap segments put the best code at 9, 10 and 9 (tt, slow_cold,
+* fast_hot) and vref at code 8 at 1.227 V at tt. The code of least TC sits near
+* 1.230 V, so a lower best code would take code 8 over the 1.23 V window.
 XR2A_0   a       r2a_1   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR2A_1   r2a_1   r2a_2   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
 XR2A_2   r2a_2   r2a_3   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=10
@@ -348,7 +350,7 @@ XRF_0    r2a_fine r2a_fine_1 vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
 XRF_1    r2a_fine_1 r2a_top vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
 
 * R2a tap string
-* Segments of 0.95 kOhm with their heads give about 2.8 mV a code. The switch on tapK
+* Segments of 0.95 kOhm with their heads give about 2.9 mV a code. The switch on tapK
 * shorts the segments beyond it, so VREF rises with K.
 XRT_0    r2a_top tap15   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
 XRT_1    tap15   tap14   vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
@@ -369,14 +371,14 @@ XRT_15   tap1    tap0    vss   sky130_fd_pr__res_xhigh_po w=5.73 l=2.6
 
 * feed-forward capacitors
 * Equal on both branches. While VREF rises from zero the pnp carry nanoamps, so
-* each node follows VREF through its capacitor against the pair's 34 pF of gate;
+* each node follows VREF through its capacitor against the pair's gate capacitance;
 * a larger capacitor on node b lifted it over node a, and the loop pulled VREF back
 * into the start-up in some mismatch samples.
 XCFA    vref  a     sky130_fd_pr__cap_mim_m3_1 w=27 l=27  ; 1.5 pF, flattens the R2a divider
 XCFB    vref  b     sky130_fd_pr__cap_mim_m3_1 w=27 l=27  ; 1.5 pF, as on node a
 
 * input pair
-* 5 uA a side and 8000 um2 for 1.8 mV at vref, wells at tail. Every finger is its
+* 5 uA a side and 8000 um2 for 1.6 mV at vref, wells at tail. Every finger is its
 * own instance with the sa, sb and junctions of its place on the strip, as
 * layout/lde.py places it (balanced ABBABAAB order). BSIM4's own sum
 * over nf would assume equal spacing.
@@ -580,7 +582,7 @@ XM4_15  x    d1   s4   vss  sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 as=2.8 ad=
 * mirror degeneration
 * Two strings of twelve units a side, 21 kOhm, cut the mirror's gm to a third of the
 * pair's and drop 0.11 V. The mirror's current then follows the resistor ratio, so
-* each side has 1380 um2: 0.13 % a sigma, 0.7 mV at vref through the loop's gain.
+* each side has 1380 um2: 0.13 % a sigma. Mirror and degeneration give 0.9 mV at vref.
 * One element a string: ngspice runs each body as a behavioural element, and a node
 * between two bodies can settle at 1e15 V, where the card's voltage coefficient turns
 * them negative. LVS merges the layout's series units.
