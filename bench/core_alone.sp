@@ -4,12 +4,12 @@ lbg_core alone: PTAT drop across R1 with vref held
 * ----------------------------------------------------------------------------
 
 * vref comes from a source of 100 Ohm, near the amplifier's closed-loop
-* output resistance at 1 kHz, held at the reference's typical 1.2069 V.
+* output resistance at 1 kHz, held at the reference's typical 1.2274 V.
 * The tail gets the 10 uA of M5. With the loop open, x would run to a rail
 * on M6's gate alone, so it sees a 1 MOhm kit resistor to vss. Code 8 is
 * closed through a copy of lbg_trim's switch.
 Vsup   vdd    0      {vdd}
-Vhold  hold   0      1.2069
+Vhold  hold   0      1.2274
 Rhold  hold   vref   100
 Itail  vdd    tail   10u
 XRx    x      0      0  sky130_fd_pr__res_xhigh_po w=0.35 l=147
