@@ -137,6 +137,169 @@ ninth of Q1's: the current, not the area, sets it) gives
 
 with re = 4.9 kOhm at 5.3 uA, which the spread budget uses.
 
+2.4 Spread of the first cut and the budget of the second
+--------------------------------------------------------
+
+The first signed-off core missed the specification's 3 mV stretch spread
+(4.27 mV on the extracted core, 3.93 mV on the schematic, 30 samples at tt).
+The model's offset terms at tt, in mV at VREF, before and after the second
+cut are given below. The middle column is a model run with the larger
+devices and the branches still equal (R1 three strings of eight units,
+R2b 25 units, R2a 24 and one fine segment), at an offset gain of 11.5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Term
+     - First cut
+     - Larger devices
+     - Second cut
+   * - Input pair
+     - 2.525
+     - 1.974
+     - 1.615
+   * - Mirror and degeneration
+     - 1.777
+     - 1.092
+     - 0.893
+   * - Q1
+     - 2.364
+     - 1.005
+     - 0.824
+   * - Q8
+     - 0.712
+     - 0.321
+     - 0.257
+   * - R1
+     - 0.571
+     - 0.678
+     - 0.518
+   * - R2a
+     - 0.338
+     - 0.352
+     - 0.319
+   * - R2b
+     - 0.901
+     - 0.991
+     - 0.789
+   * - Sum
+     - 4.109
+     - 2.787
+     - 2.268
+
+The second cut has pnp cells of 5 by 5 devices (Q1 25, Q8 200), the pair
+at 8000 um2 a side, the mirror at twice and its degeneration at four times
+the area, and Q1 run at 1.6 times Q8's current (R2a 0.62 of R2b at code
+8), which lowers the loop's offset gain from 11.5 to 9.4. The Monte Carlo
+of 30 samples at tt with the project's seed gives 2.04 mV on the schematic
+and 2.67 mV on the extracted core. Seeds 7 and 13 give 2.04 and 2.06 mV on
+the schematic and 1.91 and 2.06 mV on the extracted core (``signoff sim
+... mismatch --seed N``). The extracted netlist's instances draw other
+numbers than the schematic's, so the two figures of one seed are separate
+samples of the same spread.
+
+2.5 Curvature with the larger pnp cells
+---------------------------------------
+
+With 5 by 5 cells each pnp device carries a sixth of its former current
+(Q1 0.21 uA and Q8 26 nA a device at tt). The first cut's Q1 devices sat
+near their high-injection knee at 1.3 uA, and the bow of VBE1 - VBE8 over
+temperature, -0.21 to +0.32 mV, took out part of VBE's own curvature. At
+the new density the bow is about 0.1 mV and of the opposite sign. The TC
+at the best code rose from 6.7 to 23 to 27 ppm/C (limit 50), and the code
+of least TC now sits near 1.230 V. Raising R2b/R1 by 4 % moved the best
+code only from 15 to 14. No fix was made for the curvature. The best code
+is centred at 9, 10 and 9 (tt, slow_cold, fast_hot), which leaves VREF at
+code 8 at 1.2274 V on the schematic, 2.6 mV inside vref_typical's upper
+limit of 1.23 V.
+
+2.6 M6 starved by a larger Q1 current
+-------------------------------------
+
+The first try with R2a below R2b kept R2b at 25 units, with R1 at 3.25
+units, R2a at 15 units and two fine segments, and tap segments of l 2.0.
+The core then drew about 3 uA more at tt. At fast_hot M6 fell to 3.4 uA
+(62 uS) and x to 0.378 V, a systematic offset of 0.8 mV appeared, and the
+loop had 57.7 degrees and 4.6 dB of gain margin with 22.4 dB of loop gain
+at 1 kHz. A larger Miller capacitor gave only 6.0 dB at 13.6 pF. Fix: R2b
+is 35 units and R1 three strings of 14 units (4.67 units), so the two
+branches draw what equal branches did, and M6 keeps 9.9 uA at fast_hot.
+
+2.7 Gain margin plateau at fast_hot
+-----------------------------------
+
+Above about 300 kHz at fast_hot the loop gain flattens near -5 dB while its
+phase goes on falling, and the plateau does not move with Cc. With the
+final resistors the first cut's 6.8 pF left 7.5 dB of gain margin. Fix:
+Cc of 13.6 pF with Rz of 30 kOhm (zero near 390 kHz), which gives 13.0 dB
+and 88.8 degrees on the schematic. 18 pF gave 14.4 dB but was not kept, to
+hold the loop gain at 1 kHz.
+
+2.8 Loop of the second cut
+--------------------------
+
+The table gives the loop at each corner on the schematic (loop bench). The
+output reservoir of the next step is planned against it. Node B's pole is
+estimated as R_B (Cg + Cff), with R_B = R2b in parallel with R1 + re8 and
+Cg the sum of cgg over M1's 80 fingers. The pair's gate capacitance goes to
+its source and well at tail, which follows the gates, so the loop bench's
+own v(b)/v(vref) shows no -3 dB point below 100 MHz at tt and slow_cold
+(22 MHz at fast_hot). That pole is therefore not where the phase is lost,
+against the estimate in the review of the plan (RV23).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Crossover
+     - 118 kHz
+     - 79 kHz
+     - 157 kHz
+   * - Phase margin
+     - 98.7 deg
+     - 102.6 deg
+     - 88.8 deg
+   * - Gain margin
+     - 18.6 dB
+     - 22.7 dB
+     - 13.0 dB
+   * - Loop gain at 1 kHz
+     - 38.1 dB
+     - 36.2 dB
+     - 30.1 dB
+   * - Node B estimate
+     - 455 kHz
+     - 358 kHz
+     - 589 kHz
+   * - Second pole gm6 / 5.05 pF
+     - 6.1 MHz
+     - 5.8 MHz
+     - 5.4 MHz
+   * - M6 current and gm
+     - 8.6 uA, 194 uS
+     - 6.6 uA, 183 uS
+     - 9.9 uA, 171 uS
+
+M1 keeps 0.20 V of drain-source voltage at fast_hot, against 0.26 V in the
+first cut (note 2.1). The dc bench prints it at every corner.
+
+2.9 Trim search without a solution at slow_cold
+-----------------------------------------------
+
+With an intermediate netlist (R1 three strings of eight, R2b 25, R2a 24
+and one fine segment) the trim search failed at slow_cold, code 8: at 27 C
+every step of the operating-point search, the transient included, found no
+solution, and the sweep had 12 of 13 temperatures. The bench failed, as it
+must. A netlist with R1 two strings of nine, R2b 34 and R2a 19 and one fine
+segment, tried for its smaller resistor array, failed the same way at
+code 10. Neither is the netlist signed off, whose search solves at every
+corner, but the hazard of note 4.3 remains.
+
 3. Start-up
 ===========
 
