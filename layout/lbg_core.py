@@ -59,10 +59,13 @@ URPM_ENCL   = 0.20
 PSDM_ENCL   = 0.11
 NPC_ENCL    = 0.095
 CHANNEL_MIN = 1.60     # poly to poly between resistor rows
-TRACK_EDGE  = 0.60     # poly edge to the first track's centre
+TRACK_EDGE  = 0.40     # poly edge to the first met1 track's centre
+CHANNEL_PITCH = 0.50   # met1 tracks between resistor rows
+HEAD_EDGE   = 0.40     # poly edge to the first met3 track over the heads
+HEAD_TRACKS = 5        # met3 tracks over the heads on each side of a channel
 STUB_OFFSET = 2.00     # head stubs sit this far either side of the strip's centre
 LANE_GAP    = 1.00     # outer strip edge to the first side lane
-RESISTOR_ROWS = 5      # keeps the array about as wide as the pair's rows
+RESISTOR_ROWS = 6      # keeps the array about as wide as the pair's rows
 
 CAP_MARGIN  = 0.20     # met3 around capm
 CAP_CUT     = 0.40     # via3 pitch and inset under the top plate
@@ -307,17 +310,16 @@ def resistor_strings(sizes):
 
 
 def grid_shape(total, least_columns, most_rows=None):
-    """Rows and columns of the unit grid: the most rows up to most_rows and an odd count of columns
-    where possible, at least least_columns wide."""
+    """Rows and columns of the unit grid: the most rows up to most_rows and an odd count of columns,
+    at least least_columns wide."""
     most_rows = total if most_rows is None else most_rows
     shapes = [(rows, -(-total // rows)) for rows in range(1, most_rows + 1) if -(-total // rows) >= least_columns]
     if not shapes:
         raise LayoutError(f"{total} resistor units can't fill rows of at least {least_columns}")
-    odd = [shape for shape in shapes if shape[0] % 2]
-    rows, columns = max(odd or shapes)
+    rows, columns = max(shapes)
 
-    # An odd grid has a centre slot, which a device of odd count takes to keep its centroid.
-    if rows % 2 and not columns % 2:
+    # The centre column holds the units of the odd-count devices that have no mirror of their own.
+    if not columns % 2:
         columns += 1
     return rows, columns
 
@@ -360,6 +362,13 @@ def symmetric_slots(counts, rows, columns):
 
     if len(ordered) > len(firsts):
         raise LayoutError("resistor slots overflow")
+
+    # shared pairs take the slots nearest the centre, so their devices' centroids move least
+    shared = [device for device in ordered if isinstance(device, tuple)]
+    near = sorted(firsts, key=lambda cell: (abs(2 * cell[0] - rows + 1), abs(2 * cell[1] - columns + 1)))[:len(shared)]
+    rest = [cell for cell in firsts if cell not in near]
+    ordered = [device for device in ordered if not isinstance(device, tuple)] + shared
+    firsts = rest[:len(ordered) - len(shared)] + near + rest[len(ordered) - len(shared):]
     for cell, device in zip(firsts, ordered):
         low, high = device if isinstance(device, tuple) else (device, device)
         slots[cell], slots[mirror[cell]] = low, high
@@ -396,6 +405,7 @@ class ResistorArray:
     row_y: list = field(default_factory=list)      # body centre of each main row
     tap_y: float = 0.0
     tracks: dict = field(default_factory=dict)     # (channel, net): track y
+    track_layers: dict = field(default_factory=dict)   # (channel, net): met1 or met3
     lanes: dict = field(default_factory=dict)      # net: (side, x)
     top: float = 0.0
     exits: dict = field(default_factory=dict)      # net: [x of each met2 line leaving the top]
@@ -630,12 +640,27 @@ def draw_resistors(canvas, sizes, x0, y0, port_bottom=None):
     array.tap_y = snap(y0 + tap_poly / 2)
     y = y0 + tap_poly
     counts = [max(track_of.get(channel, {0: 0}).values(), default=0) + 1 for channel in range(rows + 1)]
-    inner = max(counts[1:rows], default=1)
+
+    # The tracks past the channel's met1 ones run on met3 over the heads on either side. The tap row's
+    # heads take none, because the tap ports rise between its strips on met2.
+    sides = [(["upper"] if channel == 0 else ["lower"] if channel == rows else ["lower", "upper"]) * HEAD_TRACKS
+             for channel in range(rows + 1)]
+    lower = [max(1, counts[channel] - len(sides[channel])) for channel in range(rows + 1)]
+    inner = max(lower[1:rows], default=1)
     for channel in range(rows + 1):
-        count = counts[channel] if channel in (0, rows) else inner
+        count = lower[channel] if channel in (0, rows) else inner
+        height = snap(max(CHANNEL_MIN, 2 * TRACK_EDGE + (count - 1) * CHANNEL_PITCH))
+        slots = [(snap(y + TRACK_EDGE + index * CHANNEL_PITCH), "met1") for index in range(count)]
+        depth = {"lower": 0, "upper": 0}
+        for side in sides[channel]:
+            offset = HEAD_EDGE + depth[side] * TRACK3
+            depth[side] += 1
+            slots.append((snap(y - offset) if side == "lower" else snap(y + height + offset), "met3"))
         for net, track in track_of.get(channel, {}).items():
-            array.tracks[channel, net] = snap(y + TRACK_EDGE + track * TRACK)
-        y += snap(max(CHANNEL_MIN, 2 * TRACK_EDGE + (count - 1) * TRACK))
+            if track >= len(slots):
+                raise LayoutError(f"channel {channel} needs {track + 1} tracks and has {len(slots)}")
+            array.tracks[channel, net], array.track_layers[channel, net] = slots[track]
+        y += height
         if channel < rows:
             array.row_y.append(snap(y + unit_poly / 2))
             y += unit_poly
@@ -655,14 +680,16 @@ def draw_resistors(canvas, sizes, x0, y0, port_bottom=None):
     # channel tracks and head stubs
     for (channel, net), found in heads.items():
         y = array.tracks[channel, net]
-        hwire(canvas, "met1", *segments[channel][net], y)
+        layer = array.track_layers[channel, net]
+        joint = via1 if layer == "met1" else via2
+        hwire(canvas, layer, *segments[channel][net], y, WIRE if layer == "met1" else WIRE3)
         for x, where in found:
             stub_y = head_y(array, where)
-            via1(canvas, x, y)
+            joint(canvas, x, y)
             via1(canvas, x, stub_y)
             vwire(canvas, "met2", x, stub_y, y)
         if (channel, net) in ends:
-            via1(canvas, ends[channel, net], y)
+            joint(canvas, ends[channel, net], y)
 
     # side lanes
     top = snap(array.top + 1.0)
