@@ -538,6 +538,7 @@ def interval_colour(spans, gap):
 
 
 EXTERNAL = ("a", "b", "c", "vref", "s3", "s4")
+NAMED_NETS = ("r2a_fine",)     # inner nets labelled for the extraction
 
 
 def head_y(array, where):
@@ -690,6 +691,11 @@ def draw_resistors(canvas, sizes, x0, y0, port_bottom=None):
             vwire(canvas, "met2", x, stub_y, y)
         if (channel, net) in ends:
             joint(canvas, ends[channel, net], y)
+
+    # R2a's end is named in the extraction, so its body and the fine segments show apart
+    if tap_entry(sizes) in NAMED_NETS:
+        net = tap_entry(sizes)
+        canvas.label(array.track_layers[0, net], net, entry, array.tracks[0, net])
 
     # side lanes
     top = snap(array.top + 1.0)
@@ -1154,7 +1160,7 @@ def build(sizes=None):
         canvas.label("met3", net, 0.2, buses.y[net])
     for net, x in resistors.ports.items():
         canvas.label("met2", net, x, 0.16)
-    labelled = sorted(text for _, text, _, _ in canvas.texts)
+    labelled = sorted(text for _, text, _, _ in canvas.texts if text not in NAMED_NETS)
     if labelled != sorted(PORT_ORDER):
         raise LayoutError(f"ports labelled: {' '.join(labelled)}; the schematic has {' '.join(PORT_ORDER)}")
     buses.finish()
