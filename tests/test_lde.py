@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_lde.py  tests of the order comparison and placement netlist
+# test_lde.py  tests of the orders, resistor grid and placement netlist
 # ----------------------------------------------------------------------------
 
 import importlib.util
@@ -9,7 +9,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from layout import lde
+from layout import lbg_core, lde
 from layout.stack import stack, units
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -324,3 +324,51 @@ def test_vref_of_the_log(log, value):
             module.vref_of(log, "placement")
     else:
         assert module.vref_of(log, "placement") == pytest.approx(value)
+
+
+# ----------------------------------------------------------------------------
+# Resistor grid
+# ----------------------------------------------------------------------------
+
+COUNTS = {"R1": 42, "R2B": 35, "R2A": 19, "RS3": 24, "RS4": 24}
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    canvas, _, parts = lbg_core.build()
+    return canvas, parts["resistors"]
+
+
+def test_grid_keeps_a_centre_column():
+    assert lbg_core.grid_shape(144, 18, 6) == (6, 25)
+    assert lbg_core.grid_shape(144, 18, 5) == (5, 29)
+
+
+def test_shared_pair_takes_the_middle_of_the_centre_column():
+    slots = lbg_core.symmetric_slots(COUNTS, 6, 25)
+    assert {device: list(slots.values()).count(device) for device in COUNTS} == COUNTS
+    assert {slots[2, 12], slots[3, 12]} == {"R2A", "R2B"}
+
+
+def test_drawn_centroids(drawn):
+    _, array = drawn
+    pitch = array.row_y[1] - array.row_y[0]
+    for device, (dx, dy) in lbg_core.centroids(array).items():
+        if device == "dummy":
+            continue
+        count = sum(unit.string.split("_")[0] == device for unit in array.units)
+        assert count == COUNTS[device]
+        assert dx == pytest.approx(0.0, abs=1e-3)
+        assert abs(dy) == pytest.approx(pitch / 2 / count if count % 2 else 0.0, abs=1e-3)
+
+
+def test_channel_tracks_on_met1_or_over_the_heads(drawn):
+    _, array = drawn
+    assert set(array.track_layers.values()) == {"met1", "met3"}
+    assert set(array.track_layers) == set(array.tracks)
+
+
+def test_r2a_fine_labelled_on_its_track(drawn):
+    canvas, array = drawn
+    labels = {text: (layer, y) for layer, text, _, y in canvas.texts}
+    assert labels["r2a_fine"] == (array.track_layers[0, "r2a_fine"], array.tracks[0, "r2a_fine"])
