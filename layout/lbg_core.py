@@ -58,13 +58,13 @@ SLOT_MARGIN = 0.285
 URPM_ENCL   = 0.20
 PSDM_ENCL   = 0.11
 NPC_ENCL    = 0.095
-CHANNEL_MIN = 1.60     # poly to poly between resistor rows
-TRACK_EDGE  = 0.40     # poly edge to the first met1 track's centre
+CHANNEL_MIN   = 1.60   # poly to poly between resistor rows
+TRACK_EDGE    = 0.40   # poly edge to the first met1 track's centre
 CHANNEL_PITCH = 0.50   # met1 tracks between resistor rows
-HEAD_EDGE   = 0.40     # poly edge to the first met3 track over the heads
-HEAD_TRACKS = 5        # met3 tracks over the heads on each side of a channel
-STUB_OFFSET = 2.00     # head stubs sit this far either side of the strip's centre
-LANE_GAP    = 1.00     # outer strip edge to the first side lane
+HEAD_EDGE     = 0.40   # poly edge to the first met3 track over the heads
+HEAD_TRACKS   = 5      # met3 tracks over the heads on each side of a channel, the last 1.5 um into the body
+STUB_OFFSET   = 2.00   # head stubs sit this far either side of the strip's centre
+LANE_GAP      = 1.00   # outer strip edge to the first side lane
 RESISTOR_ROWS = 6      # keeps the array about as wide as the pair's rows
 
 CAP_MARGIN  = 0.20     # met3 around capm
@@ -646,10 +646,10 @@ def draw_resistors(canvas, sizes, x0, y0, port_bottom=None):
     # heads take none, because the tap ports rise between its strips on met2.
     sides = [(["upper"] if channel == 0 else ["lower"] if channel == rows else ["lower", "upper"]) * HEAD_TRACKS
              for channel in range(rows + 1)]
-    lower = [max(1, counts[channel] - len(sides[channel])) for channel in range(rows + 1)]
-    inner = max(lower[1:rows], default=1)
+    gap_tracks = [max(1, counts[channel] - len(sides[channel])) for channel in range(rows + 1)]
+    inner = max(gap_tracks[1:rows], default=1)
     for channel in range(rows + 1):
-        count = lower[channel] if channel in (0, rows) else inner
+        count = gap_tracks[channel] if channel in (0, rows) else inner
         height = snap(max(CHANNEL_MIN, 2 * TRACK_EDGE + (count - 1) * CHANNEL_PITCH))
         slots = [(snap(y + TRACK_EDGE + index * CHANNEL_PITCH), "met1") for index in range(count)]
         depth = {"lower": 0, "upper": 0}
