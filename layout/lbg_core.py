@@ -61,8 +61,9 @@ NPC_ENCL    = 0.095
 CHANNEL_MIN   = 1.60   # poly to poly between resistor rows
 TRACK_EDGE    = 0.40   # poly edge to the first met1 track's centre
 CHANNEL_PITCH = 0.50   # met1 tracks between resistor rows
-HEAD_EDGE     = 0.40   # poly edge to the first met3 track over the heads
-HEAD_TRACKS   = 5      # met3 tracks over the heads on each side of a channel, the last 1.5 um into the body
+HEAD_EDGE     = 0.40   # poly edge to the nearest met3 track beside the tap row and below the ring
+HEAD_REACH    = 1.70   # met3 track centres at most this far over a head, clear of the body
+HEAD_PITCH    = 0.70   # met3 tracks over the channels and heads
 STUB_OFFSET   = 2.00   # head stubs sit this far either side of the strip's centre
 LANE_GAP      = 1.00   # outer strip edge to the first side lane
 RESISTOR_ROWS = 6      # keeps the array about as wide as the pair's rows
@@ -642,21 +643,28 @@ def draw_resistors(canvas, sizes, x0, y0, port_bottom=None):
     y = y0 + tap_poly
     counts = [max(track_of.get(channel, {0: 0}).values(), default=0) + 1 for channel in range(rows + 1)]
 
-    # The tracks past the channel's met1 ones run on met3 over the heads on either side. The tap row's
-    # heads take none, because the tap ports rise between its strips on met2.
-    sides = [(["upper"] if channel == 0 else ["lower"] if channel == rows else ["lower", "upper"]) * HEAD_TRACKS
-             for channel in range(rows + 1)]
-    gap_tracks = [max(1, counts[channel] - len(sides[channel])) for channel in range(rows + 1)]
-    inner = max(gap_tracks[1:rows], default=1)
+    # Tracks past the channel's met1 ones run on met3 over the channel and the heads on either side, never
+    # over a body. The tap row's heads take none, because the tap ports rise between its strips on met2, and
+    # the top row's upper side ends at the ring.
+    def slots_of(channel, y, height):
+        found = [(snap(y + TRACK_EDGE + index * CHANNEL_PITCH), "met1")
+                 for index in range(int((height - 2 * TRACK_EDGE) / CHANNEL_PITCH + 1e-9) + 1)]
+        low = y + HEAD_EDGE if channel == 0 else y - HEAD_REACH
+        high = y + height - HEAD_EDGE if channel == rows else y + height + HEAD_REACH
+        found += [(snap(low + index * HEAD_PITCH), "met3") for index in range(int((high - low) / HEAD_PITCH + 1e-9) + 1)]
+        return found
+
+    def height_for(channel, count):
+        height = CHANNEL_MIN
+        while len(slots_of(channel, 0.0, height)) < count:
+            height = snap(height + GRID * 10)
+        return height
+
+    heights = [height_for(channel, counts[channel]) for channel in range(rows + 1)]
+    inner = max(heights[1:rows], default=CHANNEL_MIN)
     for channel in range(rows + 1):
-        count = gap_tracks[channel] if channel in (0, rows) else inner
-        height = snap(max(CHANNEL_MIN, 2 * TRACK_EDGE + (count - 1) * CHANNEL_PITCH))
-        slots = [(snap(y + TRACK_EDGE + index * CHANNEL_PITCH), "met1") for index in range(count)]
-        depth = {"lower": 0, "upper": 0}
-        for side in sides[channel]:
-            offset = HEAD_EDGE + depth[side] * TRACK3
-            depth[side] += 1
-            slots.append((snap(y - offset) if side == "lower" else snap(y + height + offset), "met3"))
+        height = heights[channel] if channel in (0, rows) else inner
+        slots = slots_of(channel, y, height)
         for net, track in track_of.get(channel, {}).items():
             if track >= len(slots):
                 raise LayoutError(f"channel {channel} needs {track + 1} tracks and has {len(slots)}")

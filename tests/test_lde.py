@@ -366,6 +366,12 @@ def test_channel_tracks_on_met1_or_over_the_heads(drawn):
     _, array = drawn
     assert set(array.track_layers.values()) == {"met1", "met3"}
     assert set(array.track_layers) == set(array.tracks)
+    bodies = [(y - array.length / 2, y + array.length / 2) for y in array.row_y]
+    tap_top = array.tap_y + array.tap_length / 2 + lbg_core.HEAD
+    for key, y in array.tracks.items():
+        if array.track_layers[key] == "met3":
+            assert not any(low - lbg_core.WIRE3 / 2 < y < high + lbg_core.WIRE3 / 2 for low, high in bodies), key
+            assert key[0] > 0 or y > tap_top, key
 
 
 def test_r2a_fine_labelled_on_its_track(drawn):
