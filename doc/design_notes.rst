@@ -669,23 +669,33 @@ stop short of the corners, pair rows are 0.3 um apart with n-well in the
 gap, mirror strips 0.65 um apart, and the buses start 1.5 um plus half a
 wire above the plate.
 
-5.6 Area of the first compact floorplan
----------------------------------------
+5.6 Area of the compact floorplan
+---------------------------------
 
 The first floorplan with the larger devices was 69,100 um2, with the
 resistors in a grid of 7 by 17 units. Five rows of resistors gave
 62,140 um2, and the capacitors' islands beside the plate, c rising between
-the pnp array and the mirror, and a bus pitch of 0.8 um gave 59,790 um2.
-A grid of 5 by 25 units ends at 59,399 um2 (row core_area, at most
-60,000 um2). The margin is about 600 um2, so a resistor count past 125
-units, which widens the grid to 27 columns, needs another floorplan.
+the pnp array and the mirror, and a bus pitch of 0.8 um gave 59,399 um2 for
+119 units. The re-centred branches of note 2.6 then took the array to 144
+units, a grid of 5 by 29 and 66,964 um2, because the core's width follows
+the grid. Six rows of 25 with the first channels gave 64,975 um2, since
+the inner channels needed 13 to 29 met1 tracks. Fix: met1 tracks at a
+0.5 um pitch, 0.4 um from the poly edge, and the tracks that do not fit on
+met1 run on met3 over the channel and the heads, never over a body. The row
+pitch fell from 21.7 to 16.5 um, and the core is 57,655 um2 (row
+core_area, at most 60,000 um2). A first met3 version ran about 1.5 um onto
+the bodies at the array's sides and covered them unevenly. It was not kept.
 
-5.7 R2a's centroid on an even grid
-----------------------------------
+5.7 Centroids on an even number of rows
+---------------------------------------
 
-With 24 columns R2a's centroid sat 0.142 um off the array's centre, because
-its 23rd unit had no centre slot. Fix: the grid has an odd number of
-columns.
+With an even column count R2a's 23rd unit had no centre slot and its
+centroid sat 0.142 um off, so the grid takes an odd number of columns. With
+six rows no slot is its own mirror in y either, and R2a (19 units) and R2b
+(35) both have odd counts. They share one mirrored pair of slots at the
+middle of the centre column, which makes x exact and leaves y off by half a
+row pitch over the count: R2a 0.43 um and R2b 0.24 um. R1 and the
+degeneration are exact.
 
 5.8 Noise contributors blind on the extracted core
 --------------------------------------------------

@@ -37,6 +37,7 @@ BENCH_SOURCES = {
     "flow":      "flow",
     "lde":       "layout script",
     "placement": "placement netlist",
+    "lbg_core":  "drawn layout",
 }
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
@@ -145,13 +146,22 @@ class Value:
     value: float
 
 
+GEOMETRY = re.compile(r"the bounding box of \w+")
+
+
 def split_where(where, corners):
-    """('slow_cold', 'temp=125') from 'slow_cold temp=125'."""
+    """('slow_cold', 'temp=125') from 'slow_cold temp=125'.
+
+    A figure of the layout's geometry (the bounding box of a cell) holds at
+    no corner, and comes back as ('', where).
+    """
     for corner in sorted(corners, key=len, reverse=True):
         if where == corner:
             return corner, ""
         if where.startswith(corner) and where[len(corner)] in " ,":
             return corner, where[len(corner):].lstrip(" ,")
+    if GEOMETRY.fullmatch(where):
+        return "", where
     raise RunError(f"'{where}' names no corner of {', '.join(corners)}")
 
 
@@ -314,8 +324,10 @@ def condition_label(condition):
 
 
 def number(value, unit=""):
-    # VREF is read to 0.1 mV
-    return f"{value:.5g}" if unit == "V" else f"{value:.4g}"
+    # VREF is read to 0.1 mV, areas to the um2
+    if unit == "V":
+        return f"{value:.5g}"
+    return f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
 
 
 @dataclass
@@ -335,6 +347,16 @@ def judge(run, row):
 
     def show(value):
         return number(value, row.unit)
+
+    # geometry: one figure for every corner
+    if values and all(value.corner == "" for value in values):
+        text = show(values[0].value)
+        inside = within(values[0].value, row.low, row.high)
+        status = "met" if inside and (item is None or item["status"] == "pass") else "missed"
+        if row.low is None and row.high is None:
+            status = "printed, no limit"
+        cells = {corner: [f"{text} (no corner)"] for corner in run.configuration.corners}
+        return Result(row, source(run, row), cells, (values[0].value, values[0].condition), status)
 
     # one cell a corner: a line per condition, samples as their range
     cells = {}

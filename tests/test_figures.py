@@ -85,6 +85,25 @@ def test_rows_not_measured_or_failed_say_so():
     assert results["vref_sigma"].cells["tt"] == ["4.1 (sigma of 30 samples)"]
 
 
+@pytest.mark.parametrize("area, status", [(57655.0, "met"), (61000.0, "missed")])
+def test_geometry_row_holds_at_no_corner(area, status):
+    run, _ = small_run()
+    row = figures.Row(name="core_area", about="Area", bench="lbg_core", low=None, high=60000.0,
+                      unit="um2", stretch=False, corners=list(run.configuration.corners), locked=False)
+    corner, where = figures.split_where("the bounding box of lbg_core", run.configuration.corners)
+    run.values.append(figures.Value("core_area", corner, where, area))
+    result = figures.judge(run, row)
+    assert result.status == status
+    assert result.worst == (area, "the bounding box of lbg_core")
+    assert result.cells["fast_hot"] == [f"{area:.0f} (no corner)"]
+    assert result.source == "drawn layout, small"
+
+
+def test_where_of_no_corner_and_no_box_fails():
+    with pytest.raises(figures.RunError, match="names no corner"):
+        figures.split_where("the box", ["tt", "slow_cold"])
+
+
 def test_locked_rows_are_the_specification():
     run, _ = small_run()
     locked = [row.name for row in run.configuration.rows if row.locked]
