@@ -28,7 +28,7 @@ equal, so that
    VREF = VBE1 + (R2b/R1) VT ln(8 R2b/R2a)
 
 The amplifier's offset and flicker noise reach VREF through the loop's gain
-of about 10. The input pair (pfet_01v8_lvt), its degenerated load mirror,
+of about 9.4. The input pair (pfet_01v8_lvt), its degenerated load mirror,
 the pnp array and the ratio resistors therefore form one matched core,
 drawn by a script that places every finger so that paired devices see the
 same stress form factor alpha (A Python-Based Analog Layout Generation Tool
@@ -223,6 +223,11 @@ the same 1 Ohm source as the other benches, with code 8 and the 5 pF load.
 
 6.3 Supply current at each corner
 ---------------------------------
+
+The specification holds the supply current to 50 uA at tt only. The bias
+current is VREF over a res_xhigh_po string, which falls with temperature,
+so every mirrored current rises towards fast_hot, where the total is above
+50 uA.
 
 .. include:: figures.rst
    :start-after: .. part: current

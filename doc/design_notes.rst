@@ -707,9 +707,10 @@ RV20). Fix: an extracted cell's devices are grouped by kind and terminal
 nets (MOS fingers by model, gate, bulk and drain and source nets, pnp by
 emitter, resistor units joined along nets that only two unit ends meet),
 and each group takes the name of the schematic element that the same
-grouping of the schematic puts under its key. R2a's end net is not
-labelled in the layout, so R2a, its fine segment and the top tap segment
-show as one group (xr2a+xrf+xrt).
+grouping of the schematic puts under its key. R2a's end net was not
+labelled in the first drawing, so R2a, its fine segment and the top tap
+segment showed as one group. The compact core labels r2a_fine, and R2a is
+listed on its own.
 
 6. Model
 ========

@@ -316,10 +316,12 @@ The table gives the findings of the review of the signed-off reference
      - vref_sigma_stretch unmet
      - pnp cells of 5 by 5 devices (Q1 25, Q8 200), the pair at 8000 um2 a
        side, the mirror at twice the area and its degeneration at four
-       times, and R2/R1 re-centred.
+       times, and Q1 run at 1.6 times Q8's current (R2a 0.62 of R2b, R1
+       three strings of 14 units), which lowers the loop's offset gain to
+       9.4.
      - vref_sigma_stretch on both netlists with the project's seed
-       (FIGURE mV extracted, FIGURE mV schematic). The design notes give
-       two more seeds (FIGURE and FIGURE mV).
+       (2.09 mV extracted, 2.04 mV schematic). Design note 2.4 gives seeds
+       7 and 13 (1.87 and 2.12 mV extracted, 2.04 and 2.06 mV schematic).
    * - RV17
      - The pair was one strip of 80 fingers 359.8 um long, which set the
        core's width and left 29 % of its box empty. The mirror's order
@@ -328,9 +330,9 @@ The table gives the findings of the review of the signed-off reference
      - The pair is placed in cross-coupled rows, each a stack whose order
        keeps alpha matched, and the mirror's strips in an order that
        cancels second-order gradients.
-     - lde_alpha (FIGURE %). The lde bench prints each matched pair's
-       first and second moments along both axes. Core area FIGURE um2 from
-       the core's sign-off.
+     - lde_alpha (0 %). The lde bench prints each matched pair's first and
+       second moments along both axes, all zero. Row core_area holds the
+       core's box to 60,000 um2 (57,655 um2).
    * - RV18
      - No p-tap ring surrounded the pair's n-well or the resistor array,
        and the feed-forward MIMs had a and b on their bottom plates over
@@ -348,7 +350,7 @@ The table gives the findings of the review of the signed-off reference
      - unequal dynamics and supply coupling of the two inputs
      - a and b are routed as mirror images.
      - Row core_ab_match on the core alone holds the extracted
-       capacitances of a and b within 5 % of each other (FIGURE %).
+       capacitances of a and b within 5 % of each other (2.2 %).
    * - RV20
      - On the extracted core the noise bench listed single units and
        fingers, which covered 9 to 17 % of the power, and the pair and
@@ -359,7 +361,7 @@ The table gives the findings of the review of the signed-off reference
        nets, pnp devices their emitter, and resistor units the chain
        between two named nets. Each group is named after the schematic
        elements that the same grouping of the schematic puts under its
-       nets. The five largest groups carry FIGURE % of the power at
+       nets. The five largest groups carry 74.7 % of the power at
        slow_cold and 125 C.
      - tests/test_noise.py (a small extracted core with known densities,
        a device missing from the netlist listed alone, garbled and missing
@@ -389,9 +391,10 @@ The table gives the findings of the review of the plan for the second cut
      - vref_sigma_stretch stays unmet
      - Every term is budgeted from the model. pnp cells of 5 by 5 devices
        (Q1 25, Q8 200), the pair at 8000 um2 a side, the mirror at twice
-       the area and its degeneration at four times, and R2/R1 re-centred.
-     - vref_sigma_stretch on both netlists (FIGURE mV extracted, FIGURE mV
-       schematic). The design notes give the model's terms before and
+       the area and its degeneration at four times, and Q1 at 1.6 times
+       Q8's current. The model's sum is 2.27 mV at tt.
+     - vref_sigma_stretch on both netlists (2.09 mV extracted, 2.04 mV
+       schematic). Design note 2.4 gives the model's terms before and
        after.
    * - RV22
      - More pnp devices in Q1 at the same current lower VBE1 by VT ln(N/4),
@@ -401,19 +404,24 @@ The table gives the findings of the review of the plan for the second cut
        vref_typical margin
      - R2a and R2/R1 are re-centred in the same step, and the model's VBE
        is refitted along the new current per device.
-     - trim_centre and model_centre_code at every corner (best code FIGURE,
-       FIGURE and FIGURE at tt, slow_cold and fast_hot). vref_typical
-       (FIGURE V).
+     - trim_centre and model_centre_code at every corner (best code 9, 10
+       and 9 at tt, slow_cold and fast_hot). vref_typical (1.2273 V on the
+       extracted core, 2.7 mV inside its limit, because the code of least
+       TC sits near 1.230 V with the larger cells, design note 2.5).
    * - RV23
      - The doubled gate capacitance of the pair moves node B's pole from
        339 to about 173 kHz at tt, inside the crossover, and costs about 17
        degrees. Flat dividers would need unequal feed-forward capacitors,
        the state that stopped restarts before (design notes 3.4).
      - phase_margin, and restarts if the capacitors are made unequal
-     - The feed-forward capacitors are kept equal, and the phase is taken
-       back with the compensation.
-     - phase_margin (FIGURE degrees worst) and gain_margin at every corner.
-       restart_mismatch settles every one of 30 samples.
+     - The feed-forward capacitors are kept equal, and Cc is 13.6 pF with
+       Rz 30 kOhm. The pair's gate capacitance goes to tail, which follows
+       the gates, and the loop bench shows no pole on node b below 22 MHz
+       (design note 2.8).
+     - phase_margin (87.4 degrees worst, fast_hot, extracted core). The
+       loop bench prints the gain margin (11.5 dB worst); the row
+       gain_margin is not built yet. restart_mismatch settles every one of
+       30 samples.
    * - RV24
      - A reservoir of 25 to 40 pF at vref pulls the second pole from 3.8 MHz
        to 0.5 to 0.8 MHz. Added to the 17 degrees of RV23 this leaves 26 to

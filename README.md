@@ -12,8 +12,10 @@ pnp transistors, and the amplifier holds the two branch nodes equal:
 
     VREF = VBE1 + (R2b/R1) VT ln(8 R2b/R2a)
 
-The amplifier's offset and flicker noise reach VREF through the loop's gain
-of about 10, so the input pair (pfet_01v8_lvt, 4000 um2 a side) and its
+Q1 and Q8 are 25 and 200 devices, and R2a is 0.62 of R2b at code 8, so Q1
+runs at 1.6 times Q8's current and the drop across R1 is VT ln 13. The
+amplifier's offset and flicker noise reach VREF through the loop's gain of
+about 9.4, so the input pair (pfet_01v8_lvt, 8000 um2 a side) and its
 degenerated load mirror sit in the matched core with the pnp array and the
 ratio resistors. The core is drawn by a klayout.db script
 (`layout/lbg_core.py`) whose stack generator measures every finger's
@@ -179,17 +181,24 @@ three corners (same run, extracted core unless marked).
 | Closed trim switch at 125 C, code 8 (Ohm) | 180.6 | 197.6 | 167.6 | schematic, lectern_bandgap_schematic |
 <!-- end of figures -->
 
-The noise bench groups its five largest contributors
-by schematic element, each string of units as one. On the schematic core at
-tt and 27 C (`signoff sim signoff/lectern_bandgap.toml noise --corner tt
---schematic`, 264.8 nV/rtHz in all, a run made before the decoder came
-from the stock flow; the model bench of this run reads 264.8 nV/rtHz there
-too) each pair device and R1's string give
-113 nV/rtHz, Q1 84 nV/rtHz and one side's mirror degeneration 74 nV/rtHz.
-On the extracted core Magic renumbers the devices, so the same list shows
-single extracted units and fingers. The placement netlist moves VREF by
-0.16 mV against the same core without stress terms, and the extraction by
--0.07 mV against the placement (placement bench at tt, same earlier run).
+The noise bench groups its five largest contributors by schematic element,
+each string of units as one. On the extracted core the devices are grouped
+by kind and terminal nets and named after the schematic's elements. The
+table gives them at tt and 27 C (234.7 nV/rtHz in all) and at slow_cold and
+125 C (265.4 nV/rtHz, the worst), from the noise bench of this run on the
+extracted core.
+
+| Element | tt, 27 C (nV/rtHz) | Share | slow_cold, 125 C (nV/rtHz) | Share |
+|---|---|---|---|---|
+| R1, three strings | 128.6 | 30.0 % | 140.4 | 28.0 % |
+| M1 | 89.9 | 14.7 % | 105.9 | 15.9 % |
+| M2 | 89.8 | 14.6 % | 106.1 | 16.0 % |
+| R2b | 65.4 | 7.8 % | 71.6 | 7.3 % |
+| RS4, M4's degeneration | 62.8 | 7.2 % | 73.2 | 7.6 % |
+
+The placement netlist moves VREF by 0.12 mV against the same core without
+stress terms, and the extraction by -0.08 mV against the placement
+(placement bench at tt, same run).
 
 The datasheet's curves (VREF over temperature at five codes, the noise
 density of the model and of the transistors, PSRR over frequency, the
@@ -198,20 +207,30 @@ the files of the same run.
 
 ### 3.4 The drawn core
 
-`make layout` draws the core in about 1 s. The pnp array is the kit's
-W0p68L0p68 cell in an 8 by 8 grid (Q1 in the centre 2 by 2, Q8 around
-it, a ring of dummies), the 86 resistor units and the tap row are
-interdigitated strips with end dummies, and the pair (40 fingers a side of
-w 25, l 4) shares one strip in the order ABBA BAAB with two dummies at each
-end. The mirror is four strips, M3 M4 M4 M3. `signoff run
-signoff/lbg_core.toml` takes about 10 s: zero errors in the KLayout and
-Magic decks, an LVS match of 227 devices and 20 ports, and 2965 fF of
-extracted wiring.
+`make layout` draws the core in about 2 s, in a box of 186.7 by 308.8 um
+(57,655 um2). The resistor array is at the bottom, the pnp array and the
+mirror with the two feed-forward MIMs above it, and the pair at the top,
+with the buses between them.
+
+| Block | Content | Order |
+|---|---|---|
+| Resistor array | 144 units of w 5.73, l 10 in 6 rows of 25, R1, R2a, R2b and the mirror's degeneration interdigitated, and the tap row; a p-tap ring around it | R1, RS3 and RS4 on one centroid; R2a and R2b 0.43 and 0.24 um off it in y |
+| pnp array | the kit's W0p68L0p68 cell, 3 by 3 cells of 5 by 5 devices (Q1 in the centre cell), in a ring of dummies, 17 by 17 cells | common centroid |
+| Pair | 80 fingers a side of w 25, l 4, in four rows, one dummy at each end, n-wells on tail inside a p-tap ring | ABBABAABBABAABBABAAB in units of two fingers, rows 1 and 2 mirrored |
+| Mirror | 16 fingers a device of w 20, l 4, eight strips in two rows, each strip in a p-tap ring | ABBA over BAAB |
+| MIMs | cap_mim_m3_1, vref on the shared bottom plate, a and b on the top plates | a and b drawn as mirror images |
+
+The lde bench prints alpha and the first and second moments along both
+axes of M1 against M2 and M3 against M4: every difference is zero.
+`signoff run signoff/lbg_core.toml` takes about 30 s: zero errors in the
+KLayout and Magic decks, an LVS match of 537 devices and 20 ports, and
+5660 fF of extracted wiring, with 2.2 % between the loop inputs a and b.
 
 Where the specification's ranges cross beyond the three sign-off corners,
 `make crossings` runs each block's shortest bench once. It is not part of
 CI. Its results, failures too, are in `doc/crossings.rst`. It was last run
-before the decoder came from the stock flow and has not been repeated with it.
+before the decoder came from the stock flow and before the second cut of
+the core, and has not been repeated with either.
 
 The whole `.ci/run`, in a fresh clone with the four planted faults, took
 13 min 31 s and 14 min 44 s on 8 cores in two runs with identical figures;
