@@ -338,8 +338,9 @@ The table gives the findings of the review of the signed-off reference
        and the feed-forward MIMs had a and b on their bottom plates over
        bare substrate.
      - substrate noise into tail, a and b
-     - p-tap rings around every n-well but the pnp bases, around the mirror
-       and around the resistor array. vref is on the MIMs' bottom plates.
+     - p-tap rings around every n-well but the pnp bases, around each of
+       the mirror's strips and around the resistor array. vref is on the
+       MIMs' shared bottom plate.
      - DRC and LVS of the core in signoff/lbg_core.toml. A test of the
        layout script checks that every n-well other than the pnp bases
        lies inside a p-tap ring.
