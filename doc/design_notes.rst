@@ -193,8 +193,8 @@ at 8000 um2 a side, the mirror at twice and its degeneration at four times
 the area, and Q1 run at 1.6 times Q8's current (R2a 0.62 of R2b at code
 8), which lowers the loop's offset gain from 11.5 to 9.4. The Monte Carlo
 of 30 samples at tt with the project's seed gives 2.04 mV on the schematic
-and 2.67 mV on the extracted core. Seeds 7 and 13 give 2.04 and 2.06 mV on
-the schematic and 1.91 and 2.06 mV on the extracted core (``signoff sim
+and 2.09 mV on the extracted core. Seeds 7 and 13 give 2.04 and 2.06 mV on
+the schematic and 1.87 and 2.12 mV on the extracted core (``signoff sim
 ... mismatch --seed N``). The extracted netlist's instances draw other
 numbers than the schematic's, so the two figures of one seed are separate
 samples of the same spread.
