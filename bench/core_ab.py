@@ -7,6 +7,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from layout.annotate import logical_lines  # noqa: E402
+
 CELL = "lbg_core"
 NETS = ("a", "b")
 
@@ -31,12 +35,7 @@ def farads(text, line):
 
 def subcircuit(text, cell=CELL):
     """Lines of the one .subckt cell, '+' continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.strip())
+    lines = [line.strip() for line in logical_lines(text)]
     starts = [i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}(\s|$)", line, re.IGNORECASE)]
     if len(starts) != 1:
         raise NetlistError(f"the netlist defines .subckt {cell} {len(starts)} times, not once")

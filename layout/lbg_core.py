@@ -778,22 +778,15 @@ def ptap_ring(canvas, x0, y0, x1, y1):
             low, high = a0 + 0.12, a1 - 0.12
         else:
             low, high = b0 + 0.06, b1 - 0.06
-        count = int((high - low - RING_CUT) / 0.34 + 1e-9) + 1
-        first = snap((low + high - RING_CUT - (count - 1) * 0.34) / 2)
-        for k in range(count):
-            c = snap(first + k * 0.34)
-            if axis == "x":
-                canvas.box("licon", c, middle - RING_CUT / 2, c + RING_CUT, middle + RING_CUT / 2)
-            else:
-                canvas.box("licon", middle - RING_CUT / 2, c, middle + RING_CUT / 2, c + RING_CUT)
-        count = int((high - low - RING_CUT) / 0.36 + 1e-9) + 1
-        first = snap((low + high - RING_CUT - (count - 1) * 0.36) / 2)
-        for k in range(count):
-            c = snap(first + k * 0.36)
-            if axis == "x":
-                canvas.box("mcon", c, middle - RING_CUT / 2, c + RING_CUT, middle + RING_CUT / 2)
-            else:
-                canvas.box("mcon", middle - RING_CUT / 2, c, middle + RING_CUT / 2, c + RING_CUT)
+        for layer, pitch in (("licon", 0.34), ("mcon", 0.36)):
+            count = int((high - low - RING_CUT) / pitch + 1e-9) + 1
+            first = snap((low + high - RING_CUT - (count - 1) * pitch) / 2)
+            for k in range(count):
+                c = snap(first + k * pitch)
+                if axis == "x":
+                    canvas.box(layer, c, middle - RING_CUT / 2, c + RING_CUT, middle + RING_CUT / 2)
+                else:
+                    canvas.box(layer, middle - RING_CUT / 2, c, middle + RING_CUT / 2, c + RING_CUT)
         if axis == "x":
             canvas.box("li", low - 0.08, middle - RING_CUT / 2, high + 0.08, middle + RING_CUT / 2)
             canvas.box("met1", low - 0.06, middle - 0.115, high + 0.06, middle + 0.115)
