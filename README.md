@@ -243,7 +243,7 @@ equation, the spread before trim as the root-sum-square of the pair,
 mirror, pnp and resistor terms through their gains, and the output noise as
 the sum of each source's density through its gain. The bench `model`
 (`bench/model.py`) takes every parameter from block simulations at the same
-corner: the Q1 and Q8 cells' VBE over temperature along the core's current,
+corner: the Q1 and Q8 cells' VBE over temperature along each branch's own current,
 a ratio unit and a tap segment over temperature, the closed trim switch, the
 pair's and mirror's noise and gm at the tail current that lbg_bias gives,
 and the amplifier's systematic offset over temperature. Unit and device
