@@ -232,9 +232,9 @@ CI. Its results, failures too, are in `doc/crossings.rst`. It was last run
 before the decoder came from the stock flow and before the second cut of
 the core, and has not been repeated with either.
 
-The whole `.ci/run`, in a fresh clone with the four planted faults, took
-13 min 31 s and 14 min 44 s on 8 cores in two runs with identical figures;
-every configuration ended SIGNOFF PASS.
+The whole `.ci/run`, in a fresh clone with the four planted faults and an
+empty HOME, took 18 min 19 s on 8 cores, with figures identical to those of
+`make signoff` above. Every configuration ended SIGNOFF PASS.
 
 ### 3.5 Model
 
