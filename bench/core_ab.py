@@ -10,6 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from layout.annotate import logical_lines  # noqa: E402
+from layout.lde import split_subckt  # noqa: E402
 
 CELL = "lbg_core"
 NETS = ("a", "b")
@@ -35,14 +36,11 @@ def farads(text, line):
 
 def subcircuit(text, cell=CELL):
     """Lines of the one .subckt cell, '+' continuations joined."""
-    lines = [line.strip() for line in logical_lines(text)]
-    starts = [i for i, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}(\s|$)", line, re.IGNORECASE)]
-    if len(starts) != 1:
-        raise NetlistError(f"the netlist defines .subckt {cell} {len(starts)} times, not once")
-    for end in range(starts[0] + 1, len(lines)):
-        if re.match(r"\.ends\b", lines[end], re.IGNORECASE):
-            return lines[starts[0] + 1:end]
-    raise NetlistError(f".subckt {cell} has no .ends")
+    try:
+        _, body, _ = split_subckt(text, cell)
+    except ValueError as error:
+        raise NetlistError(str(error)) from None
+    return [line.strip() for line in logical_lines(body)][1:-1]
 
 
 def net_capacitance(text, nets=NETS, cell=CELL):
