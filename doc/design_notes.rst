@@ -712,6 +712,27 @@ labelled in the first drawing, so R2a, its fine segment and the top tap
 segment showed as one group. The compact core labels r2a_fine, and R2a is
 listed on its own.
 
+5.9 core_dvbe out of its window after the re-centring
+------------------------------------------------------
+
+The core-alone row held the drop across R1 within 40 to 80 mV with vref at
+the first cut's 1.2069 V. With Q1 at 1.6 times Q8's current the drop is
+VT ln 13 rather than VT ln 8, and the drawn core gave 89.4 mV at
+fast_hot, out of the window though the core was sound. Fix: the bench holds
+vref at the new typical 1.2274 V and the window is 45 to 96 mV (54.2, 69.1
+and 91.7 mV at slow_cold, tt and fast_hot). A schematic with one of the
+three R1 strings removed gives 77.0, 98.2 and 130.2 mV, still out of the
+window at tt and fast_hot, which is what the row is for.
+
+5.10 A row of the layout's geometry in the datasheet
+----------------------------------------------------
+
+``doc/figures.py`` stopped on the run with core_area, because sign-off
+writes that figure's place as "the bounding box of lbg_core", which names
+no corner. Fix: such a figure is read as holding at no corner, shown once
+for every corner column and judged against its limit. A place that names
+neither a corner nor a bounding box still fails.
+
 6. Model
 ========
 
