@@ -1,15 +1,15 @@
 # ----------------------------------------------------------------------------
-# resistor.py  res_xhigh_po body coefficient and noise correction
+# resistor.py  res_xhigh_po simulation model in every run
 # ----------------------------------------------------------------------------
 """ngspice runs the body of res_xhigh_po as a behavioural source, which drops
-the card's temperature coefficient and its thermal noise. Beside each body a
-plain resistor r0 with the card's tc1, tc2 and tnom carries both, and a
-noiseless source of -v/r0 takes its nominal current back, so the kit's body
-keeps its voltage coefficient and its mismatch draw.
+the card's temperature coefficient and its thermal noise, and whose voltage
+coefficient gives false operating points far outside the circuit's range.
+Every run simulates the unit with lbg/res_xhigh_po.spice instead, placed
+ahead of the kit's models so that ngspice keeps its definition.
 
-The bodies are found in the very netlist that a run simulates, and the run
-itself lists the bodies that ngspice built, so a body left without its
-correction, or a correction on a path that holds no body, fails the run.
+The units are found in the very netlist that a run simulates, and the run
+itself lists the bodies that ngspice built, so a kit body left in the run,
+or a unit whose path holds no model body, fails it.
 """
 
 import os
@@ -21,17 +21,14 @@ KIT_BODY = "sky130_fd_pr__res_xhigh_po"
 KIT_FIXED_WIDTH = re.compile(r"^sky130_fd_pr__res_xhigh_po_(\d+)p(\d+)$")
 KIT_CARD = "models_resistors.spice"
 
-# Inner nodes and element of the kit's body, as the card names them
-BODY_NODES = ("t1", "t2")
-BODY_ELEMENT = "rbody"
+MODEL_FILE = Path(__file__).resolve().parent / "res_xhigh_po.spice"
+
+# The model's body, as ngspice names what it builds
+MODEL_UNIT = "xunit"
+MODEL_SOURCE = "bsubstrate"
 
 # Card figures of the body
-LENGTH_LOSS = 0.0592
-WIDTH_LOSS = 0.056
-NARROW_WIDTH = 0.69
-NARROW_LOSS = 0.0672
 SHEET = "sw_sky130_fd_pr__res_xhigh_po_rs"
-POLY_CD = "sw_polycd"
 TC1 = f"{{-1.47e-3-5e-7*{SHEET}}}"
 TC2 = "2.7e-6"
 TNOM = "25"
@@ -42,7 +39,7 @@ NAMES_A_LINE = 10
 
 
 class CorrectionError(RuntimeError):
-    """The correction does not fit the netlist simulated."""
+    """The resistor model does not fit the netlist simulated."""
 
 
 @dataclass(frozen=True)
@@ -56,13 +53,9 @@ class Body:
         return f"w{self.width:g}_l{self.length:g}".replace(".", "p").replace("-", "m")
 
     @property
-    def nodes(self):
-        return tuple(f"{self.path}.{node}" for node in BODY_NODES)
-
-    @property
     def simulator_name(self):
-        """ngspice turns the body into a B source named b<element>."""
-        return f"b.{self.path}.b{BODY_ELEMENT}"
+        """The model's substrate source, which ngspice names by its path."""
+        return f"b.{self.path}.{MODEL_UNIT}.{MODEL_SOURCE}"
 
 
 # ----------------------------------------------------------------------------
@@ -206,8 +199,18 @@ def find_bodies(lines):
     return bodies
 
 
+# The card's figures that the model copies, as the card writes them
+CARD_FIGURES = (
+    "rbody0 = {sw_sky130_fd_pr__res_xhigh_po_rs*leff/(weff-0.0672*max(0.69-w,0))}",
+    "rhead0 = {188.2/(weff-0.0672*max(0.69-w,0)+1.41)}",
+    ".model resbody r tc1 = {-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2 = 2.7e-6 tnom = 25",
+    ".model reshead r tc1 = -4.3e-4 tc2 = -1.3e-5 tnom = 25",
+    "(sub1+sub2*tanh(sub3*(min(v(sub,r1)+v(sub,r1),sub4)+sub5))) / (sub1+sub2*tanh(sub3*sub5))",
+)
+
+
 def check_kit_card(kit_files):
-    """The card that the run includes must hold the body between t1 and t2."""
+    """The card that the run includes must still be the one the model copies."""
     cards = [path for path in kit_files if path.name == KIT_CARD]
     if not cards:
         raise CorrectionError(f"the run includes no {KIT_CARD}")
@@ -215,45 +218,20 @@ def check_kit_card(kit_files):
     match = re.search(rf"^\.subckt\s+{KIT_BODY}\s.*?^\.ends", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
         raise CorrectionError(f"{cards[0]} defines no {KIT_BODY}")
-    element = rf"^{BODY_ELEMENT}\s+{BODY_NODES[0]}\s+{BODY_NODES[1]}\s"
-    if not re.search(element, match.group(0), flags=re.MULTILINE):
-        raise CorrectionError(f"{cards[0]}: {KIT_BODY} has no body {BODY_ELEMENT} between "
-                              f"{BODY_NODES[0]} and {BODY_NODES[1]}, so the named nodes are missing")
+    card = re.sub(r"\s+", " ", match.group(0).replace("\n+", " "))
+    for figure in CARD_FIGURES:
+        if re.sub(r"\s+", " ", figure) not in card:
+            raise CorrectionError(f"{cards[0]}: {KIT_BODY} no longer holds {figure!r}, "
+                                  f"which {MODEL_FILE.name} copies")
 
 
 # ----------------------------------------------------------------------------
-# Correction
+# Model in the run
 # ----------------------------------------------------------------------------
-
-def nominal_body(body):
-    """The card's rbody0 as an ngspice expression of the corner's parameters."""
-    width, length = body.width, body.length
-    narrow = NARROW_LOSS * max(NARROW_WIDTH - width, 0.0)
-    return f"{SHEET}*{length - LENGTH_LOSS:.6g}/({width - WIDTH_LOSS:.6g}+2*{POLY_CD}-{narrow:.6g})"
-
-
-def correction(bodies):
-    """Netlist lines: a resistor with the card's coefficients and a noiseless
-    source of its nominal current taken back, beside every body."""
-    if not bodies:
-        raise CorrectionError("the netlist holds no res_xhigh_po body")
-    lines = [
-        "* res_xhigh_po body coefficient and thermal noise, written by lbg/resistor.py",
-        f".model rcorr_body r tc1={TC1} tc2={TC2} tnom={TNOM}",
-    ]
-    for size in sorted({body.size: body for body in bodies}.values(), key=lambda body: body.size):
-        lines.append(f".param rcorr_{size.size} = {{{nominal_body(size)}}}")
-    for index, body in enumerate(bodies):
-        first, second = body.nodes
-        value = f"rcorr_{body.size}"
-        lines.append(f"rcorr{index} {first} {second} rcorr_body r={{{value}}}")
-        lines.append(f"bcorr{index} {first} {second} i=-v({first},{second})/{{{value}}}")
-    return "\n".join(lines) + "\n"
-
 
 def check_commands(bodies, stem):
     """Control lines that list what ngspice built: every behavioural source,
-    and those found at the bodies' paths."""
+    and those found at the units' paths."""
     named_file = NAMED_BODIES_FILE.format(stem=stem)
     lines = [f"show b : i > {ALL_BODIES_FILE.format(stem=stem)}"]
     names = [body.simulator_name for body in bodies]
@@ -264,17 +242,21 @@ def check_commands(bodies, stem):
 
 
 def corrected_deck(text, folder, stem):
-    """The deck with the correction and the run's own body listing added
-    ahead of its first control block; also the bodies found."""
+    """The deck with the resistor model ahead of everything after its title,
+    and the run's own listing of its bodies ahead of its first control
+    block; also the units found."""
     kit_files = []
     title, _, body = text.partition("\n")
     bodies = find_bodies(logical_lines(body, folder, kit_files))
+    if not bodies:
+        raise CorrectionError("the netlist holds no res_xhigh_po unit")
     check_kit_card(kit_files)
-    block = correction(bodies) + "\n.control\n" + "\n".join(check_commands(bodies, stem)) + "\n.endc\n"
-    lines = text.splitlines(keepends=True)
+    model = f'.include "{MODEL_FILE}"\n'
+    listing = "\n.control\n" + "\n".join(check_commands(bodies, stem)) + "\n.endc\n"
+    lines = body.splitlines(keepends=True)
     for index, line in enumerate(lines):
         if line.strip().lower() in (".control", ".end"):
-            return "".join(lines[:index]) + block + "".join(lines[index:]), bodies
+            return title + "\n" + model + "".join(lines[:index]) + listing + "".join(lines[index:]), bodies
     raise CorrectionError("the deck has neither .control nor .end")
 
 
@@ -292,12 +274,16 @@ def listed_devices(path):
 
 
 def verify(folder, bodies, stem):
-    """Fail unless ngspice built exactly one body for each correction."""
+    """Fail unless ngspice built one behavioural source a unit, and that
+    source is the model's body at every unit's path. A kit body left in the
+    run is a behavioural source under another name, so it fails the second
+    count. ngspice cuts long names in the first listing, so only its count
+    is read."""
     built = [name for name in listed_devices(Path(folder) / ALL_BODIES_FILE.format(stem=stem)) if "." in name]
     named = listed_devices(Path(folder) / NAMED_BODIES_FILE.format(stem=stem))
     if len(built) != len(bodies):
-        raise CorrectionError(f"{len(bodies)} corrections written for {len(built)} res_xhigh_po bodies "
-                              f"that ngspice built")
+        raise CorrectionError(f"{len(bodies)} res_xhigh_po units found in the netlist for {len(built)} "
+                              f"bodies that ngspice built")
     if len(named) != len(bodies):
-        raise CorrectionError(f"{len(bodies) - len(named)} of {len(bodies)} corrected paths hold no body, "
-                              f"so their named nodes are missing")
+        raise CorrectionError(f"{len(bodies) - len(named)} of {len(bodies)} unit paths hold no body of "
+                              f"{MODEL_FILE.name}")
