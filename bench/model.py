@@ -906,7 +906,7 @@ def build_parameters(folder, header, netlist, core, vdd, temp_c, corner):
     measured = float(np.median(spectra["unit"]["onoise_spectrum"]))
     if abs(measured / thermal - 1) > RESISTOR_NOISE_TOLERANCE:
         raise BenchError(f"res_xhigh_po unit noise {measured * 1e9:.3g} nV/rtHz against 4kTR "
-                         f"{thermal * 1e9:.3g}: the body correction's noise is missing")
+                         f"{thermal * 1e9:.3g}: the resistor model's body noise is missing")
 
     bias_current = np.interp(lbg_model.BOX_TEMPS, temps, np.abs(data["i(vtvref)"]))
     amplifier, offsets = run_amplifier(folder, header, netlist, core, kinds, vdd, draft, bias_current)

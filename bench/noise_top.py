@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, os.getcwd())
-from lbg.noise import corrections_of, extracted_elements, grouped_contributors, read_densities  # noqa: E402
+from lbg.noise import check_model_bodies, extracted_elements, grouped_contributors, read_densities  # noqa: E402
+from lbg.resistor import NAMED_BODIES_FILE, CorrectionError  # noqa: E402
 
 
 def report(folder, netlist, circuits, count=5):
@@ -15,9 +16,7 @@ def report(folder, netlist, circuits, count=5):
     folder = Path(folder)
     densities = read_densities(folder / "noise_1k.txt")
     deck = (folder / "noise.cir").read_text()
-    corrections = corrections_of(deck)
-    if not corrections:
-        raise ValueError("noise.cir holds no res_xhigh_po correction")
+    check_model_bodies(densities, folder / NAMED_BODIES_FILE.format(stem="noise"))
     extracted = extracted_elements(deck, Path(netlist).read_text(),
                                    lambda cell: (Path(circuits) / f"{cell}.spice").read_text())
     total = densities["onoise_spectrum"]
@@ -26,7 +25,7 @@ def report(folder, netlist, circuits, count=5):
 
     lines = []
     shares = 0.0
-    ranked = grouped_contributors(densities, corrections, count, extracted)
+    ranked = grouped_contributors(densities, count, extracted)
     for rank, (element, value) in enumerate(ranked, start=1):
         share = 100 * (value / total) ** 2
         shares += share
@@ -45,5 +44,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, KeyError, ValueError) as error:
+    except (OSError, KeyError, ValueError, CorrectionError) as error:
         sys.exit(f"noise_top: {error}")

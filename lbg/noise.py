@@ -6,8 +6,9 @@ import math
 import re
 
 from layout.annotate import AnnotationError, logical_lines, parse_instance
+from lbg.resistor import MODEL_UNIT, listed_devices
 
-CORRECTION = re.compile(r"^(rcorr\d+)\s+(\S+)\.t1\s+(\S+)\.t2\s", flags=re.MULTILINE)
+MODEL_ELEMENTS = ("rbody", "rend1", "rend2")
 MAGIC_INSTANCE = re.compile(r"^x\d+$")
 GENERATED_NET = re.compile(r"^net_[0-9n_]+$|#")
 KIT_PREFIX = "sky130_fd_pr__"
@@ -50,9 +51,18 @@ def largest_contributors(densities, count=5):
     return ranked if count is None else ranked[:count]
 
 
-def corrections_of(deck_text):
-    """The res_xhigh_po body that each correction resistor of a deck sits beside."""
-    return {name: path for name, path, other in CORRECTION.findall(deck_text) if path == other}
+def check_model_bodies(densities, listing):
+    """One body noise of the resistor model for each unit that the run's own
+    listing shows built, so every unit's 4kTR is counted and grouped. ngspice
+    cuts the listed names, so only their count is compared."""
+    units = len(listed_devices(listing))
+    suffix = f".{MODEL_UNIT}.rbody"
+    bodies = [name for name in densities if name.startswith("onoise_r.") and name.endswith(suffix)]
+    if not units:
+        raise ValueError(f"{listing} lists no res_xhigh_po unit")
+    if len(bodies) != units:
+        raise ValueError(f"the noise summary holds {len(bodies)} res_xhigh_po model bodies for the "
+                         f"{units} units built")
 
 
 # ----------------------------------------------------------------------------
@@ -269,21 +279,21 @@ def strict_instances(text, cell):
 # Elements
 # ----------------------------------------------------------------------------
 
-def element_of(device, corrections, extracted=None):
+def element_of(device, extracted=None):
     """The schematic element a simulator device belongs to.
 
-    Kit devices sit one level below the project's own instance (the heads
-    r.PATH.rend1, the MOS m.PATH.msky130...), and the fixed-width resistors
-    one more (PATH.x0). In an extracted cell the instance's group names the
-    element, and an instance the netlist does not hold stands alone. In a
-    schematic, repeated units, fingers and strings share a name up to their
-    numeric suffixes (xr1_2_8, xm1_13), so those are dropped.
+    Kit devices sit one level below the project's own instance (the MOS
+    m.PATH.msky130...), the resistor model's body and heads two levels
+    (r.PATH.xunit.rbody), and the fixed-width resistors one more (PATH.x0).
+    In an extracted cell the instance's group names the element, and an
+    instance the netlist does not hold stands alone. In a schematic,
+    repeated units, fingers and strings share a name up to their numeric
+    suffixes (xr1_2_8, xm1_13), so those are dropped.
     """
-    if device in corrections:
-        path = corrections[device]
-    else:
-        path = device.split(".", 1)[1] if re.match(r"^[a-z]\.", device) else device
+    path = device.split(".", 1)[1] if re.match(r"^[a-z]\.", device) else device
     parts = path.split(".")
+    if len(parts) > 2 and parts[-2] == MODEL_UNIT and parts[-1] in MODEL_ELEMENTS:
+        parts = parts[:-2]
     for cut in range(len(parts) - 1, 0, -1):
         prefix = ".".join(parts[:cut])
         if extracted and prefix in extracted:
@@ -300,12 +310,12 @@ def element_of(device, corrections, extracted=None):
     return ".".join(kept)
 
 
-def grouped_contributors(densities, corrections, count=5, extracted=None):
+def grouped_contributors(densities, count=5, extracted=None):
     """Schematic elements ranked by output noise density, each the root sum of
     squares of its devices, so a string of units ranks as one."""
     power = {}
     for device, value in largest_contributors(densities, count=None):
-        element = element_of(device, corrections, extracted)
+        element = element_of(device, extracted)
         power[element] = power.get(element, 0.0) + value ** 2
     ranked = sorted(((element, math.sqrt(total)) for element, total in power.items()),
                     key=lambda item: item[1], reverse=True)

@@ -241,7 +241,7 @@ def check_commands(bodies, stem):
     return lines
 
 
-def corrected_deck(text, folder, stem):
+def corrected_deck(text, folder, stem, model=MODEL_FILE):
     """The deck with the resistor model ahead of everything after its title,
     and the run's own listing of its bodies ahead of its first control
     block; also the units found."""
@@ -251,12 +251,12 @@ def corrected_deck(text, folder, stem):
     if not bodies:
         raise CorrectionError("the netlist holds no res_xhigh_po unit")
     check_kit_card(kit_files)
-    model = f'.include "{MODEL_FILE}"\n'
+    include = f'.include "{model}"\n'
     listing = "\n.control\n" + "\n".join(check_commands(bodies, stem)) + "\n.endc\n"
     lines = body.splitlines(keepends=True)
     for index, line in enumerate(lines):
         if line.strip().lower() in (".control", ".end"):
-            return title + "\n" + model + "".join(lines[:index]) + listing + "".join(lines[index:]), bodies
+            return title + "\n" + include + "".join(lines[:index]) + listing + "".join(lines[index:]), bodies
     raise CorrectionError("the deck has neither .control nor .end")
 
 

@@ -10,8 +10,9 @@ from pathlib import Path
 import pytest
 
 from bench.noise_top import report
-from lbg.noise import (corrections_of, element_of, extracted_elements, grouped_contributors,
+from lbg.noise import (check_model_bodies, element_of, extracted_elements, grouped_contributors,
                        largest_contributors, read_densities)
+from lbg.resistor import CorrectionError
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -65,28 +66,14 @@ def test_missing_and_garbled_summaries_fail(tmp_path):
 # Grouping by schematic element
 # ----------------------------------------------------------------------------
 
-DECK = """lectern_bandgap noise
-rcorr0 xdut.xcore.xr1_0_0.t1 xdut.xcore.xr1_0_0.t2 rcorr_body r={rcorr_w5p73_l10}
-rcorr1 xdut.xcore.xr1_2_8.t1 xdut.xcore.xr1_2_8.t2 rcorr_body r={rcorr_w5p73_l10}
-rcorr2 xdut.xcore.xrs3.t1 xdut.xcore.xrs3.t2 rcorr_body r={rcorr_w5p73_l60}
-"""
-
-
-def test_corrections_map_to_their_bodies():
-    assert corrections_of(DECK) == {
-        "rcorr0": "xdut.xcore.xr1_0_0",
-        "rcorr1": "xdut.xcore.xr1_2_8",
-        "rcorr2": "xdut.xcore.xrs3",
-    }
-
-
 def test_elements_of_devices():
-    corrections = corrections_of(DECK)
-    assert element_of("rcorr1", corrections) == "xdut.xcore.xr1"
-    assert element_of("r.xdut.xcore.xr1_0_0.rend1", corrections) == "xdut.xcore.xr1"
-    assert element_of("m.xdut.xcore.xm1_13.msky130_fd_pr__pfet_01v8_lvt", corrections) == "xdut.xcore.xm1"
-    assert element_of("r.xdut.xamp.xrz.x0.rend2", corrections) == "xdut.xamp.xrz"
-    assert element_of("rcorr2", corrections) == "xdut.xcore.xrs3"
+    assert element_of("r.xdut.xcore.xr1_2_8.xunit.rbody") == "xdut.xcore.xr1"
+    assert element_of("r.xdut.xcore.xr1_0_0.xunit.rend1") == "xdut.xcore.xr1"
+    assert element_of("m.xdut.xcore.xm1_13.msky130_fd_pr__pfet_01v8_lvt") == "xdut.xcore.xm1"
+    assert element_of("r.xdut.xamp.xrz.x0.xunit.rend2") == "xdut.xamp.xrz"
+    assert element_of("r.xdut.xcore.xrs3.xunit.rbody") == "xdut.xcore.xrs3"
+    # res_high_po keeps the kit's own heads, one level down
+    assert element_of("r.xdut.xstartup.xrh_3.rend1") == "xdut.xstartup.xrh"
 
 
 def test_a_string_of_units_ranks_as_one():
@@ -94,22 +81,33 @@ def test_a_string_of_units_ranks_as_one():
     # single 4.5 nV/rtHz pair device, though each unit alone is below it.
     densities = {
         "onoise_spectrum": 7.0e-9,
-        "onoise_rcorr0": 3.0e-9,
-        "onoise_rcorr1": 4.0e-9,
+        "onoise_r.xdut.xcore.xr1_0_0.xunit.rbody": 3.0e-9,
+        "onoise_r.xdut.xcore.xr1_2_8.xunit.rbody": 4.0e-9,
         "onoise_m.xdut.xcore.xm1_0.msky130_fd_pr__pfet_01v8_lvt": 4.5e-9,
     }
-    ranked = grouped_contributors(densities, corrections_of(DECK))
+    ranked = grouped_contributors(densities)
     assert ranked[0] == ("xdut.xcore.xr1", pytest.approx(5.0e-9))
     assert ranked[1] == ("xdut.xcore.xm1", pytest.approx(4.5e-9))
 
 
+def test_heads_and_body_of_a_unit_add_in_power():
+    # body 4, heads 2 and 1 nV/rtHz: 4.58 nV/rtHz, not the body alone
+    densities = {
+        "onoise_spectrum": 5.0e-9,
+        "onoise_r.xdut.xcore.xrs4.xunit.rbody": 4.0e-9,
+        "onoise_r.xdut.xcore.xrs4.xunit.rbody_thermal": 4.0e-9,
+        "onoise_r.xdut.xcore.xrs4.xunit.rend1": 2.0e-9,
+        "onoise_r.xdut.xcore.xrs4.xunit.rend2": 1.0e-9,
+    }
+    assert grouped_contributors(densities) == [("xdut.xcore.xrs4", pytest.approx(21.0 ** 0.5 * 1e-9))]
+
+
 def test_grouping_holds_in_either_order():
-    corrections = corrections_of(DECK)
-    small_first = {"onoise_spectrum": 1.0, "onoise_rcorr2": 0.1, "onoise_rcorr0": 0.3}
-    large_first = {"onoise_spectrum": 1.0, "onoise_rcorr0": 0.3, "onoise_rcorr2": 0.1}
+    body = "onoise_r.xdut.xcore.{}.xunit.rbody"
+    small_first = {"onoise_spectrum": 1.0, body.format("xrs3"): 0.1, body.format("xr1_0_0"): 0.3}
+    large_first = {"onoise_spectrum": 1.0, body.format("xr1_0_0"): 0.3, body.format("xrs3"): 0.1}
     for densities in (small_first, large_first):
-        assert [name for name, _ in grouped_contributors(densities, corrections)] == [
-            "xdut.xcore.xr1", "xdut.xcore.xrs3"]
+        assert [name for name, _ in grouped_contributors(densities)] == ["xdut.xcore.xr1", "xdut.xcore.xrs3"]
 
 
 # ----------------------------------------------------------------------------
@@ -174,8 +172,7 @@ def test_schematic_core_keeps_instance_names():
 
 def test_extracted_known_answer():
     densities = read_densities(EXTRACTED / "noise_1k.txt")
-    corrections = corrections_of((EXTRACTED / "noise.cir").read_text())
-    ranked = grouped_contributors(densities, corrections, count=None, extracted=case_elements())
+    ranked = grouped_contributors(densities, count=None, extracted=case_elements())
     values = dict(ranked)
     assert [name for name, _ in ranked[:5]] == [
         "xdut.xcore.xm1", "xdut.xcore.xm2", "xdut.xcore.xr1", "xdut.xcore.xrs3", "xdut.xcore.xq1"]
@@ -194,8 +191,7 @@ def test_extracted_known_answer():
 
 def test_device_missing_from_the_netlist_stands_alone():
     densities = read_densities(EXTRACTED / "noise_1k.txt")
-    corrections = corrections_of((EXTRACTED / "noise.cir").read_text())
-    values = dict(grouped_contributors(densities, corrections, count=None, extracted=case_elements()))
+    values = dict(grouped_contributors(densities, count=None, extracted=case_elements()))
     assert values["xdut.xcore.x99"] == pytest.approx(1.5e-9)
 
 
@@ -205,7 +201,7 @@ def test_extracted_grouping_holds_in_either_order():
     small_first = {"onoise_spectrum": 1.0, finger.format(5): 0.3, finger.format(1): 0.1, finger.format(3): 0.2}
     large_first = {"onoise_spectrum": 1.0, finger.format(3): 0.2, finger.format(1): 0.1, finger.format(5): 0.3}
     for densities in (small_first, large_first):
-        ranked = grouped_contributors(densities, {}, extracted=elements)
+        ranked = grouped_contributors(densities, extracted=elements)
         assert [name for name, _ in ranked] == ["xdut.xcore.xm2", "xdut.xcore.xm1"]
         assert ranked[1][1] == pytest.approx(0.05 ** 0.5)
 
@@ -224,7 +220,7 @@ def test_report_gives_density_and_share():
 # ----------------------------------------------------------------------------
 
 def copy_case(tmp_path, edit=None):
-    for name in ("noise.cir", "noise_1k.txt", "cells.spice"):
+    for name in ("noise.cir", "noise_1k.txt", "cells.spice", "noise.named_bodies"):
         text = (EXTRACTED / name).read_text()
         if edit and name in edit:
             old, new = edit[name]
@@ -242,7 +238,7 @@ def copy_case(tmp_path, edit=None):
     {"cells.spice": ("X14 x d1 s4 vss ", "X14 x d1 s4 ")},
     # a cell with no .ends
     {"cells.spice": (".ends lbg_core\n", "")},
-    {"noise_1k.txt": ("onoise_rcorr13 = ", "onoise_rcorr13 ")},
+    {"noise_1k.txt": ("onoise_r.xdut.xcore.x24.x0.xunit.rbody = ", "onoise_r.xdut.xcore.x24.x0.xunit.rbody ")},
     {"noise_1k.txt": ("onoise_spectrum = 2.4682990094e-08", "onoise_spectrum = 0")},
 ])
 def test_garbled_inputs_fail(tmp_path, edit):
@@ -251,19 +247,34 @@ def test_garbled_inputs_fail(tmp_path, edit):
         report(folder, folder / "cells.spice", CIRCUITS)
 
 
-def test_deck_without_corrections_fails(tmp_path):
-    folder = copy_case(tmp_path)
-    text = (folder / "noise.cir").read_text()
-    (folder / "noise.cir").write_text("\n".join(line for line in text.splitlines() if not line.startswith("rcorr")))
-    with pytest.raises(ValueError, match="no res_xhigh_po correction"):
+@pytest.mark.parametrize("edit, message", [
+    # a unit left on the kit's silent body: its heads only
+    ({"noise_1k.txt": ("onoise_r.xdut.xcore.x24.x0.xunit.rbody = 3.5000000000e-09\n",
+                       "onoise_r.xdut.xcore.x24.x0.rend1 = 6.0000000000e-10\n")}, "13 res_xhigh_po model bodies for the 14"),
+    # a unit built that the summary does not hold
+    ({"noise.named_bodies": ("b.xdut.xcore.x4.x0.xu ", "b.xdut.xcore.x4.x0.xu b.xdut.xcore.x5.x0.xu ")},
+     "14 res_xhigh_po model bodies for the 15"),
+    ({"noise.named_bodies": ("device", "name")}, "lists no res_xhigh_po unit"),
+])
+def test_bodies_missing_from_the_summary_fail(tmp_path, edit, message):
+    folder = copy_case(tmp_path, edit)
+    with pytest.raises(ValueError, match=message):
         report(folder, folder / "cells.spice", CIRCUITS)
 
 
-@pytest.mark.parametrize("missing", ["noise.cir", "noise_1k.txt", "cells.spice"])
+def test_summary_checked_against_the_listing():
+    densities = read_densities(EXTRACTED / "noise_1k.txt")
+    check_model_bodies(densities, EXTRACTED / "noise.named_bodies")
+    with pytest.raises(ValueError, match="13 res_xhigh_po model bodies"):
+        check_model_bodies({name: value for name, value in densities.items() if "x24" not in name},
+                           EXTRACTED / "noise.named_bodies")
+
+
+@pytest.mark.parametrize("missing", ["noise.cir", "noise_1k.txt", "cells.spice", "noise.named_bodies"])
 def test_missing_inputs_fail(tmp_path, missing):
     folder = copy_case(tmp_path)
     (folder / missing).unlink()
-    with pytest.raises(OSError):
+    with pytest.raises((OSError, CorrectionError)):
         report(folder, folder / "cells.spice", CIRCUITS)
 
 
