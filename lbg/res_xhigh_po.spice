@@ -41,8 +41,8 @@ vbody t1 tb 0
 rbody tb t2 lbg_resbody r={rbody}
 
 * substrate coefficient
-* The card divides the body by this factor, written as it writes it (r1's
-* voltage taken twice), so the extra current is the plain body's times
+* The card multiplies the body by this factor, written here as it writes it
+* (r1's voltage taken twice), so the extra current is the plain body's times
 * (1/factor - 1).
 bsubstrate t1 t2 i={i(vbody)*((1.2+41.26e-3*tanh(8.697e-3*39.86))
 +                 /(1.2+41.26e-3*tanh(8.697e-3*(min(v(sub,r1)+v(sub,r1),24)+39.86)))-1)}

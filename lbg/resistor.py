@@ -199,13 +199,27 @@ def find_bodies(lines):
     return bodies
 
 
-# The card's figures that the model copies, as the card writes them
+# The card's figures that the model copies, as the card writes them. A
+# number is followed by a space, so that a longer one does not match.
 CARD_FIGURES = (
+    "leff = {l-0.0592}",
+    "weff = {w-0.056+2*sw_polycd}",
+    "sub1 = 1.2 ",
+    "sub2 = 41.26e-3 ",
+    "sub3 = 8.697e-3 ",
+    "sub4 = 24 ",
+    "sub5 = 39.86 ",
     "rbody0 = {sw_sky130_fd_pr__res_xhigh_po_rs*leff/(weff-0.0672*max(0.69-w,0))}",
     "rhead0 = {188.2/(weff-0.0672*max(0.69-w,0)+1.41)}",
+    "rhead = {rhead0*sw_poly_head_res*(1+sw_mm_sky130_fd_pr__res_generic_po_head*mismatch_factor*MC_MM_SWITCH"
+    "*AGAUSS(0,1.0,1)/sqrt(w*mult))}",
+    "rbody = {rbody0*(1+sw_mm_sky130_fd_pr__res_xhigh_po*mismatch_factor*MC_MM_SWITCH"
+    "*AGAUSS(0,1.0,1)/sqrt(w*l*mult))}",
+    "xc0 r0 sub sky130_fd_pr__model__parasitic__cap_p2ps w = {weff} l = {l+2.08} m = 0.5",
+    "xc1 r1 sub sky130_fd_pr__model__parasitic__cap_p2ps w = {weff} l = {l+2.08} m = 0.5",
+    "(sub1+sub2*tanh(sub3*(min(v(sub,r1)+v(sub,r1),sub4)+sub5))) / (sub1+sub2*tanh(sub3*sub5))",
     ".model resbody r tc1 = {-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2 = 2.7e-6 tnom = 25",
     ".model reshead r tc1 = -4.3e-4 tc2 = -1.3e-5 tnom = 25",
-    "(sub1+sub2*tanh(sub3*(min(v(sub,r1)+v(sub,r1),sub4)+sub5))) / (sub1+sub2*tanh(sub3*sub5))",
 )
 
 

@@ -1,15 +1,21 @@
 # ----------------------------------------------------------------------------
 # test_kit_resistor.py  res_xhigh_po temperature and noise in ngspice
 # ----------------------------------------------------------------------------
-"""Kit check of res_xhigh_po in ngspice.
+"""Kit check of res_xhigh_po in ngspice, and of the project's model of it.
 
 ngspice 45 runs the body of res_xhigh_po as a behavioural resistor, because its
 value is an expression of its own voltage. In that form the body loses the
 card's temperature coefficients and makes no thermal noise. Only the two end
 heads, plain resistors of about 68 Ohm each, keep their coefficients and their
 noise. A plain resistor with the body's value and coefficients runs beside it
-as a control, so the deck also shows what a kept coefficient and full 4kTR look
-like. A change of simulator or kit that alters either behaviour fails here.
+as a control. A change of simulator or kit that alters either behaviour fails
+here.
+
+The model lbg/res_xhigh_po.spice, loaded as every run loads it, is held to
+two references: the kit's own body with a plain resistor of the card's
+coefficients and a noiseless source of its nominal current beside it, and
+the card's equations in Python. Two planted bugs, patches applied to a copy
+of the model, must each fail the bound they aim at.
 """
 
 import math
@@ -298,3 +304,213 @@ def test_body_makes_no_noise(simulation):
         density = simulation["noise"][("kit", frequency)]
         assert density == pytest.approx(heads, rel=1e-2)
         assert density < 0.1 * full
+
+
+# ----------------------------------------------------------------------------
+# Model against the kit and the card
+# ----------------------------------------------------------------------------
+
+from lbg.resistor import MODEL_FILE  # noqa: E402
+from tests.kit import unit_decks as kit  # noqa: E402
+
+PATCHES = Path(__file__).parent / "kit" / "patches"
+
+RATIO_UNIT = (5.73, 10.0)
+TAP_SEGMENT = (5.73, 2.6)
+MODEL_TEMPERATURES = (-40.0, 27.0, 125.0)
+SUBSTRATE_LEVELS = (0.0, 0.7, 1.3)
+NOISE_UNIT = ("nn", *RATIO_UNIT)
+MISMATCH_UNITS = 2000
+MISMATCH_SEED = 11
+
+# Bounds
+ACROSS_BOUND = 2e-4
+TEMPERATURE_BOUND = 1e-3
+SIGMA_BOUND = 0.05
+NOISE_BOUND_DB = 0.1
+
+# 0 to 0.3 V across a ratio unit; 0 to 20 mV across a tap segment, which
+# carries about 6.4 mV above the closed switch; 0.1 V across units whose r1
+# end sits 0, 0.7 and 1.3 V above the substrate.
+UNITS = ([(f"s{step:02d}", *RATIO_UNIT, 0.01 * step, 0.0) for step in range(31)]
+         + [(f"t{step:02d}", *TAP_SEGMENT, 0.002 * step, 0.0) for step in range(11)]
+         + [(f"b{index}", *RATIO_UNIT, level + 0.1, level) for index, level in enumerate(SUBSTRATE_LEVELS)])
+SWEEP = [unit for unit in UNITS if unit[0][0] in "st"]
+SUBSTRATE = [unit for unit in UNITS if unit[0][0] == "b"]
+
+
+def unit_runs(folder, corner, model=MODEL_FILE):
+    """Model and reference results of the unit deck at one corner."""
+    text = kit.unit_deck(corner, UNITS, NOISE_UNIT, MODEL_TEMPERATURES)
+    kit.run_model(folder / "model", "units", text, model)
+    kit.run_reference(folder / "reference", "units", text)
+    return (kit.unit_results(folder / "model", UNITS, NOISE_UNIT, MODEL_TEMPERATURES),
+            kit.unit_results(folder / "reference", UNITS, NOISE_UNIT, MODEL_TEMPERATURES))
+
+
+def patched_model(folder, patch):
+    """A copy of the model with a planted bug applied by patch."""
+    program = shutil.which("patch")
+    if program is None:
+        raise RuntimeError("patch is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / MODEL_FILE.name
+    shutil.copyfile(MODEL_FILE, copy)
+    result = subprocess.run([program, "--forward", "--batch", str(copy), str(PATCHES / patch)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"{patch} does not apply: {result.stdout}{result.stderr}")
+    if copy.read_text() == MODEL_FILE.read_text():
+        raise RuntimeError(f"{patch} changed nothing")
+    return copy
+
+
+def differences(results, corner, units, temperatures):
+    """{(unit, temp): (against the reference, against the card)} relative."""
+    model, reference = results
+    found = {}
+    for temp in temperatures:
+        for name, width, length, first, second in units:
+            if first == second:
+                continue
+            ohm = model[temp][0][name]
+            card = kit.card_ohm(width, length, temp, corner, first - second, second)
+            found[(name, temp)] = (ohm / reference[temp][0][name] - 1, ohm / card - 1)
+    return found
+
+
+def worst(found):
+    return max(abs(value) for pair in found.values() for value in pair)
+
+
+def idle_currents(results, units, temp):
+    return [abs(side[temp][0][name]) for side in results for name, _, _, first, second in units
+            if first == second]
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    return unit_runs(tmp_path_factory.mktemp("units_tt"), "tt")
+
+
+@pytest.fixture(scope="module", params=["ss", "ff", "sf", "fs"])
+def other_corner(request, tmp_path_factory):
+    return request.param, unit_runs(tmp_path_factory.mktemp(f"units_{request.param}"), request.param)
+
+
+@pytest.fixture(scope="module")
+def mismatch(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mismatch")
+    kit.run_model(folder, "mismatch", kit.mismatch_deck(MISMATCH_UNITS, *RATIO_UNIT, MISMATCH_SEED))
+    values = kit.read_values(folder / "op_27.txt")
+    return [values[f"m{index}"] / 1e-6 for index in range(MISMATCH_UNITS)]
+
+
+# ----------------------------------------------------------------------------
+# Card equations and references
+# ----------------------------------------------------------------------------
+
+def test_card_known_answers():
+    # w 5.73, l 10 at tt and 27 C: body 3504.0 * 0.99507, heads 26.57 each
+    assert kit.body_nominal(*RATIO_UNIT, "tt") == pytest.approx(3503.98, rel=1e-5)
+    assert kit.head_ohm(5.73, 25.0, "tt") == pytest.approx(26.568, rel=1e-4)
+    assert kit.card_ohm(*RATIO_UNIT, 27.0, "tt") == pytest.approx(3539.80, rel=1e-5)
+    assert kit.body_factor(125.0, "ss") == pytest.approx(1 - 2.62e-3 * 100 + 2.7e-6 * 1e4)
+    assert kit.body_factor(-40.0, "ff") == pytest.approx(1 + 2.32e-3 * 65 + 2.7e-6 * 65 ** 2)
+    # the voltage coefficient moves a ratio unit by 1e-4 at 0.3 V
+    assert 1 - kit.voltage_factor(*RATIO_UNIT, 0.3) == pytest.approx(9.7e-5, rel=0.02)
+    # r1 1.3 V above the substrate lowers the body by 0.07 %
+    assert kit.substrate_factor(0.0) == 1.0
+    assert 1 - kit.substrate_factor(1.3) == pytest.approx(6.9e-4, rel=0.02)
+    assert kit.card_sigma(*RATIO_UNIT) == pytest.approx(4.64e-2 / math.sqrt(57.3), rel=0.02)
+
+
+def test_bounds_can_fail():
+    # Each term the bounds guard is larger than its bound where it is tested.
+    assert 1 - kit.substrate_factor(0.7) > 1.5 * ACROSS_BOUND
+    wrong = 1 + (-1.47e-3 + 5e-7 * 2000) * -65 + 2.7e-6 * 65 ** 2
+    assert abs(wrong / kit.body_factor(-40.0, "tt") - 1) > 10 * TEMPERATURE_BOUND
+
+
+def test_reference_deck_places_the_old_correction():
+    text = kit.reference(kit.unit_deck("tt", UNITS[:2], NOISE_UNIT, (27.0,)))
+    assert "rcorr_xs00 xs00.t1 xs00.t2 rcorr_body r={rcorr_w5p73_l10}" in text
+    assert "bcorr_xnn xnn.t1 xnn.t2 i=-v(xnn.t1,xnn.t2)/{rcorr_w5p73_l10}" in text
+    assert ".param rcorr_w5p73_l10 = {sw_sky130_fd_pr__res_xhigh_po_rs*9.9408/(5.674+2*sw_polycd-0)}" in text
+    assert text.index("bcorr_xnn") < text.index(".control")
+
+
+@pytest.mark.parametrize("text", ["", "op_27 1.0\n", "a = nan\n"])
+def test_garbled_results_fail(tmp_path, text):
+    (tmp_path / "op_27.txt").write_text(text)
+    with pytest.raises(ValueError):
+        kit.read_values(tmp_path / "op_27.txt")
+
+
+def test_missing_results_fail(tmp_path):
+    with pytest.raises(RuntimeError, match="missing"):
+        kit.read_values(tmp_path / "op_27.txt")
+    (tmp_path / "op_27.txt").write_text("vs00b#branch = 0\n")
+    with pytest.raises(ValueError, match="holds no"):
+        kit.unit_results(tmp_path, UNITS[:2], NOISE_UNIT, (27.0,))
+
+
+# ----------------------------------------------------------------------------
+# Bounds
+# ----------------------------------------------------------------------------
+
+def test_across_the_unit_and_the_tap_segment(typical):
+    found = differences(typical, "tt", SWEEP, (27.0,))
+    assert len(found) == 40
+    assert worst(found) < ACROSS_BOUND
+    assert max(idle_currents(typical, SWEEP, 27.0)) < 1e-12
+
+
+def test_ends_above_the_substrate(typical):
+    found = differences(typical, "tt", SUBSTRATE, (27.0,))
+    assert len(found) == 3
+    assert worst(found) < ACROSS_BOUND
+
+
+def test_temperature_at_typical(typical):
+    assert worst(differences(typical, "tt", UNITS, MODEL_TEMPERATURES)) < TEMPERATURE_BOUND
+
+
+def test_temperature_at_each_corner(other_corner):
+    corner, results = other_corner
+    assert worst(differences(results, corner, UNITS, MODEL_TEMPERATURES)) < TEMPERATURE_BOUND
+
+
+def test_mismatch_sigma(mismatch):
+    mean = sum(mismatch) / len(mismatch)
+    sigma = math.sqrt(sum((ohm - mean) ** 2 for ohm in mismatch) / (len(mismatch) - 1)) / mean
+    assert mean == pytest.approx(kit.card_ohm(*RATIO_UNIT, 27.0, "tt"), rel=1e-3)
+    assert abs(sigma / kit.card_sigma(*RATIO_UNIT) - 1) < SIGMA_BOUND
+
+
+@pytest.mark.parametrize("temp", [-40.0, 125.0])
+def test_thermal_noise(typical, temp):
+    model, reference = typical
+    _, density, ohm = model[temp]
+    card = kit.card_ohm(*RATIO_UNIT, temp, "tt", ohm * 1e-6)
+    assert abs(20 * math.log10(density / kit.thermal_density(card, temp))) < NOISE_BOUND_DB
+    assert abs(20 * math.log10(density / reference[temp][1])) < NOISE_BOUND_DB
+
+
+# ----------------------------------------------------------------------------
+# Planted bugs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("patch", ["wrong_tc1.patch", "dropped_substrate_term.patch"])
+def test_patches_say_what_they_are(patch):
+    assert (PATCHES / patch).read_text().startswith("Deliberate test bug")
+
+
+def test_wrong_tc1_fails_the_temperature_bound(tmp_path):
+    results = unit_runs(tmp_path, "tt", patched_model(tmp_path / "patched", "wrong_tc1.patch"))
+    assert worst(differences(results, "tt", UNITS, MODEL_TEMPERATURES)) > TEMPERATURE_BOUND
+
+
+def test_dropped_substrate_term_fails_the_substrate_bound(tmp_path):
+    results = unit_runs(tmp_path, "tt", patched_model(tmp_path / "patched", "dropped_substrate_term.patch"))
+    assert worst(differences(results, "tt", SUBSTRATE, (27.0,))) > ACROSS_BOUND

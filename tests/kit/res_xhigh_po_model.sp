@@ -1,6 +1,6 @@
-res_xhigh_po with the body correction
+res_xhigh_po on the project's model
 * ----------------------------------------------------------------------------
-* res_xhigh_po_corrected.sp  one kit resistor, body correction added
+* res_xhigh_po_model.sp  one resistor on the project's model
 * ----------------------------------------------------------------------------
 
 * kit at the typical corner, as the benches load it
@@ -25,9 +25,7 @@ res_xhigh_po with the body correction
 
 .options sparse rshunt=1e10
 
-* kit resistor, substrate and r1 at ground
-* The shunt on every node is the benches' own; it would keep a corrected
-* node that holds no body quiet, which the run's listing must catch.
+* resistor, substrate and r1 at ground
 Idrive   0 top     dc 1u ac 1
 XR1      top 0 0   sky130_fd_pr__res_xhigh_po w=1.41 l=60
 
