@@ -23,18 +23,23 @@ The cause is the body's value, an expression of its own voltage, which
 ngspice turns into a behavioural source: the ``.model resbody`` coefficients
 and the thermal noise are not applied to it. Only the heads keep both.
 
-Fix: every run adds a correction beside each body, written by
-``lbg/resistor.py`` from the very netlist it simulates. A plain resistor of
-the card's nominal body value, with the body's tc1, tc2 and tnom, sits
-between the body's inner nodes, and a noiseless source takes its nominal
-current back, so the kit's body keeps its voltage coefficient and its
-mismatch draw. Each run lists the bodies that ngspice built and fails when
-their number differs from the corrections or a corrected path holds no body
-(``tests/test_resistor_correction.py`` plants both). The corrected w 1.41,
-l 60 resistor reads 103896, 88238 and 69173 Ohm at -40, 27 and 125 C,
-within 0.1 % of the card, and its noise is 4kTR within 0.1 dB. At tt the
+Fix, first: every run added a correction beside each body, written by
+``lbg/resistor.py`` from the very netlist it simulated. A plain resistor of
+the card's nominal body value, with the body's tc1, tc2 and tnom, sat
+between the body's inner nodes, and a noiseless source took its nominal
+current back, so the kit's body kept its voltage coefficient and its
+mismatch draw. Each run listed the bodies that ngspice built and failed
+when their number differed from the corrections or a corrected path held
+no body (then ``tests/test_resistor_correction.py``). The corrected w 1.41,
+l 60 resistor read 103896, 88238 and 69173 Ohm at -40, 27 and 125 C,
+within 0.1 % of the card, and its noise was 4kTR within 0.1 dB. At tt the
 noise at 1 kHz rose from 203.9 to 261.3 nV/rtHz at 27 C (noise bench,
 schematic), and R1's 27 units became the largest contributor.
+
+Fix, now: the correction was replaced by the simulation model of note 1.6,
+which runs the body as a plain resistor. The correction kept the kit's
+behavioural body and with it the false roots of notes 1.2 and 1.5. The
+corrected body remains one of the two references of the kit test.
 
 1.2 False operating points of the behavioural resistor bodies
 -------------------------------------------------------------
@@ -102,6 +107,108 @@ VREF at 1.66 V and its fallback transient hung, and the trim search at
 slow_cold failed at five codes). The correction of this note was kept, and
 the benches start their dead-end strings where they belong (notes 3.11 and
 4.6).
+
+1.6 A simulation model of res_xhigh_po
+--------------------------------------
+
+The card's voltage coefficient turns the body's resistance negative some
+tens of volts across a unit (about 69 V for a w 5.73, l 10 unit and 20.5 V
+for a 2.6 um tap segment), and ngspice's Newton found solutions there again
+and again: a node near 1e15 V in mismatch samples (note 1.2), tap strings at
+-90 to -6970 V (notes 1.5, 3.10 and 3.11), the start-up's divider at 4736 V
+(note 3.9), and trim points that failed or stalled (notes 4.3, 4.5 and 4.6).
+With the lock's sf_cold corner the schematic configuration did not run at
+all: the trim search hung at code 5 until the 600 s guard, the startup bench
+stopped at 0.40 us, and the model bench took a false point at code 8
+(design review, RV35). Not every stall is such a root. The sf_cold hang had
+a body at -3.56 V, far from the coefficient's region, and sat in the search's
+last-resort transient (RV39). A plain ``op`` of the whole reference with the
+kit's library at tt (``doc/integration_tt.sp`` without the model's include)
+ends at VREF 1.6526 V with node a at -90.4 kV. Each workaround so far
+steered the solver; none removed the roots.
+
+Fix: every run simulates the unit with ``lbg/res_xhigh_po.spice``, a
+subcircuit of the kit's name that ``lbg/resistor.py`` includes right after
+each deck's title. ngspice keeps the first definition of a subcircuit, so
+the kit's own is ignored. The body is a plain resistor, so it has no false
+root. The model keeps from the card:
+
+- the body's rbody0 and the heads' rhead0 with the corner's sheet
+  resistance, head factor and poly CD;
+- one mismatch draw a unit for the body and one for the heads, as the card
+  draws them;
+- the body's tc1 (-1.47e-3 - 5e-7 rs), tc2 2.7e-6 and tnom 25, the heads'
+  coefficients, and 4kTR of every part;
+- the substrate coefficient, as a noiseless source beside the body whose
+  current is the body's times (1/factor - 1), between -2.2 % and +4.7 %;
+- the two p2ps capacitors to the substrate.
+
+It drops the voltage coefficient (bp2, bq2, bp22, bp23), which moves a
+w 5.73, l 10 unit by 9.2e-5 at 0.3 V across it and a tap segment by 4e-7
+at the 6.4 mV it carries above the closed switch (operating point of the
+noise bench's deck, tt, 27 C, extracted core).
+Each run fails unless ngspice built one model body at every unit path the
+netlist reader found, and unless the card it includes still holds every
+figure the model copies (``tests/test_resistor_model.py`` plants a unit left
+on the kit's body, a unit the reader missed, a wrong path, a missing listing
+and a card with a changed tc1). The model needs the combined library, whose
+p2ps capacitor cell it uses. With the kit's binned library the deck stops
+on that cell.
+
+The kit test (``tests/test_kit_resistor.py``) holds the model, as the runs
+include it, against two references: the kit's body with the correction of
+note 1.1 beside it, and the card's equations in Python with the voltage and
+substrate coefficients. Units are voltage-driven in one deck a corner, each
+deck a fraction of a second. The table gives the largest difference found
+at each bound in the test's decks, run once with ngspice on this revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bound
+     - Limit
+     - Against the corrected kit body
+     - Against the card
+   * - w 5.73, l 10, 0 to 0.3 V across, tt, 27 C
+     - 2e-4
+     - 9.2e-5
+     - 9.2e-5
+   * - w 5.73, l 2.6, 0 to 20 mV across, tt, 27 C
+     - 2e-4
+     - 4.3e-6
+     - 4.1e-6
+   * - r1 0, 0.7 and 1.3 V above the substrate, 0.1 V across, tt, 27 C
+     - 2e-4
+     - 1.0e-5
+     - 1.9e-5
+   * - every unit at -40, 27 and 125 C, tt, ss, ff, sf and fs
+     - 1e-3
+     - 1.5e-4 (ss, sf)
+     - 9.3e-5
+   * - mismatch sigma of 2000 units, seed 11
+     - 5 %
+     - not run
+     - +1.8 % (0.618 % against 0.607 %)
+   * - 4kTR at -40 and 125 C, tt
+     - 0.1 dB
+     - 3.6e-6 dB
+     - 1.3e-5 dB
+
+The corrected kit body departs from the card by (1/factor - 1)(1/(tc
+factor) - 1), which is why its column is the larger over temperature:
+1.4e-4 at 125 C with r1 1.3 V above the substrate. The two planted bugs,
+patches applied to a copy of the model, fail their bounds: a tc1 with its
+sheet-resistance term's sign turned is 25 % off at 125 C, and a unit without
+the substrate source is 6.9e-4 off the corrected kit body and 7.0e-4 off the
+card with r1 1.3 V above the substrate.
+
+On the extracted core at tt the noise bench (``signoff sim
+signoff/lectern_bandgap.toml noise --corner tt``) gives 221.8, 234.7 and
+249.6 nV/rtHz at -40, 27 and 125 C with the model. Its five largest
+contributors at 27 C are R1 (128.6 nV/rtHz), M1 (89.9), M2 (89.8), R2b
+(65.4) and RS4 (62.7), each unit's body now the model's ``xunit.rbody``.
+The same bench on the schematic (``--schematic``) gives 234.8 nV/rtHz at
+27 C and the same five.
 
 2. Core and amplifier
 =====================

@@ -87,20 +87,36 @@ still unmet stands in `signoff/pending`.
 
 ### 3.1 Resistor bodies
 
-ngspice runs the body of res_xhigh_po as a behavioural source, which drops
+Every res_xhigh_po unit runs on the project's simulation model
+`lbg/res_xhigh_po.spice`. The kit's card writes the body as an expression
+of its own voltage, which ngspice runs as a behavioural source: it loses
 the card's temperature coefficient (tc1 -2.47e-3/K at the typical sheet
-resistance) and its thermal noise. Every simulation of the project
-restores both: `lbg/resistor.py` reads the netlist that the run simulates,
-schematic or extracted, and places beside each body a plain resistor of
-the card's nominal value with the body's coefficients, together with a
-noiseless source that takes its nominal current back. The run lists the
-bodies that ngspice built and fails when their number differs from the
-corrections or a corrected path holds no body.
-`tests/test_resistor_correction.py` shows the corrected resistor within
-0.1 % of the card at -40, 27 and 125 C and its noise within 0.1 dB of
-4kTR, and plants both failures. `tests/test_kit_resistor.py` keeps showing
-the bare kit's loss. Every figure of this section is taken with the
-correction.
+resistance) and its thermal noise, and its voltage coefficient turns the
+resistance negative some tens of volts across a unit, where Newton finds
+false operating points (design notes 1.1, 1.2 and 1.6). The model's body is
+a plain resistor with the card's value, process and mismatch draws, tc1,
+tc2 and 4kTR, and the card's substrate coefficient as a noiseless source
+beside it. It drops the voltage coefficient, which moves a w 5.73, l 10
+unit by 9.2e-5 at 0.3 V across it (kit test at tt and 27 C).
+
+`lbg/resistor.py` places the model's `.include` right after the title of
+every deck that a bench runs, ahead of the kit's models, because ngspice
+keeps the first definition of a subcircuit. It reads the netlist that the
+run simulates, schematic or extracted, and the run lists what ngspice
+built. A run fails when a unit was left on the kit's body, when ngspice
+built a unit that the netlist reader did not find, when a unit's path holds
+no model body, when the listing is missing, or when the kit's card no
+longer holds a figure that the model copies.
+`tests/test_resistor_model.py` plants each of these failures.
+`tests/test_kit_resistor.py` holds the model against the kit's body with a
+temperature and noise correction beside it and against the card's
+equations: within 2e-4 up to 0.3 V across and with the ends 0 to 1.3 V
+above the substrate, within 0.1 % at -40, 27 and 125 C at all five process
+corners, mismatch sigma within 5 % over 2000 units, and 4kTR within 0.1 dB.
+A wrong tc1 and a dropped substrate term, applied as patches to a copy of
+the model, must fail it. The same test keeps showing the bare kit's loss.
+Design note 1.6 gives the largest difference that the test found at each
+bound.
 
 ### 3.2 Rows of the specification
 
