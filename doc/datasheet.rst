@@ -308,3 +308,81 @@ from the GDS of the same build.
 .. image:: layout.png
    :alt: layout of lbg_core
    :width: 100%
+
+10. Simulating the IP
+=====================
+
+The IP is delivered as hand-written SPICE for ngspice with the SKY130
+kit's devices. A top-level simulation must load the kit's combined library,
+the hd standard cells of the trim decoder, and the IP's own model of
+res_xhigh_po ahead of both. The files are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 54
+
+   * - File
+     - Content
+   * - ``lbg/res_xhigh_po.spice``
+     - model of the ratio resistors, included first
+   * - ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``
+     - kit's combined library, with the section of the corner (tt, ss, ff,
+       sf or fs)
+   * - ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice``
+     - standard cells of the trim decoder
+   * - ``circuit/lbg_core.spice``, ``lbg_amp.spice``, ``lbg_bias.spice``,
+       ``lbg_startup.spice``, ``lbg_trim.spice``, ``lectern_bandgap.spice``
+     - the IP's five blocks and its top level
+
+The kit's binned library (``libs.tech/ngspice/sky130.lib.spice``) cannot
+be used. With it and without the resistor model, ngspice 45 stops while
+reading the netlist on the amplifier's M6 (nfet_01v8, w 128, l 2, nf 8)
+with "could not find a valid modelname". With the resistor model it stops
+earlier with "unknown subckt" on the model's p2ps capacitor cell, which
+only the combined library defines.
+
+The kit's card writes the body of res_xhigh_po as an expression of its own
+voltage, which ngspice runs as a behavioural source. That body has neither
+the card's temperature coefficient nor its thermal noise, and its voltage
+coefficient gives false operating points far outside the circuit's range.
+The IP's model is a subcircuit of the kit's name whose body is a plain
+resistor with the card's value, process and mismatch draws, temperature
+coefficients and 4kTR, and the card's substrate coefficient. It leaves out
+only the voltage coefficient, which moves a ratio unit by 9.2e-5 at
+0.3 V across it. ngspice keeps the first definition of a subcircuit, so
+the model must be included before the kit's library, and ngspice then warns
+that the kit's definition is ignored. The deck below without the model's
+include ended at a false operating point at tt, with VREF at 1.6526 V and
+the core's node a at -90.4 kV.
+
+The testbenches of the IP run ngspice with the options below, and an
+integrator's deck should use the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Option
+     - Reason
+   * - ``.option reltol=1e-4``
+     - the tolerance of the sign-off runs whose figures this datasheet
+       gives
+   * - ``.option rshunt=1e10``
+     - keeps the unselected tap segments of the trim string defined
+   * - ``set num_threads=1``
+     - one thread a run
+   * - ``.options sparse`` for ``.noise``
+     - KLU gives wrong noise densities
+
+The plain deck ``doc/integration_tt.sp`` simulates the IP at tt and 27 C
+with code 8, a 1.8 V supply and the 5 pF load, and prints VREF. It uses no
+script of the project.
+
+.. include:: integration_tt.sp
+   :literal:
+
+Run from the project's root with ``ngspice -b doc/integration_tt.sp``
+(ngspice 45, kit under ``/opt/pdk``), it printed ``v(vref) =
+1.227954e+00`` from the schematic of every block, in 18 s. The test
+``tests/test_integration_deck.py`` runs the same deck and requires VREF
+between 1.17 and 1.23 V.
