@@ -49,10 +49,6 @@ class Body:
     length: float
 
     @property
-    def size(self):
-        return f"w{self.width:g}_l{self.length:g}".replace(".", "p").replace("-", "m")
-
-    @property
     def simulator_name(self):
         """The model's substrate source, which ngspice names by its path."""
         return f"b.{self.path}.{MODEL_UNIT}.{MODEL_SOURCE}"
@@ -183,7 +179,7 @@ def find_bodies(lines):
             if model != KIT_BODY and not fixed:
                 continue
             if parameters.get("mult", "1").strip("{} ") not in ("1", "1.0"):
-                raise CorrectionError(f"{path}: mult is not corrected, repeat the instance")
+                raise CorrectionError(f"{path}: mult copies share one mismatch draw, repeat the instance")
             if fixed:
                 width = float(f"{fixed.group(1)}.{fixed.group(2)}")
                 length = _number(parameters.get("l", "1"), line)
