@@ -100,9 +100,10 @@ test or run that covers it.
        simulation leaves silicon parts untrimmable.
      - breaks tc_trimmed in silicon
      - Confirmed by the one-resistor test. Every run restores the body's
-       coefficient and 4kTR (RV1), and code 8 is centred with them.
-     - tests/test_kit_resistor.py shows the bare kit's loss;
-       tests/test_resistor_correction.py the corrected resistor. The
+       coefficient and 4kTR (RV1, now by the resistor model of RV35), and
+       code 8 is centred with them.
+     - tests/test_kit_resistor.py shows the bare kit's loss and holds the
+       model to the card; tests/test_resistor_model.py the runs. The
        model bench prints the silicon centre code, held to codes 5 to 11
        on the schematic (row model_centre_code), and the trim yield.
    * - SR1
@@ -148,14 +149,15 @@ built and what covers it.
        the worst noise rises from 253.6 to 299.9 nV/rtHz and the best code
        falls to 3, 4 and 1, one code from the end at fast_hot.
      - breaks tc_trimmed in silicon; noise margin overstated
-     - ``lbg/resistor.py`` writes a correction beside every body of the
-       netlist each run simulates, schematic or extracted. R2a gained a
+     - ``lbg/resistor.py`` wrote a correction beside every body of the
+       netlist each run simulates, schematic or extracted, and now places
+       the resistor model of RV35 in every run. R2a gained a
        23rd unit and one tap-sized segment, and the segments grew to l 2.6
        (design notes 1.1, 4.4). Best code 8, 10 and 7; worst noise
        303.6 nV/rtHz (slow_cold, 125 C, extracted core).
-     - tests/test_resistor_correction.py (resistance at -40, 27 and 125 C
+     - tests/test_kit_resistor.py (resistance at -40, 27 and 125 C
        within 0.1 % of the card, noise within 0.1 dB of 4kTR); every row
-       re-run with the correction; the project's row trim_centre.
+       re-run with the model; the project's row trim_centre.
    * - RV2
      - A second ``op`` of the search left the noise plot under another
        name, the deck's ``setplot noise1`` failed and the run was void.
@@ -241,9 +243,10 @@ built and what covers it.
        the extracted core, and the shunt keeps the isolated nodes quiet.
      - noise_1k passes falsely
      - Each run lists the bodies that ngspice built; a count that differs
-       from the corrections, or a corrected path with no body, fails it.
-     - tests/test_resistor_correction.py plants a body left out and a wrong
-       path in whole ngspice runs.
+       from the units found in the netlist simulated, or a unit path with
+       no model body, fails it.
+     - tests/test_resistor_model.py plants a unit left out, a unit left on
+       the kit's body and a wrong path in whole ngspice runs.
 
 3. Findings on the signed-off reference
 =======================================

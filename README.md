@@ -297,7 +297,9 @@ sign-off run:
 `make BENCH CORNER=NAME` runs one bench at one corner (for example
 `make noise CORNER=slow_cold`), in the configuration that holds it. The
 corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high)
-and fast_hot (ff, 1.98 V, 125 C, passives low). `make layout` draws the
+and fast_hot (ff, 1.98 V, 125 C, passives low), and the schematic
+configuration adds sf_cold (sf, 1.62 V, -40 C, passives high) and fs_hot
+(fs, 1.62 V, 125 C, passives low). `make layout` draws the
 core into `build/layout/`, and `make extract` extracts and annotates it.
 
 ## 5. Tools
@@ -321,8 +323,8 @@ The repository holds the following.
 |---|---|
 | circuit/ | one SPICE subcircuit a block, the scripts that type out lbg_core and lbg_trim, and the schematic core's estimated wire loads |
 | layout/ | the core's klayout.db script, its stack generator and finger orders (`lde.py`), the annotation of the extraction, and the layout picture's script |
-| bench/ | ngspice benches, their runner with the resistor correction (`run.py`), the command benches, and the crossings run |
-| lbg/ | measurements (settling, kick pulses, box TC, trim steps, loop margins, noise contributors) and the resistor correction |
+| bench/ | ngspice benches, their runner (`run.py`), the operating-point search, the command benches, and the crossings run |
+| lbg/ | measurements (settling, kick pulses, box TC, trim steps, loop margins, noise contributors), the res_xhigh_po simulation model and its placement in every run |
 | signoff/ | the three sign-off configurations, the locked limits, and the pending list |
 | model/ | the Python model of VREF, spread, noise and trim yield |
 | rtl/, tb/ | the trim decoder in SystemVerilog and its Icarus testbench |
