@@ -20,7 +20,10 @@ XM5_8   tail  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=
 XM5_9   tail  pbias vdd   vdd   sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 sa=0.29 sb=0.29
 
 * stage 2
-XM6     vref  x     vss   vss   sky130_fd_pr__nfet_01v8 w=128 l=2 nf=8 as=20.88 ad=18.56 ps=171.2 pd=132.6 sa=0.29 sb=0.29 sd=0.28  ; weak inversion, 170 uS at 9.9 uA at fast_hot
+* x is M2's drain, so M6's gate-source voltage sets M2's headroom. The standard
+* device held x at 0.46 V at fs and 125 C and left M2 0.12 V. lvt at l 1 holds
+* x within 15 mV of the mirror's diode d1, so both halves see nearly one drain voltage.
+XM6     vref  x     vss   vss   sky130_fd_pr__nfet_01v8_lvt w=128 l=1 nf=8 as=20.88 ad=18.56 ps=171.2 pd=132.6 sa=0.29 sb=0.29 sd=0.28  ; weak inversion, 190 uS at 9.9 uA at fast_hot
 
 * stage-2 source
 * 20 uA covers the core, RB and at least 4 uA in M6 at fast_hot.

@@ -17,8 +17,8 @@ SIZES = dict(
     cff_a=(27, 27), cff_b=(27, 27),
     pnp_cell=5,                    # devices a side of each of the 3 by 3 cells
     pair_w=2000, pair_l=4, pair_nf=80,  # 25 um fingers keep the p-diffusion within 15 um of the n-tap ring (LU.3)
-    mir_w=320, mir_l=4, mir_nf=16,
-    n_deg=12, deg_strings=2,       # two strings of 12 units a side: 6 units' value at four times the area
+    mir_w=640, mir_l=2, mir_nf=32,  # 1280 um2 at l 2, for a lower gate-source voltage than at l 4
+    n_deg=8, deg_strings=3,       # three strings of 8 units a side: 2.7 units' value at nine times the area
 )
 
 
@@ -114,15 +114,16 @@ for line in pair_lines:
     emit(line)
 emit("")
 emit("* load mirror")
-emit("* lvt keeps x below 0.5 V at fast_hot, and 1280 um2 keeps the flicker low. Strips")
-emit("* of one device each, in the order of layout/lde.py, one instance a finger as for the pair.")
+emit("* lvt at l 2 keeps d1 near 0.36 V at fs and 125 C, so M1 keeps 0.2 V, and 1280 um2")
+emit("* keeps the flicker low. Strips of one device each, in the order of layout/lde.py,")
+emit("* one instance a finger as for the pair.")
 for line in lde.finger_lines(placement, ("M3", "M4")):
     emit(line)
 emit("")
 emit("* mirror degeneration")
-emit("* Two strings of twelve units a side, 21 kOhm, cut the mirror's gm to a third of the")
-emit("* pair's and drop 0.11 V. The mirror's current then follows the resistor ratio, so")
-emit("* each side has 1380 um2: 0.13 % a sigma. Mirror and degeneration give 0.9 mV at vref.")
+emit("* Three strings of eight units a side, 9.5 kOhm, drop 47 mV at 5 uA. Two strings of")
+emit("* twelve (21 kOhm, 0.11 V) left M1 only 0.11 V at fs and 125 C. Each side keeps")
+emit("* 1380 um2 of resistor, 0.13 % a sigma.")
 emit("* One element a string: ngspice runs each body as a behavioural element, and a node")
 emit("* between two bodies can settle at 1e15 V, where the card's voltage coefficient turns")
 emit("* them negative. LVS merges the layout's series units.")
