@@ -300,6 +300,197 @@ segment, tried for its smaller resistor array, failed the same way at
 code 10. Neither is the netlist signed off, whose search solves at every
 corner, but the hazard of note 4.3 remains.
 
+2.10 Input pair out of saturation at fs and 125 C
+-------------------------------------------------
+
+With the kit's fs models the lvt pair's gate-source voltage is least and
+the NMOS gates are highest, so at fs, 1.62 V and 125 C the second cut left
+M1 0.110 V and M2 0.123 V of drain-source voltage (tail 0.583 V, d1
+0.472 V, x 0.460 V). VREF at code 8 fell 8.1 mV from 110 to 125 C, and
+tc_trimmed read 68.4 ppm/C there (trim bench, schematic), against the
+specification's 50. In weak inversion each half's current carries the
+factor 1 - exp(-VDS/VT), so both halves must keep enough drain-source
+voltage that the factors stay equal. The project's rows pair_headroom (at least 0.2 V
+on M1 and M2) and tail_headroom (at least 0.15 V on M5) hold the least
+over the trim search's 13 temperatures at every corner of the schematic
+configuration (headroom bench).
+
+Fix, from x and d1 and not from the tail:
+
+* M6 is nfet_01v8_lvt at l 1 (was nfet_01v8 at l 2, same w). x is M6's
+  gate and M2's drain, and falls by about 0.1 V.
+* The mirror is l 2 at w 640 (was l 4 at w 320), so its area stays
+  1280 um2 a side, and its degeneration is three strings of eight units a
+  side, 9.5 kOhm (was two strings of twelve, 21 kOhm), on the same 24
+  units. d1 falls by about 0.12 V.
+
+x and d1 now sit within 4 mV of each other at 125 C at every corner (13 mV
+at tt and 27 C on the extracted core), so the mirror's two sides see
+nearly the same drain voltage. M6 alone at lvt with the old mirror lowered
+x but not d1, and the unequal drain voltages moved VREF at code 8 down by
+10 to 12 mV at fast_hot. Lowering d1 by the degeneration alone (six
+strings of four, 2.4 kOhm) also met the rows at fs_hot and fast_hot but
+raised the noise at slow_cold and 125 C from 265 to 333 nV/rtHz, so the
+mirror's shorter length takes part of the drop instead. The tail is
+unchanged. The planted fault m6_standard_threshold puts M6 back to the
+standard threshold and leaves M2 0.129 V at fs_hot.
+
+2.11 Headroom at the five corners
+---------------------------------
+
+The least drain-source voltages at code 8 over -40 to 125 C are given
+below, before and after the fix of note 2.10 (headroom bench, schematic,
+``signoff sim signoff/lectern_bandgap_schematic.toml headroom --corner
+C``). The pair's least falls at 125 C and the tail's at -40 C at every
+corner, and x and d1 are given at 125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - M1 (V)
+     - M2 (V)
+     - Tail M5 (V)
+     - x (V)
+     - d1 (V)
+     - Netlist
+   * - tt
+     - 0.267
+     - 0.278
+     - 0.495
+     - 0.440
+     - 0.451
+     - before
+   * - tt
+     - 0.391
+     - 0.387
+     - 0.496
+     - 0.330
+     - 0.327
+     - after
+   * - slow_cold
+     - 0.333
+     - 0.349
+     - 0.241
+     - 0.444
+     - 0.460
+     - before
+   * - slow_cold
+     - 0.454
+     - 0.452
+     - 0.242
+     - 0.341
+     - 0.338
+     - after
+   * - fast_hot
+     - 0.202
+     - 0.207
+     - 0.748
+     - 0.437
+     - 0.443
+     - before
+   * - fast_hot
+     - 0.328
+     - 0.324
+     - 0.749
+     - 0.319
+     - 0.316
+     - after
+   * - sf_cold
+     - 0.425
+     - 0.436
+     - 0.188
+     - 0.413
+     - 0.424
+     - before
+   * - sf_cold
+     - 0.552
+     - 0.549
+     - 0.189
+     - 0.299
+     - 0.296
+     - after
+   * - fs_hot
+     - 0.110
+     - 0.123
+     - 0.450
+     - 0.460
+     - 0.472
+     - before
+   * - fs_hot
+     - 0.226
+     - 0.227
+     - 0.451
+     - 0.354
+     - 0.355
+     - after
+
+What the fix moved is given below. The loop, PSRR, noise, dc and extracted
+spread figures are from the extracted core (``signoff sim
+signoff/lectern_bandgap.toml BENCH --corner C`` after ``make extract``);
+M6's current and gm are its least over the headroom bench's 13
+temperatures on the schematic, read from the device in a copy of that
+bench's deck; tc_trimmed is the trim bench on the schematic, and the model
+terms are the model bench at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - Before
+     - After
+   * - M6 least gm, tt / slow_cold / fast_hot (125 C)
+     - 140 / 114 / 171 uS
+     - 156 / 127 / 190 uS
+   * - M6 least gm, sf_cold / fs_hot (125 C)
+     - 137 / 124 uS
+     - 152 / 139 uS
+   * - M6 current at 125 C, slow_cold / fast_hot
+     - 6.5 / 9.9 uA
+     - 6.5 / 9.9 uA
+   * - Phase margin, tt / fast_hot
+     - 97.6 / 87.4 deg
+     - 99.0 / 89.6 deg
+   * - Gain margin, tt / fast_hot
+     - 15.8 / 11.5 dB
+     - 17.6 / 13.3 dB
+   * - Loop gain at 1 kHz, tt / fast_hot
+     - 38.0 / 30.0 dB
+     - 36.1 / 32.1 dB
+   * - PSRR at 1 kHz, slow_cold
+     - 57.1 dB
+     - 64.1 dB
+   * - Noise at 1 kHz, slow_cold, -40 / 27 / 125 C
+     - 237.0 / 250.0 / 265.4 nV/rtHz
+     - 254.6 / 269.0 / 289.2 nV/rtHz
+   * - Model noise of the mirror at 1 kHz, tt
+     - 56.3 nV/rtHz
+     - 94.0 nV/rtHz
+   * - Model spread, mirror term / sum, tt
+     - 0.893 / 2.268 mV
+     - 1.221 / 2.416 mV
+   * - Spread, 30 samples, schematic / extracted
+     - 2.09 / 2.36 mV
+     - 2.46 / 2.14 mV
+   * - VREF at code 8, tt / fast_hot (dc bench)
+     - 1.2279 / 1.2214 V
+     - 1.2277 / 1.2229 V
+   * - tc_trimmed at fs_hot (best code)
+     - 68.4 ppm/C (9)
+     - 24.1 ppm/C (8)
+
+After the fix tc_trimmed is 24.2, 23.2, 23.4, 24.3 and 24.1 ppm/C at tt,
+slow_cold, fast_hot, sf_cold and fs_hot, with best codes 8, 8, 7, 7 and 8,
+the least trim step 2.65 to 2.66 mV and the largest 3.13 to 3.15 mV. The
+spread figures of one seed on the two netlists are separate samples (note
+2.4). The mirror's share of the noise grew because its degeneration is
+less than half of what it was, and the stretch spread of 3 mV stays met
+on both netlists. settle_offset reads 13.1 us at slow_cold, and the
+planted fault startup_without_x_clamp still fails it there (400 us on the
+slow ramps).
+
 3. Start-up
 ===========
 
