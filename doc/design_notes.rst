@@ -486,10 +486,12 @@ slow_cold, fast_hot, sf_cold and fs_hot, with best codes 8, 8, 7, 7 and 8,
 the least trim step 2.65 to 2.66 mV and the largest 3.13 to 3.15 mV. The
 spread figures of one seed on the two netlists are separate samples (note
 2.4). The mirror's share of the noise grew because its degeneration is
-less than half of what it was, and the stretch spread of 3 mV stays met
-on both netlists. settle_offset reads 13.1 us at slow_cold, and the
-planted fault startup_without_x_clamp still fails it there (400 us on the
-slow ramps).
+less than half of what it was, and the stretch spread of 3 mV stays met on
+both netlists. settle_offset reads 10.6, 13.1 and 7.9 us at tt, slow_cold
+and fast_hot, and the planted fault startup_without_x_clamp still fails it
+at slow_cold (400 us on the slow ramps). The startup bench settles in 13.3 and
+3.6 us on the 1 us ramp at slow_cold and fast_hot, with one kick on both
+ramps.
 
 3. Start-up
 ===========
