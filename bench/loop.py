@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lbg.loop import margins, read_ac, return_ratio
-from lbg.spice import corner_environment, edit_once, op_search_deck, run_deck
+from lbg.spice import corner_environment, edit_once, op_search_deck, run_deck, transient_failure
 
 CIRCUIT = Path(__file__).resolve().parents[1] / "circuit" / "lectern_bandgap.spice"
 FIXTURE = Path(__file__).resolve().parent / "fixture.spice"
@@ -71,12 +71,16 @@ def deck(header, netlist, loop_top):
 
 def main():
     folder, header, netlist, vdd, temp = corner_environment("loop")
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
     try:
         loop_top = folder / "lectern_bandgap_loop.spice"
         loop_top.write_text(broken_top(CIRCUIT.read_text()))
         for name in ("loop_voltage.dat", "loop_current.dat"):
             (folder / name).unlink(missing_ok=True)
-        run_deck(folder, "loop", deck(header, netlist, loop_top))
+        transient = run_deck(folder, "loop", deck(header, netlist, loop_top))
+        if transient:
+            print(f"op_transient = {transient}")
+            sys.exit(transient_failure("loop", corner, transient))
 
         freq, voltage_run = read_ac(folder / "loop_voltage.dat")
         freq_current, current_run = read_ac(folder / "loop_current.dat")
@@ -85,13 +89,14 @@ def main():
         gain = return_ratio(voltage_run["v(drive)"], voltage_run["v(vref)"], current_run["i(vprobe)"])
         results = margins(freq, gain)
     except (OSError, KeyError, ValueError, RuntimeError) as error:
-        sys.exit(f"loop at corner {os.environ.get('SIGNOFF_CORNER', '?')}: {error}")
+        sys.exit(f"loop at corner {corner}: {error}")
 
     for name, value in results.items():
         if value == float("inf"):
             print(f"{name}: the phase stays above -180 degrees up to {freq[-1]:.3g} Hz")
         else:
             print(f"{name} = {value:.6g}")
+    print("op_transient = 0")
 
 
 if __name__ == "__main__":

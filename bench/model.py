@@ -21,7 +21,7 @@ from lbg.measure import box_tc_ppm, read_wrdata  # noqa: E402
 from lbg.noise import read_densities  # noqa: E402
 from lbg.resistor import (KIT_BODY, KIT_FIXED_WIDTH, TC1, TC2, TNOM, CorrectionError, logical_lines,  # noqa: E402
                           subcircuits)
-from lbg.spice import corner_environment, edit_once, run_deck  # noqa: E402
+from lbg.spice import corner_environment, edit_once, run_deck, transient_failure  # noqa: E402
 
 
 def _load(name, path):
@@ -709,7 +709,7 @@ def run_block_dc(folder, header, netlist, core, vdd, q1_current=BRANCH_CURRENT, 
     kinds = element_kinds(core)
     text, vectors = block_dc_deck(header, netlist, core, kinds, vdd, q1_current, q8_current)
     (folder / "blocks_dc.dat").unlink(missing_ok=True)
-    run_deck(folder, "blocks_dc", text)
+    run(folder, "blocks_dc", text)
     check_errors(folder, "blocks_dc")
     temps, data = read_sweep(folder / "blocks_dc.dat", vectors)
     return temps, data, kinds
@@ -766,7 +766,7 @@ def run_block_noise(folder, header, netlist, core, kinds, side_current, mirror_s
                             q8_current)
     for block in NOISE_BLOCKS:
         (folder / f"noise_{block}.dat").unlink(missing_ok=True)
-    run_deck(folder, "blocks_noise", text)
+    run(folder, "blocks_noise", text)
     check_errors(folder, "blocks_noise")
     names = [f"{block}_{quantity}" for block in NOISE_BLOCKS[:4] for quantity in ("gm", "gmbs", "gds", "id")]
     bias = read_echoes(folder / "blocks_noise.log", names + ["unit_v"])
@@ -791,7 +791,7 @@ def run_amplifier(folder, header, netlist, core, kinds, vdd, draft, bias_current
     if np.any(load <= 0):
         raise BenchError("the feedback divider draws more than the core and bias block")
     rows = list(zip(temps, point["vb"], foot, load, point["vref"]))
-    run_deck(folder, "blocks_amplifier", amplifier_deck(header, netlist, core, kinds[unit_kind], vdd, rows))
+    run(folder, "blocks_amplifier", amplifier_deck(header, netlist, core, kinds[unit_kind], vdd, rows))
     check_errors(folder, "blocks_amplifier")
     names = [f"{quantity}_{index}" for index in range(len(temps)) for quantity in ("offset", "vref")]
     echoed = read_echoes(folder / "blocks_amplifier.log", names)
@@ -838,13 +838,28 @@ def pnp_noise_parameters(freq, spectra, q1_current, q1_devices, q8_current):
 
 
 # ----------------------------------------------------------------------------
+# ngspice runs
+# ----------------------------------------------------------------------------
+
+# operating points from the transient fallback, over every run of the bench
+TRANSIENT_POINTS = []
+
+
+def run(folder, name, text, searches=None):
+    """run_deck, keeping the run's count of transient operating points."""
+    count = run_deck(folder, name, text, searches)
+    TRANSIENT_POINTS.append(count)
+    return count
+
+
+# ----------------------------------------------------------------------------
 # Transistor runs
 # ----------------------------------------------------------------------------
 
 def run_transistor_noise(folder, header, netlist):
     for name in ("noise_1k.txt", "noise_spectrum_transistors.dat"):
         (folder / name).unlink(missing_ok=True)
-    run_deck(folder, "transistor_noise", transistor_noise_deck(header, netlist))
+    run(folder, "transistor_noise", transistor_noise_deck(header, netlist))
     log = (folder / "transistor_noise.log").read_text()
     errors = [line.strip() for line in log.splitlines() if line.strip().lower().startswith("error:")]
     if errors:
@@ -859,7 +874,8 @@ def run_transistor_code(folder, header, netlist, vdd, code):
     name = f"code{code:02d}"
     probes = [trim_bench.TAP_END]
     (folder / f"{name}.dat").unlink(missing_ok=True)
-    run_deck(folder, name, trim_bench.deck(code, header, netlist, CIRCUIT, vdd, probes))
+    if run(folder, name, trim_bench.deck(code, header, netlist, CIRCUIT, vdd, probes), len(trim_bench.TEMPS)):
+        raise BenchError(f"code {code}: operating points from the transient fallback")
     data = trim_bench.read_code(folder / f"{name}.dat", probes)
     low, high = trim_bench.TAP_END_RANGE
     if np.any((data[trim_bench.TAP_END] < low) | (data[trim_bench.TAP_END] > high)):
@@ -1031,10 +1047,19 @@ def main():
     try:
         results = figures(folder, header, netlist, vdd, temp_c, corner)
     except (OSError, ValueError, RuntimeError, lbg_model.ParameterError) as error:
-        sys.exit(f"model at corner {corner}: {error}")
+        results = {}
+        failure = f"model at corner {corner}: {error}"
+    else:
+        failure = None
 
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    transient = sum(TRANSIENT_POINTS)
+    print(f"op_transient = {transient}")
+    if transient:
+        sys.exit(transient_failure("model", corner, transient))
+    if failure:
+        sys.exit(failure)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lbg.measure import NotSettled, read_wrdata, settle_time
-from lbg.spice import corner_environment, run_deck
+from lbg.spice import corner_environment, run_deck, transient_failure
 
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUIT = ROOT / "circuit" / "lectern_bandgap.spice"
@@ -104,7 +104,7 @@ def deck(header, netlist, start):
 def main():
     folder, header, netlist, vdd, temp = corner_environment("offset_start")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    results = []
+    results, transient = [], 0
     try:
         for sign, label in ((1, "plus"), (-1, "minus")):
             cells = folder / f"cells_{label}.spice"
@@ -112,7 +112,7 @@ def main():
             for start in (*RAMPS_S, "restart"):
                 name = f"{start}_{label}"
                 (folder / f"{start}.dat").unlink(missing_ok=True)
-                run_deck(folder, name, deck(header, cells, start))
+                transient += run_deck(folder, name, deck(header, cells, start))
                 data = read_wrdata(folder / f"{start}.dat", ["time", "v(vdd)", "v(vref)"])
                 try:
                     settle = settle_time(data["time"], data["v(vdd)"], data["v(vref)"])
@@ -126,6 +126,9 @@ def main():
     for name, settle in results:
         print(f"{name}_us = {settle * 1e6:.6g}")
         print(f"settle_us = {settle * 1e6:.6g}")
+    print(f"op_transient = {transient}")
+    if transient:
+        sys.exit(transient_failure("offset_start", corner, transient))
 
 
 if __name__ == "__main__":

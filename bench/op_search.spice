@@ -3,16 +3,24 @@
 * ----------------------------------------------------------------------------
 
 * Newton starts from the guesses of the nodeset file; source stepping and
-* then a transient from zero follow only where the step before lands outside
+* then a bounded transient follow only where the step before lands outside
 * the working region. The setting that succeeds stays in force, so the
 * analyses of the deck that includes this find the same point. An op that
 * fails outright leaves a plot with no node in it, so each figure starts at
 * zero there and the next step of the search runs.
+*
+* ngspice's own transient operating point is off in every step. Inside an op
+* it has no least time step, and it ran past 600 s at sf_cold (design note
+* 1.6). The last resort is an explicit transient from the zero state with
+* the supply up, at most 1000 points of at most 0.1 us to 30 us, followed by
+* Newton from where it ends. A point found that way is counted in
+* op_transient, and the bench that prints a count above zero fails.
 .include bench/nodeset.spice
 
 .control
 set num_threads=1
-optran 1 0 1 1u 100u 0
+set op_transient = 0
+optran 1 0 1 0 0 0
 op
 let vref_op = 0
 let x_op = 0
@@ -21,7 +29,7 @@ let vref_op = v(vref)
 let x_op = v(xdut.x)
 let tap_op = v(xdut.tap0)
 if vref_op < 1.1 | vref_op > 1.3 | x_op < 0.2 | x_op > 1.0 | tap_op < 0.5 | tap_op > 1.5
-  optran 0 0 1 1u 100u 0
+  optran 0 0 1 0 0 0
   op
   let vref_op = 0
   let x_op = 0
@@ -31,7 +39,11 @@ if vref_op < 1.1 | vref_op > 1.3 | x_op < 0.2 | x_op > 1.0 | tap_op < 0.5 | tap_
   let tap_op = v(xdut.tap0)
 end
 if vref_op < 1.1 | vref_op > 1.3 | x_op < 0.2 | x_op > 1.0 | tap_op < 0.5 | tap_op > 1.5
-  optran 0 0 0 1u 100u 0
+  set op_transient = 1
+  stop after 1000
+  tran 0.1u 30u 0 0.1u uic
+  delete all
+  optran 1 0 0 0 0 0
   op
   let vref_op = 0
   let tap_op = 0
@@ -41,4 +53,5 @@ end
 if tap_op < 0.5 | tap_op > 1.5
   echo "error: the tap string's end is at $&tap_op V, a false operating point"
 end
+echo "op_transient = $op_transient"
 .endc

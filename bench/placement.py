@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from layout import lde  # noqa: E402
 from layout.stack import StackError  # noqa: E402
 from lbg.resistor import CorrectionError  # noqa: E402
-from lbg.spice import corner_environment, op_search_deck, run_deck  # noqa: E402
+from lbg.spice import corner_environment, op_search_deck, run_deck, transient_failure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUIT = ROOT / "circuit" / "lectern_bandgap.spice"
@@ -85,19 +85,25 @@ def main():
             runs[name] = folder / f"cells_{name}.spice"
             runs[name].write_text(with_core(netlist.read_text(), core))
 
-        results = {}
+        results, transient = {}, 0
         for name, cells in runs.items():
             (folder / f"{name}.log").unlink(missing_ok=True)
-            run_deck(folder, name, deck(header, cells))
-            results[name] = vref_of((folder / f"{name}.log").read_text(), name)
+            count = run_deck(folder, name, deck(header, cells))
+            transient += count
+            if not count:
+                results[name] = vref_of((folder / f"{name}.log").read_text(), name)
     except (OSError, ValueError, RuntimeError, StackError, CorrectionError) as error:
         sys.exit(f"placement at corner {corner}: {error}")
+    if transient:
+        print(f"op_transient = {transient}")
+        sys.exit(transient_failure("placement", corner, transient))
 
     print(f"vref_v = {results['placement']:.6g}")
     print(f"vref_stress_free_v = {results['stress_free']:.6g}")
     print(f"vref_shift_mv = {(results['placement'] - results['stress_free']) * 1e3:.4f}")
     print(f"vref_netlist_v = {results['netlist']:.6g}")
     print(f"vref_netlist_shift_mv = {(results['netlist'] - results['placement']) * 1e3:.4f}")
+    print("op_transient = 0")
 
 
 if __name__ == "__main__":

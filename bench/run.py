@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from lbg.resistor import CorrectionError  # noqa: E402
-from lbg.spice import corner_environment, run_deck  # noqa: E402
+from lbg.spice import SEARCH_COUNT, corner_environment, run_deck, transient_failure  # noqa: E402
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 INCLUDE = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?\s*$", flags=re.IGNORECASE)
@@ -50,7 +50,7 @@ def figures(log_text):
         stripped = line.strip()
         if stripped.lower().startswith("error"):
             errors.append(stripped)
-        elif FIGURE.match(stripped):
+        elif FIGURE.match(stripped) and not SEARCH_COUNT.match(stripped):
             found.append(stripped)
     return found, errors
 
@@ -67,13 +67,16 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     try:
         text = assemble(deck.read_text(), header, netlist)
-        run_deck(folder, name, text)
+        transient = run_deck(folder, name, text)
         found, errors = figures((folder / f"{name}.log").read_text())
     except (OSError, ValueError, RuntimeError, CorrectionError) as error:
         sys.exit(f"{name} at corner {corner}: {error}")
 
     for line in found:
         print(line)
+    print(f"op_transient = {transient}")
+    if transient:
+        sys.exit(transient_failure(name, corner, transient))
     if errors:
         sys.exit(f"{name} at corner {corner}: " + "; ".join(errors))
 

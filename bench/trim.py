@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lbg.measure import box_tc_ppm, read_wrdata, trim_steps
-from lbg.spice import NODESET, corner_environment, op_search_commands, run_deck
+from lbg.spice import NODESET, corner_environment, op_search_commands, run_deck, transient_failure
 
 CIRCUIT = Path("circuit/lectern_bandgap.spice")
 # 15 C steps, with the typical corner's 27 C among them
@@ -39,8 +39,9 @@ KIT_PFET = "msky130_fd_pr__pfet_01v8_lvt"
 TAP_END = f"v({TOP}.tap0)"
 TAP_END_RANGE = (0.5, 1.5)
 
-# last check of bench/op_search.spice
+# last check of bench/op_search.spice, and the end of its transient
 TAP_OUTSIDE = "tap_op < 0.5 | tap_op > 1.5"
+LAST_RESORT_END = "  delete all"
 
 
 # ----------------------------------------------------------------------------
@@ -55,16 +56,19 @@ def switch_probes(code):
 
 def deck(code, header, netlist, circuit, vdd, probes=()):
     vectors = " ".join(["v(vref)", *probes])
+    saved = f"save {vectors} v({TOP}.x)"
     commands = op_search_commands()
     steps = [index for index, line in enumerate(commands) if line.startswith("if ")]
-    stepping, transient = commands[:steps[1]], commands[steps[1]:]
-
-    # Stepping that fails must not run ngspice's own transient, which can
-    # stall for minutes before the reset is tried.
-    stepping = [re.sub(r"^(\s*)optran (\d) (\d) (\d) .*$", r"\1optran \2 \3 \4 0 0 0", line) for line in stepping]
-    if len(steps) != 3 or commands[steps[2]] != f"if {TAP_OUTSIDE}":
+    if len(steps) != 3 or commands[steps[2]] != f"if {TAP_OUTSIDE}" or commands.count(LAST_RESORT_END) != 1:
         raise ValueError("bench/op_search.spice no longer holds two stepping steps, the transient and the tap check")
+    stepping, transient = commands[:steps[1]], commands[steps[1]:]
     outside = commands[steps[0]]
+
+    # The transient's point limit goes with every save, so the saves are
+    # made again after it.
+    end = transient.index(LAST_RESORT_END)
+    transient = [*transient[:end + 1], f"  {saved}", *transient[end + 1:]]
+
     pins = []
     for bit in (3, 2, 1, 0):
         level = vdd if (code >> bit) & 1 else 0
@@ -94,14 +98,14 @@ def deck(code, header, netlist, circuit, vdd, probes=()):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"save {vectors} v({TOP}.x)",
+        saved,
         "set appendwrite",
         "",
         "* One operating point a temperature, searched as in bench/op_search.spice.",
-        "* A continued sweep falls into false solutions of the behavioural",
+        "* A continued sweep fell into false solutions of the behavioural",
         "* res_xhigh_po bodies in ngspice's HSPICE mode. Source stepping runs",
         "* first from the point before, then after a reset from the nodesets, and",
-        "* only then the transient, which can stall for minutes (design note 4.6).",
+        "* only then the bounded transient (design notes 1.6 and 4.6).",
         f"foreach temperature {' '.join(f'{temp:g}' for temp in TEMPS)}",
         "  option temp=$temperature",
         *[f"  {line}" for line in stepping],
@@ -134,10 +138,14 @@ def read_code(path, probes=()):
 
 
 def run_code(code, folder, header, netlist, circuit, vdd):
+    """The code's sweep and how many of its points came from the transient
+    fallback."""
     probes = [TAP_END] + (switch_probes(code) if code == MIDDLE_CODE else [])
     name = f"code{code:02d}"
     (folder / f"{name}.dat").unlink(missing_ok=True)
-    run_deck(folder, name, deck(code, header, netlist, circuit, vdd, probes))
+    transient = run_deck(folder, name, deck(code, header, netlist, circuit, vdd, probes), searches=len(TEMPS))
+    if transient:
+        return None, transient
 
     # Error messages are not judged here: the res_xhigh_po body raises them
     # during the operating-point search and ngspice recovers. A run that
@@ -147,17 +155,20 @@ def run_code(code, folder, header, netlist, circuit, vdd):
     false = [f"{temp:g} C" for temp, volts in zip(TEMPS, data[TAP_END]) if not low <= volts <= high]
     if false:
         raise ValueError(f"code {code}: tap0 outside {low} to {high} V at {', '.join(false)}, a false operating point")
-    return data
+    return data, 0
 
 
 def simulate(folder, header, netlist, circuit, vdd):
+    """Every code's sweep, and the operating points that came from the
+    transient fallback in all of them."""
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         futures = [pool.submit(run_code, code, folder, header, netlist, circuit, vdd) for code in range(16)]
         try:
-            return [future.result() for future in futures]
+            results = [future.result() for future in futures]
         except BaseException:
             pool.shutdown(cancel_futures=True)
             raise
+    return [data for data, _ in results], sum(count for _, count in results)
 
 
 # ----------------------------------------------------------------------------
@@ -225,13 +236,16 @@ def main():
 
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     try:
-        runs = simulate(folder, header, netlist, circuit, vdd)
-        results = figures(runs, corner_temp)
+        runs, transient = simulate(folder, header, netlist, circuit, vdd)
+        results = figures(runs, corner_temp) if not transient else {}
     except (OSError, ValueError, RuntimeError) as error:
         sys.exit(f"trim at corner {corner}: {error}")
 
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    print(f"op_transient = {transient}")
+    if transient:
+        sys.exit(transient_failure("trim", corner, transient))
 
 
 if __name__ == "__main__":

@@ -16,9 +16,17 @@ from lbg.resistor import ALL_BODIES_FILE, NAMED_BODIES_FILE, corrected_deck, ver
 CRASH_GUARD_S = 600
 
 # Operating points are searched as bench/op_search.spice writes out: Newton
-# from the nodeset guesses, then source stepping, then a transient from zero.
+# from the nodeset guesses, then source stepping, then a bounded transient.
 OP_SEARCH = Path(__file__).resolve().parents[1] / "bench" / "op_search.spice"
 NODESET = Path(__file__).resolve().parents[1] / "bench" / "nodeset.spice"
+
+# Operating points from a transient
+# The search prints one count each time it runs. ngspice notes each start of
+# its own transient operating point, which every run turns off.
+SEARCH_COUNT = re.compile(r"^op_transient\s*=(.*)$")
+SEARCH_ECHO = 'echo "op_transient = $op_transient"'
+OWN_TRANSIENT = "Transient op started"
+OWN_TRANSIENT_OFF = ".control\noptran 1 1 1 0 0 0\n.endc"
 
 
 def op_search_deck():
@@ -33,6 +41,25 @@ def op_search_commands():
     if not any(line.startswith("optran") for line in commands):
         raise ValueError(f"{OP_SEARCH} holds no operating-point search")
     return commands
+
+
+def transient_points(log_text, err_text, searches):
+    """Operating points of a run that came from a transient: the counts that
+    its searches printed, which must number exactly searches, and every
+    transient operating point that ngspice started on its own."""
+    counts = []
+    for line in log_text.splitlines():
+        match = SEARCH_COUNT.match(line.strip())
+        if not match:
+            continue
+        value = match.group(1).strip()
+        if not value.isdigit():
+            raise ValueError(f"unreadable operating-point count {line.strip()!r}")
+        counts.append(int(value))
+    if len(counts) != searches:
+        raise ValueError(f"{len(counts)} operating-point searches reported a count, {searches} ran")
+    own = log_text.count(OWN_TRANSIENT) + err_text.count(OWN_TRANSIENT)
+    return sum(counts) + own
 
 
 def corner_environment(bench):
@@ -56,11 +83,21 @@ def corner_environment(bench):
     return (*paths, vdd, temp)
 
 
-def run_deck(folder, name, text):
-    """Write NAME.cir into folder, with the res_xhigh_po correction, and run
-    it; raises unless ngspice exits 0 and built one body a correction."""
+def run_deck(folder, name, text, searches=None):
+    """Write NAME.cir into folder, with the res_xhigh_po model, and run it;
+    raises unless ngspice exits 0 and built one model body a unit. Returns
+    how many operating points came from a transient. searches is how many
+    times the deck runs the operating-point search, by default as often as
+    it holds the search's count line."""
     for listing in (ALL_BODIES_FILE, NAMED_BODIES_FILE):
         (folder / listing.format(stem=name)).unlink(missing_ok=True)
+    if searches is None:
+        searches = text.count(SEARCH_ECHO)
+
+    # ngspice's own transient operating point has no least time step inside
+    # an op, so every run turns it off before its own control lines.
+    title, _, body = text.partition("\n")
+    text = "\n".join([title, OWN_TRANSIENT_OFF, body])
     text, bodies = corrected_deck(text, folder, name)
     (folder / f"{name}.cir").write_text(text)
     with open(folder / f"{name}.log", "w") as stdout, open(folder / f"{name}.err", "w") as stderr:
@@ -72,6 +109,16 @@ def run_deck(folder, name, text):
     if result.returncode != 0:
         raise RuntimeError(f"ngspice of {name} failed (exit {result.returncode}), see {folder / (name + '.err')}")
     verify(folder, bodies, name)
+    try:
+        return transient_points((folder / f"{name}.log").read_text(), (folder / f"{name}.err").read_text(), searches)
+    except ValueError as error:
+        raise RuntimeError(f"{name}: {error}") from None
+
+
+def transient_failure(bench, corner, count):
+    """The plain message of a bench whose operating points came from a transient."""
+    return (f"{bench} at corner {corner}: {count} operating point(s) came from the transient fallback, "
+            "so its figures are not taken")
 
 
 def edit_once(text, edits):

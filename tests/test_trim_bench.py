@@ -201,15 +201,34 @@ def fake_ngspice(tmp_path, monkeypatch, script):
     return work
 
 
+# one count line a temperature, as the search prints them
+COUNTS = "".join(f"echo 'op_transient = 0'\n" for _ in TEMPS)
+
+
 def test_run_code_reads_output(tmp_path, monkeypatch):
-    work = fake_ngspice(tmp_path, monkeypatch, f"cp {CASES / 'code03.dat'} code03.dat\n")
-    data = trim.run_code(3, work, "/h", "/n", "/c", 1.8)
+    work = fake_ngspice(tmp_path, monkeypatch, f"cp {CASES / 'code03.dat'} code03.dat\n" + COUNTS)
+    data, transient = trim.run_code(3, work, "/h", "/n", "/c", 1.8)
     assert data["v(vref)"][0] == pytest.approx(1.185 + 67e-6, abs=1e-8)
+    assert transient == 0
     assert (work / "code03.cir").is_file()
 
 
+def test_run_code_counts_transient_points(tmp_path, monkeypatch):
+    counts = COUNTS.replace("= 0", "= 1", 2)
+    work = fake_ngspice(tmp_path, monkeypatch, f"cp {CASES / 'code03.dat'} code03.dat\n" + counts)
+    assert trim.run_code(3, work, "/h", "/n", "/c", 1.8) == (None, 2)
+
+
+@pytest.mark.parametrize("counts", [COUNTS.replace("echo 'op_transient = 0'\n", "", 1),
+                                    COUNTS.replace("= 0", "= x", 1)])
+def test_run_code_missing_or_garbled_count(tmp_path, monkeypatch, counts):
+    work = fake_ngspice(tmp_path, monkeypatch, f"cp {CASES / 'code03.dat'} code03.dat\n" + counts)
+    with pytest.raises(RuntimeError, match="code03: "):
+        trim.run_code(3, work, "/h", "/n", "/c", 1.8)
+
+
 def test_run_code_refuses_a_false_tap_string(tmp_path, monkeypatch):
-    work = fake_ngspice(tmp_path, monkeypatch, f"cp {CASES / 'code03_false_tap.dat'} code03.dat\n")
+    work = fake_ngspice(tmp_path, monkeypatch, f"cp {CASES / 'code03_false_tap.dat'} code03.dat\n" + COUNTS)
     with pytest.raises(ValueError, match="27 C, a false operating point"):
         trim.run_code(3, work, "/h", "/n", "/c", 1.8)
 
@@ -217,17 +236,18 @@ def test_run_code_refuses_a_false_tap_string(tmp_path, monkeypatch):
 def test_run_code_recovered_message(tmp_path, monkeypatch):
     # ngspice prints an error for a failed iteration and then recovers; a
     # complete sweep is kept, a short one is caught by its length.
-    script = f"cp {CASES / 'code03.dat'} code03.dat\necho 'Error: 2.5e+232 out of range for ^' >&2\n"
+    script = f"cp {CASES / 'code03.dat'} code03.dat\necho 'Error: 2.5e+232 out of range for ^' >&2\n" + COUNTS
     work = fake_ngspice(tmp_path, monkeypatch, script)
-    assert len(trim.run_code(3, work, "/h", "/n", "/c", 1.8)["v(vref)"]) == len(TEMPS)
+    assert len(trim.run_code(3, work, "/h", "/n", "/c", 1.8)[0]["v(vref)"]) == len(TEMPS)
 
 
 @pytest.mark.parametrize(
     "script, error",
     [
         ("exit 1\n", RuntimeError),
-        ("exit 0\n", FileNotFoundError),
-        (f"cp {CASES / 'code03_aborted.dat'} code03.dat\necho 'Error: iteration limit' >&2\n", ValueError),
+        ("exit 0\n", RuntimeError),
+        (COUNTS, FileNotFoundError),
+        (f"cp {CASES / 'code03_aborted.dat'} code03.dat\necho 'Error: iteration limit' >&2\n" + COUNTS, ValueError),
     ],
 )
 def test_run_code_failures(tmp_path, monkeypatch, script, error):
@@ -257,14 +277,24 @@ def corner(tmp_path, monkeypatch):
 
 
 def test_main_prints_figures(corner, monkeypatch, capsys):
-    monkeypatch.setattr(trim, "simulate", lambda *arguments: made_up_runs())
+    monkeypatch.setattr(trim, "simulate", lambda *arguments: (made_up_runs(), 0))
     trim.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert list(printed) == ["tc_ppm", "best_code", "step_mv", "step_least_mv", "step_most_mv",
-                             "step_cold_mv", "step_hot_mv", "vref_code0_v", "vref_code8_v", "vref_code15_v", "ron_cold_ohm", "ron_hot_ohm"]
+                             "step_cold_mv", "step_hot_mv", "vref_code0_v", "vref_code8_v", "vref_code15_v",
+                             "ron_cold_ohm", "ron_hot_ohm", "op_transient"]
+    assert printed["op_transient"] == "0"
     assert printed["best_code"] == "5"
     assert float(printed["step_mv"]) == pytest.approx(3.0 + 1 / 15, rel=1e-5)
     assert float(printed["ron_hot_ohm"]) == pytest.approx(282.5, rel=1e-5)
+
+
+def test_main_fails_on_transient_points(corner, monkeypatch, capsys):
+    monkeypatch.setattr(trim, "simulate", lambda *arguments: ([None] * 16, 3))
+    with pytest.raises(SystemExit) as stop:
+        trim.main()
+    assert capsys.readouterr().out == "op_transient = 3\n"
+    assert "3 operating point(s) came from the transient fallback" in str(stop.value.code)
 
 
 def test_main_fails_on_simulation(corner, monkeypatch, capsys):
@@ -280,7 +310,7 @@ def test_main_fails_on_simulation(corner, monkeypatch, capsys):
 @pytest.mark.parametrize("name, value", [("SIGNOFF_HEADER", "/nokit/header.spice"), ("SIGNOFF_VDD", "1.8V"),
                                          ("SIGNOFF_NETLIST", "")])
 def test_main_fails_on_setting(corner, monkeypatch, name, value):
-    monkeypatch.setattr(trim, "simulate", lambda *arguments: made_up_runs())
+    monkeypatch.setattr(trim, "simulate", lambda *arguments: (made_up_runs(), 0))
     monkeypatch.setenv(name, value)
     with pytest.raises(SystemExit) as stop:
         trim.main()
