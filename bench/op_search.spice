@@ -11,10 +11,11 @@
 *
 * ngspice's own transient operating point is off in every step. Inside an op
 * it has no least time step, and it ran past 600 s at sf_cold (design note
-* 1.6). The last resort is an explicit transient from the zero state with
-* the supply up, at most 1000 points of at most 0.1 us to 30 us, followed by
-* Newton from where it ends. A point found that way is counted in
-* op_transient, and the bench that prints a count above zero fails.
+* 1.6). The last resort is an explicit transient of at most 1000 points of
+* at most 0.1 us to 30 us, which starts from the nodeset guesses with the
+* supply up (uic takes nodesets as initial values). Its last point gives the
+* search's figures. A search that reaches it sets op_transient, and a bench
+* that prints a count above zero fails, so no figure rests on that point.
 .include bench/nodeset.spice
 
 .control
@@ -40,15 +41,16 @@ if vref_op < 1.1 | vref_op > 1.3 | x_op < 0.2 | x_op > 1.0 | tap_op < 0.5 | tap_
 end
 if vref_op < 1.1 | vref_op > 1.3 | x_op < 0.2 | x_op > 1.0 | tap_op < 0.5 | tap_op > 1.5
   set op_transient = 1
+  optran 1 0 0 0 0 0
   stop after 1000
   tran 0.1u 30u 0 0.1u uic
   delete all
-  optran 1 0 0 0 0 0
-  op
   let vref_op = 0
+  let x_op = 0
   let tap_op = 0
-  let vref_op = v(vref)
-  let tap_op = v(xdut.tap0)
+  let vref_op = v(vref)[length(v(vref)) - 1]
+  let x_op = v(xdut.x)[length(v(xdut.x)) - 1]
+  let tap_op = v(xdut.tap0)[length(v(xdut.tap0)) - 1]
 end
 if tap_op < 0.5 | tap_op > 1.5
   echo "error: the tap string's end is at $&tap_op V, a false operating point"

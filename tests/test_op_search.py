@@ -63,9 +63,8 @@ def test_search_never_arms_ngspice_own_transient():
 def test_search_transient_is_bounded():
     commands = [line.strip() for line in spice.op_search_commands()]
     tran = commands.index("tran 0.1u 30u 0 0.1u uic")
-    assert commands[tran - 1] == "stop after 1000"
+    assert commands[tran - 3:tran] == ["set op_transient = 1", "optran 1 0 0 0 0 0", "stop after 1000"]
     assert commands[tran + 1] == "delete all"
-    assert commands[tran - 2] == "set op_transient = 1"
     assert commands[-1] == spice.SEARCH_ECHO
 
 
