@@ -7,7 +7,9 @@ import datetime
 import re
 import subprocess
 import sys
+import threading
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,7 +18,8 @@ SCHEMATIC = "bench/crossings_schematic.toml"
 RESULTS = ROOT / "doc" / "crossings_results.rst"
 RUNS = ROOT / "build" / "crossings"
 
-CROSSINGS = ["slow_cold", "slow_cold_rc_low", "fast_hot_low_vdd", "fast_hot_rc_high", "sf", "fs"]
+CROSSINGS = ["slow_cold", "slow_cold_rc_low", "fast_hot_low_vdd", "fast_hot_rc_high", "sf", "fs",
+             "sf_cold_low_vdd", "fs_hot_low_vdd"]
 
 # netlist that each configuration simulates
 SOURCES = {
@@ -24,17 +27,22 @@ SOURCES = {
     SCHEMATIC: "schematic",
 }
 
-# bench, configuration, extra arguments of signoff sim
+# name in the record, bench, configuration, extra arguments of signoff sim
 BENCHES = [
-    ("dc",      MAIN,      []),
-    ("restart", MAIN,      []),
-    ("startup", SCHEMATIC, ["--at", "ramp_us=1"]),
-    ("loop",    MAIN,      []),
-    ("psrr",    MAIN,      []),
-    ("noise",   MAIN,      ["--at", "temp=-40"]),
-    ("supply",  SCHEMATIC, []),
-    ("trim",    SCHEMATIC, []),
+    ("dc",         "dc",      MAIN,      []),
+    ("restart",    "restart", MAIN,      []),
+    ("startup",    "startup", SCHEMATIC, ["--at", "ramp_us=1"]),
+    ("loop",       "loop",    MAIN,      []),
+    ("psrr",       "psrr",    MAIN,      []),
+    ("noise_cold", "noise",   MAIN,      ["--at", "temp=-40"]),
+    ("noise_hot",  "noise",   MAIN,      ["--at", "temp=125"]),
+    ("supply",     "supply",  SCHEMATIC, []),
+    ("trim",       "trim",    SCHEMATIC, []),
 ]
+
+# ngspice processes that a bench runs at once; at most two run in all
+SLOTS = 2
+BENCH_SLOTS = {"trim": 2}
 
 # A run is bounded by its benches' own counts; this only stops a hung one.
 CRASH_GUARD_S = 3 * 3600
@@ -71,30 +79,54 @@ def describe(corner):
 # Runs
 # ----------------------------------------------------------------------------
 
-def command(corner, bench, config, extra):
+def command(corner, label, bench, config, extra):
     return ["signoff", "sim", config, bench, "--corner", corner, "-j", "1",
-            "--out", str((RUNS / corner / bench).relative_to(ROOT)), *extra]
+            "--out", str((RUNS / corner / label).relative_to(ROOT)), *extra]
 
 
-def run(corner, bench, config, extra):
+class Slots:
+    """ngspice processes in use, so that a bench of two waits for both."""
+
+    def __init__(self, count):
+        self.free = count
+        self.condition = threading.Condition()
+
+    def take(self, count):
+        with self.condition:
+            self.condition.wait_for(lambda: self.free >= count)
+            self.free -= count
+
+    def give(self, count):
+        with self.condition:
+            self.free += count
+            self.condition.notify_all()
+
+
+def run(corner, label, bench, config, extra, slots=None):
     """One bench at one crossing, logged as its command, its exit status and
     everything it printed."""
-    words = command(corner, bench, config, extra)
-    log = RUNS / corner / f"{bench}.log"
+    words = command(corner, label, bench, config, extra)
+    log = RUNS / corner / f"{label}.log"
     log.parent.mkdir(parents=True, exist_ok=True)
+    needed = min(BENCH_SLOTS.get(bench, 1), SLOTS)
+    if slots:
+        slots.take(needed)
     try:
         result = subprocess.run(words, cwd=ROOT, capture_output=True, text=True, timeout=CRASH_GUARD_S)
         output, status = result.stdout + result.stderr, result.returncode
     except subprocess.TimeoutExpired:
         output, status = f"stopped after {CRASH_GUARD_S} s\n", "time-out"
+    finally:
+        if slots:
+            slots.give(needed)
     log.write_text(f"{' '.join(words)}\nexit {status}\n\n{output}")
-    return parse(corner, bench, config, log)
+    return parse(corner, label, bench, config, log)
 
 
-def parse(corner, bench, config, log):
+def parse(corner, label, bench, config, log):
     """Exit status, figures and row lines of a logged run."""
     if not log.is_file():
-        return {"command": " ".join(command(corner, bench, config, [])), "status": "not run",
+        return {"command": " ".join(command(corner, label, bench, config, [])), "status": "not run",
                 "figures": [], "rows": [], "date": "", "source": SOURCES[config]}
     words, status, output = log.read_text().split("\n", 2)
     status = status.removeprefix("exit ")
@@ -159,10 +191,17 @@ def record(results, corners, typical_only):
     RESULTS.write_text("\n".join(lines))
 
 
+def report(corner, label, result, typical_only):
+    state = "FAILED" if failed(result) else "done"
+    missed = [name for name, verdict, _ in result["rows"] if verdict != "met" and name not in typical_only]
+    print(f"crossings: {corner} {label} {state}" + (f", missed {', '.join(missed)}" if missed else ""), flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run the shortest benches at the crossings and record them.")
     parser.add_argument("--crossings", default=",".join(CROSSINGS))
-    parser.add_argument("--benches", default=",".join(bench for bench, _, _ in BENCHES))
+    parser.add_argument("--benches", default=",".join(label for label, _, _, _ in BENCHES))
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="benches run at once")
     parser.add_argument("--record-only", action="store_true", help="write the results from the last runs' logs")
     arguments = parser.parse_args()
 
@@ -177,20 +216,24 @@ def main():
     if unknown or not benches:
         sys.exit(f"crossings: unknown crossing {', '.join(unknown)}" if unknown else "crossings: no bench chosen")
 
-    results = {}
-    for corner in chosen:
-        results[corner] = {}
-        for bench, config, extra in benches:
-            if arguments.record_only:
-                result = parse(corner, bench, config, RUNS / corner / f"{bench}.log")
-            else:
-                result = run(corner, bench, config, extra)
-            results[corner][bench] = result
-            state = "FAILED" if failed(result) else "done"
-            missed = [name for name, verdict, _ in result["rows"] if verdict != "met" and name not in typical_only]
-            print(f"crossings: {corner} {bench} {state}" + (f", missed {', '.join(missed)}" if missed else ""),
-                  flush=True)
-            record(results, corners, typical_only)
+    pairs = [(corner, entry) for corner in chosen for entry in benches]
+    if arguments.record_only:
+        done = [parse(corner, label, bench, config, RUNS / corner / f"{label}.log")
+                for corner, (label, bench, config, _) in pairs]
+    else:
+        slots = Slots(SLOTS if arguments.jobs > 1 else 1)
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            futures = [pool.submit(run, corner, *entry, slots if arguments.jobs > 1 else None)
+                       for corner, entry in pairs]
+            done = []
+            for (corner, (label, _, _, _)), future in zip(pairs, futures):
+                done.append(future.result())
+                report(corner, label, done[-1], typical_only)
+
+    results = {corner: {} for corner in chosen}
+    for (corner, (label, _, _, _)), result in zip(pairs, done):
+        results[corner][label] = result
+    record(results, corners, typical_only)
 
     trouble = [(corner, bench) for corner, runs in results.items() for bench, result in runs.items()
                if failed(result) or any(verdict != "met" and name not in typical_only
