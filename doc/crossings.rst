@@ -2,17 +2,20 @@
 Crossings
 =========
 
-Sign-off runs every bench at tt, slow_cold and fast_hot. The crossings run
-takes the shortest bench of each block once more where the specification's
-ranges cross, since a block can stop working there although each sign-off
-corner passes. It is a make target outside CI, and every result is recorded
-here, failures too.
+Sign-off runs the benches of the extracted core at tt, slow_cold and
+fast_hot, and the schematic rows at sf_cold and fs_hot as well. The
+crossings run takes the shortest bench of each block once more where the
+specification's ranges cross, since a block can stop working there although
+each sign-off corner passes. It is a make target outside CI, and every
+result is recorded here, failures too.
 
 1. Crossings
 ============
 
 The table lists the crossings. slow_cold is the sign-off corner, and the
-other five are defined in ``bench/crossings_corners.toml``.
+other seven are defined in ``bench/crossings_corners.toml``. The last two
+are the schematic configuration's sf_cold and fs_hot under names of their
+own, so that the benches of the extracted core meet them too.
 
 .. list-table::
    :header-rows: 1
@@ -59,12 +62,26 @@ other five are defined in ``bench/crossings_corners.toml``.
      - 27
      - typical
      - NMOS fast, PMOS slow
+   * - sf_cold_low_vdd
+     - sf
+     - 1.62
+     - -40
+     - high
+     - NMOS slow, PMOS fast, cold at low supply
+   * - fs_hot_low_vdd
+     - fs
+     - 1.62
+     - 125
+     - low
+     - NMOS fast, PMOS slow, hot at low supply (the input pair's least
+       headroom)
 
 2. Benches
 ==========
 
-Each block's shortest bench runs once at every crossing, one run at a time.
-The table gives the benches and the rows they print.
+Each block's shortest bench runs once at every crossing, two benches at a
+time (the trim search alone, since it runs two simulations itself). The
+table gives the benches and the rows they print.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +104,10 @@ The table gives the benches and the rows they print.
    * - psrr
      - ``bench/crossings.toml``
      - psrr_1k
-   * - noise, -40 C
+   * - noise_cold, noise at -40 C
+     - ``bench/crossings.toml``
+     - noise_1k
+   * - noise_hot, noise at 125 C
      - ``bench/crossings.toml``
      - noise_1k
    * - supply
@@ -107,7 +127,9 @@ first, which ``make crossings`` does.
 ``bench/crossings.py`` runs ``signoff sim CONFIG BENCH --corner CROSSING
 -j 1`` for each pair, keeps each run's files and log in
 ``build/crossings/CROSSING/``, and writes the results of section 3. It exits
-non-zero when a run fails or a row is missed. ``signoff sim`` prints every
+non-zero when a run fails or a row is missed. Every bench prints
+op_transient, the operating points that came from the transient fallback
+of ``bench/op_search.spice``, and fails when it is above zero. ``signoff sim`` prints every
 row of a bench, also those held at tt alone (vref_typical, supply_current),
 and the results mark them as information.
 
