@@ -103,6 +103,41 @@ slow_cold failed at five codes). The correction of this note was kept, and
 the benches start their dead-end strings where they belong (notes 3.11 and
 4.6).
 
+1.6 A transient operating point without a least time step
+---------------------------------------------------------
+
+With the lock's sf_cold corner (sf, 1.62 V, -40 C, passives high) the trim
+search's code 5 hung at one temperature until sign-off stopped it at 600 s,
+with a body at -3.56 V, far from any root of the voltage coefficient. The
+stall was the search's last resort, ngspice's own transient operating point
+(``optran``, armed with a 1 us step to 100 us). Inside an ``op`` ngspice
+gives that transient no least time step, where a ``.tran`` stops at 1e-11 of
+its largest step, so after each failed Newton step it divides the step by 8
+and crawls on. ngspice also arms the same transient by default in every run
+(100 ns to 10 us), after any failed operating point of an ``op``, ``dc``,
+``ac``, ``noise`` or ``.tran``.
+
+Fix: every run turns ngspice's own transient operating point off
+(``optran 1 1 1 0 0 0`` ahead of the deck's control lines, written by
+``lbg/spice.py``). The last resort of ``bench/op_search.spice`` is an
+explicit ``tran 0.1u 30u 0 0.1u uic`` from the nodeset guesses with the
+supply up, held to 1000 points by ``stop after 1000``, whose step cannot
+fall below 1e-18 s. Its last point only gives the search's figures: the
+search prints ``op_transient``, one count each time it runs, every bench
+adds these to ngspice's own notes of a transient operating point and prints
+the sum as ``op_transient``, and a bench with a sum above zero fails after
+printing. Forced into the last resort (a mismatch sample at sf_cold with
+both stepping steps turned off), the transient took 343 points and the
+whole deck 16 s.
+
+With the body as a plain resistor without the voltage coefficient
+(``lbg/res_xhigh_po.spice``) no bench needed the transient at the five
+corners of the schematic configuration or at the crossings
+(``doc/crossings.rst``). The trim search at sf_cold solved all 208 points
+in its first step, 105 of them by source stepping after Newton, and 29 of
+30 mismatch samples at sf_cold needed source stepping and none more. The
+transient is kept as the bounded and counted last resort.
+
 2. Core and amplifier
 =====================
 
@@ -539,6 +574,29 @@ held at 0.3 V instead of starting from uic with the taps at zero. Restart at
 fast_hot then settles in 3.8 us with one kick, and the restart with offset
 in 3.4 us. The planted start-up fault still fails settle_offset at tt.
 
+3.12 Supply ramps stopped by too small a time step
+--------------------------------------------------
+
+With the lock's sf_cold corner the startup bench stopped at 0.397 us of its
+1 us ramp ("timestep too small" on the drain of lbg_trim's switch 14), and
+at ss, 1.62 V, -40 C with passives low (crossing slow_cold_rc_low) at
+0.501 us on node kick. Both were run again on the netlist of that time, with
+the kit's body and the correction of note 1.1. The settling run, whose
+largest step is 0.22 us, had left the physical path just before it
+stopped: at sf_cold VREF was at 0.50 V with vdd at 0.66 V, at
+slow_cold_rc_low vdd read -23 V, VREF -255 V and kick -17 V, and the step
+then fell to 2.75e-19 s. The first microsecond of the same deck, run with
+10 ns steps for the node peak, passed both instants with VREF at 25 to
+30 mV, and the kick had not fired by 1 us in either run. So the kick did
+not cycle as in note 3.3: a long step landed on a false solution of the
+bodies with their correction (note 1.5), near 0.6 to 0.8 V of supply.
+
+Fix: none in the benches' options. With the body as a plain resistor
+(``lbg/res_xhigh_po.spice``) both runs finish with their 0.22 us steps:
+sf_cold settles in 13.4 us and slow_cold_rc_low in 8.1 us, one kick each.
+A simulation of the reference with the kit's own body must hold its step
+to about 10 ns while the supply ramps.
+
 4. Trim
 =======
 
@@ -614,6 +672,18 @@ nodesets, all with ngspice's own transient turned off, and only then the
 explicit transient. A reset keeps the run's mismatch draw. Every code then
 solved at all three corners (trim bench, 4 min for the three corners). The
 model bench sweeps the whole reference with the same deck.
+
+4.7 A bounded trim search
+-------------------------
+
+The trim search keeps the stages of note 4.6 with ngspice's own transient
+turned off in each, and ends with the bounded transient of note 1.6. Each
+of its 13 temperatures prints the search's count, a code whose run prints
+another number of counts fails, and a search with any point from the
+transient prints ``op_transient`` and fails without figures. The
+transient's point limit and the deck's saves are deleted together, so the
+saves are made again after it. At sf_cold and fs_hot (trim search,
+schematic) every point solved without the transient, in 179 and 182 s.
 
 5. Drawn core
 =============
@@ -787,6 +857,17 @@ bench failed, as it must. With the model's VBE and offset corrected the
 best code there is 10, which solves, so the case is no longer run. The
 sweep has since gained the reset of note 4.6, which was not tried on this
 case.
+
+6.5 Block decks without a silent transient
+------------------------------------------
+
+The model bench's block decks (VBE and resistors over temperature, the
+amplifier's offset) solve their operating points with ``dc`` and ``op``
+alone. ngspice's own transient operating point used to follow any that
+failed, unseen. It is now off in every run, as in note 1.6, and the bench
+prints ``op_transient`` over all its runs. At sf_cold, where the bench had
+found a false operating point at code 8 (tap0 outside 0.5 to 1.5 V), it
+ran to its figures in 34 s with none (model bench, schematic).
 
 7. Trim logic
 =============
