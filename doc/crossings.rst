@@ -142,10 +142,11 @@ and the results mark them as information.
 =====================
 
 The table lists every failure that a crossings run met and its mend. The
-first run, with the start-up of that time, is not recorded in section 3.
-Section 3 records the second run, whose restart rows were run again at all
-six crossings after the restart bench's mend. Its trim row at
-fast_hot_low_vdd is left as it was made.
+first runs, on the earlier netlists, are not recorded in section 3, which
+holds the run of 2026-12-26 on this netlist (``make crossings``, 38 min
+with two benches at a time). Every bench of that run printed
+``op_transient = 0``. Its failures and misses, which have no mend yet, are
+listed last.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +181,29 @@ fast_hot_low_vdd is left as it was made.
      - The restart bench lists node_over_vdd_1us_mv in as_printed.
      - Section 3, all six crossings: 1.26 to 2.69 mV, one kick, settled in
        3.6 to 7.9 us, all rows met.
+   * - every crossing
+     - noise_cold, noise_hot
+     - The noise deck ran to its figure (``vref_noise_nv`` and
+       ``op_transient = 0`` in each run's ``command.log``), but
+       ``bench/noise_top.py`` stopped with "noise.cir holds no res_xhigh_po
+       correction": the contributor report still looks for the correction
+       that the resistor model replaced. Sign-off then records noise_1k as
+       not measured.
+     - None yet.
+     - The densities from the noise deck, in nV/rtHz at -40 and 125 C:
+       slow_cold 237.0 and 265.4, slow_cold_rc_low 208.3 and 240.2,
+       fast_hot_low_vdd 207.9 and 233.7, fast_hot_rc_high 234.6 and 257.0,
+       sf 222.9 and 249.4, fs 223.1 and 247.2, sf_cold_low_vdd 237.8 and
+       262.3, fs_hot_low_vdd 209.1 and 236.3.
+   * - fs, fs_hot_low_vdd
+     - trim
+     - tc_trimmed missed: 68.9 and 68.4 ppm/C against 50. At fs the input
+       pair leaves saturation near 125 C and VREF droops there.
+     - None yet; the pair's headroom is the circuit's to mend.
+     - Every other row of the trim search met at both.
+   * - fast_hot_low_vdd
+     - supply
+     - supply_current at 50.05 uA, above the 50 uA that the specification
+       holds at typical and 27 C only; sign-off exits non-zero on it.
+     - None: the row is held at tt alone, and the figure is recorded.
+     - The run at tt: 32.5 uA (supply bench, schematic).
