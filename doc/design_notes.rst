@@ -869,6 +869,18 @@ prints ``op_transient`` over all its runs. At sf_cold, where the bench had
 found a false operating point at code 8 (tap0 outside 0.5 to 1.5 V), it
 ran to its figures in 34 s with none (model bench, schematic).
 
+6.6 The amplifier's offset fit at fs_hot
+----------------------------------------
+
+At fs_hot (fs, 1.62 V, 125 C, passives low) the model bench stops with
+"offset fit misses a temperature by 187 uV". The amplifier block's offset
+runs smoothly from -432 uV at -40 C to 165 uV at 110 C and then jumps to
+918 uV at 125 C, where the input pair leaves saturation (design review
+RV31), and the cubic of the model cannot follow it within its 20 uV.
+The bench fails, as it must, and has no fix in the bench: the pair's
+headroom is mended in the circuit. The same run at sf_cold and tt passes
+(model bench, schematic).
+
 7. Trim logic
 =============
 
