@@ -2,17 +2,20 @@
 Crossings
 =========
 
-Sign-off runs every bench at tt, slow_cold and fast_hot. The crossings run
-takes the shortest bench of each block once more where the specification's
-ranges cross, since a block can stop working there although each sign-off
-corner passes. It is a make target outside CI, and every result is recorded
-here, failures too.
+Sign-off runs the benches of the extracted core at tt, slow_cold and
+fast_hot, and the schematic rows at sf_cold and fs_hot as well. The
+crossings run takes the shortest bench of each block once more where the
+specification's ranges cross, since a block can stop working there although
+each sign-off corner passes. It is a make target outside CI, and every
+result is recorded here, failures too.
 
 1. Crossings
 ============
 
 The table lists the crossings. slow_cold is the sign-off corner, and the
-other five are defined in ``bench/crossings_corners.toml``.
+other seven are defined in ``bench/crossings_corners.toml``. The last two
+are the schematic configuration's sf_cold and fs_hot under names of their
+own, so that the benches of the extracted core meet them too.
 
 .. list-table::
    :header-rows: 1
@@ -59,12 +62,26 @@ other five are defined in ``bench/crossings_corners.toml``.
      - 27
      - typical
      - NMOS fast, PMOS slow
+   * - sf_cold_low_vdd
+     - sf
+     - 1.62
+     - -40
+     - high
+     - NMOS slow, PMOS fast, cold at low supply
+   * - fs_hot_low_vdd
+     - fs
+     - 1.62
+     - 125
+     - low
+     - NMOS fast, PMOS slow, hot at low supply (the input pair's least
+       headroom)
 
 2. Benches
 ==========
 
-Each block's shortest bench runs once at every crossing, one run at a time.
-The table gives the benches and the rows they print.
+Each block's shortest bench runs once at every crossing, two benches at a
+time (the trim search alone, since it runs two simulations itself). The
+table gives the benches and the rows they print.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +104,10 @@ The table gives the benches and the rows they print.
    * - psrr
      - ``bench/crossings.toml``
      - psrr_1k
-   * - noise, -40 C
+   * - noise_cold, noise at -40 C
+     - ``bench/crossings.toml``
+     - noise_1k
+   * - noise_hot, noise at 125 C
      - ``bench/crossings.toml``
      - noise_1k
    * - supply
@@ -107,7 +127,9 @@ first, which ``make crossings`` does.
 ``bench/crossings.py`` runs ``signoff sim CONFIG BENCH --corner CROSSING
 -j 1`` for each pair, keeps each run's files and log in
 ``build/crossings/CROSSING/``, and writes the results of section 3. It exits
-non-zero when a run fails or a row is missed. ``signoff sim`` prints every
+non-zero when a run fails or a row is missed. Every bench prints
+op_transient, the operating points that came from the transient fallback
+of ``bench/op_search.spice``, and fails when it is above zero. ``signoff sim`` prints every
 row of a bench, also those held at tt alone (vref_typical, supply_current),
 and the results mark them as information.
 
@@ -120,10 +142,11 @@ and the results mark them as information.
 =====================
 
 The table lists every failure that a crossings run met and its mend. The
-first run, with the start-up of that time, is not recorded in section 3.
-Section 3 records the second run, whose restart rows were run again at all
-six crossings after the restart bench's mend. Its trim row at
-fast_hot_low_vdd is left as it was made.
+first runs, on the earlier netlists, are not recorded in section 3, which
+holds the run of 2026-12-26 on this netlist (``make crossings``, 38 min
+with two benches at a time). Every bench of that run printed
+``op_transient = 0``. Its failures and misses, which have no mend yet, are
+listed last.
 
 .. list-table::
    :header-rows: 1
@@ -158,3 +181,29 @@ fast_hot_low_vdd is left as it was made.
      - The restart bench lists node_over_vdd_1us_mv in as_printed.
      - Section 3, all six crossings: 1.26 to 2.69 mV, one kick, settled in
        3.6 to 7.9 us, all rows met.
+   * - every crossing
+     - noise_cold, noise_hot
+     - The noise deck ran to its figure (``vref_noise_nv`` and
+       ``op_transient = 0`` in each run's ``command.log``), but
+       ``bench/noise_top.py`` stopped with "noise.cir holds no res_xhigh_po
+       correction": the contributor report still looks for the correction
+       that the resistor model replaced. Sign-off then records noise_1k as
+       not measured.
+     - None yet.
+     - The densities from the noise deck, in nV/rtHz at -40 and 125 C:
+       slow_cold 237.0 and 265.4, slow_cold_rc_low 208.3 and 240.2,
+       fast_hot_low_vdd 207.9 and 233.7, fast_hot_rc_high 234.6 and 257.0,
+       sf 222.9 and 249.4, fs 223.1 and 247.2, sf_cold_low_vdd 237.8 and
+       262.3, fs_hot_low_vdd 209.1 and 236.3.
+   * - fs, fs_hot_low_vdd
+     - trim
+     - tc_trimmed missed: 68.9 and 68.4 ppm/C against 50. At fs the input
+       pair leaves saturation near 125 C and VREF droops there.
+     - None yet; the pair's headroom is the circuit's to mend.
+     - Every other row of the trim search met at both.
+   * - fast_hot_low_vdd
+     - supply
+     - supply_current at 50.05 uA, above the 50 uA that the specification
+       holds at typical and 27 C only; sign-off exits non-zero on it.
+     - None: the row is held at tt alone, and the figure is recorded.
+     - The run at tt: 32.5 uA (supply bench, schematic).
