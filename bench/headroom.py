@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lbg.measure import read_wrdata
-from lbg.spice import NODESET, corner_environment, op_search_commands, run_deck
+from lbg.spice import NODESET, corner_environment, op_search_commands, run_deck, transient_failure
 
 CIRCUIT = Path("circuit/lectern_bandgap.spice")
 CODE = 8
@@ -156,13 +156,16 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     try:
         (folder / "headroom.dat").unlink(missing_ok=True)
-        run_deck(folder, "headroom", deck(header, netlist, circuit, vdd))
-        results = figures(*read_sweep(folder / "headroom.dat"))
+        transient = run_deck(folder, "headroom", deck(header, netlist, circuit, vdd), searches=len(TEMPS))
+        results = figures(*read_sweep(folder / "headroom.dat")) if not transient else {}
     except (OSError, ValueError, RuntimeError) as error:
         sys.exit(f"headroom at corner {corner}: {error}")
 
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    print(f"op_transient = {transient}")
+    if transient:
+        sys.exit(transient_failure("headroom", corner, transient))
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@
 *
 * ngspice's own transient operating point is off in every step. Inside an op
 * it has no least time step, and it ran past 600 s at sf_cold (design note
-* 1.6). The last resort is an explicit transient of at most 1000 points of
+* 1.7). The last resort is an explicit transient of at most 1000 points of
 * at most 0.1 us to 30 us, which starts from the nodeset guesses with the
 * supply up (uic takes nodesets as initial values). Its last point gives the
 * search's figures. A search that reaches it sets op_transient, and a bench

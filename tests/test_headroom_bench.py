@@ -179,16 +179,32 @@ def fake_ngspice(folder, monkeypatch, script):
     monkeypatch.setenv("PATH", f"{bin_folder}:/usr/bin:/bin")
 
 
+def counts(transient=0):
+    """What the 13 searches of a run print, one of them from the transient."""
+    lines = ["op_transient = 0"] * (len(headroom.TEMPS) - 1) + [f"op_transient = {transient}"]
+    return "".join(f"echo '{line}'\n" for line in lines)
+
+
 def test_main_prints_figures(corner, monkeypatch, capsys):
-    fake_ngspice(corner, monkeypatch, f"cp {CASES / 'headroom.dat'} headroom.dat\n")
+    fake_ngspice(corner, monkeypatch, counts() + f"cp {CASES / 'headroom.dat'} headroom.dat\n")
     headroom.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["pair_least_v"]) == pytest.approx(0.137, rel=1e-5)
     assert float(printed["tail_least_v"]) == pytest.approx(0.82, rel=1e-5)
+    assert printed["op_transient"] == "0"
     assert (corner / "headroom.cir").is_file()
 
 
-@pytest.mark.parametrize("script", ["exit 1\n", "exit 0\n", f"cp {CASES / 'headroom_short.dat'} headroom.dat\n"])
+def test_main_fails_on_a_transient_point(corner, monkeypatch, capsys):
+    fake_ngspice(corner, monkeypatch, counts(1) + f"cp {CASES / 'headroom.dat'} headroom.dat\n")
+    with pytest.raises(SystemExit) as stop:
+        headroom.main()
+    assert stop.value.code not in (0, None)
+    assert capsys.readouterr().out.splitlines() == ["op_transient = 1"]
+
+
+@pytest.mark.parametrize("script", ["exit 1\n", "exit 0\n", counts() + "exit 0\n",
+                                    counts() + f"cp {CASES / 'headroom_short.dat'} headroom.dat\n"])
 def test_main_fails(corner, monkeypatch, capsys, script):
     # a sweep left by an earlier run must not be read again
     (corner / "headroom.dat").write_text((CASES / "headroom.dat").read_text())
