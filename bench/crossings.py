@@ -38,6 +38,7 @@ BENCHES = [
     ("noise_hot",  "noise",   MAIN,      ["--at", "temp=125"]),
     ("supply",     "supply",  SCHEMATIC, []),
     ("trim",       "trim",    SCHEMATIC, []),
+    ("headroom",   "headroom", SCHEMATIC, []),
 ]
 
 # ngspice processes that a bench runs at once; at most two run in all
