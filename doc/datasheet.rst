@@ -336,7 +336,7 @@ res_xhigh_po ahead of both. The files are listed below.
 
 The kit's binned library (``libs.tech/ngspice/sky130.lib.spice``) cannot
 be used. With it and without the resistor model, ngspice 45 stops while
-reading the netlist on the amplifier's M6 (nfet_01v8, w 128, l 2, nf 8)
+reading the netlist on the amplifier's M6 (nfet_01v8_lvt, w 128, l 1, nf 8)
 with "could not find a valid modelname". With the resistor model it stops
 earlier with "unknown subckt" on the model's p2ps capacitor cell, which
 only the combined library defines.
@@ -373,6 +373,10 @@ integrator's deck should use the same.
      - one thread a run
    * - ``.options sparse`` for ``.noise``
      - KLU gives wrong noise densities
+   * - ``optran 1 1 1 0 0 0`` in ``.control``
+     - turns off ngspice's own transient operating point, which has no
+       least time step inside an ``op`` and can run for minutes after a
+       failed Newton step; a failed operating point then fails
 
 The plain deck ``doc/integration_tt.sp`` simulates the IP at tt and 27 C
 with code 8, a 1.8 V supply and the 5 pF load, and prints VREF. It uses no
@@ -383,6 +387,6 @@ script of the project.
 
 Run from the project's root with ``ngspice -b doc/integration_tt.sp``
 (ngspice 45, kit under ``/opt/pdk``), it printed ``v(vref) =
-1.227954e+00`` from the schematic of every block, in 18 s. The test
+1.227684e+00`` from the schematic of every block. The test
 ``tests/test_integration_deck.py`` runs the same deck and requires VREF
 between 1.17 and 1.23 V.
