@@ -28,6 +28,7 @@ Cload vref 0    5p
 
 .control
 set num_threads=1
+optran 1 1 1 0 0 0
 op
 print v(vref)
 .endc
