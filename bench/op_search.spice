@@ -2,8 +2,9 @@
 * op_search.spice  operating point search, top instance xdut
 * ----------------------------------------------------------------------------
 
-* Newton starts from the guesses of the nodeset file; source stepping and
-* then a bounded transient follow only where the step before lands outside
+* Newton starts from the guesses of the nodeset file, with gmin stepping and
+* source stepping where it fails; source stepping alone and then a bounded
+* transient follow only where the step before lands outside
 * the working region. The setting that succeeds stays in force, so the
 * analyses of the deck that includes this find the same point. An op that
 * fails outright leaves a plot with no node in it, so each figure starts at
@@ -21,7 +22,7 @@
 .control
 set num_threads=1
 set op_transient = 0
-optran 1 0 1 0 0 0
+optran 1 1 1 0 0 0
 op
 let vref_op = 0
 let x_op = 0

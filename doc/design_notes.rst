@@ -245,6 +245,22 @@ in its first step, 105 of them by source stepping after Newton, and 29 of
 30 mismatch samples at sf_cold needed source stepping and none more. The
 transient is kept as the bounded and counted last resort.
 
+1.8 Operating points at cold without gmin stepping
+--------------------------------------------------
+
+With the mirror and M6 of note 2.10, the dip bench found no operating point
+at slow_cold and sf_cold (schematic): Newton from the nodesets failed, and
+so did source stepping, alone and after Newton, so the bounded transient of
+note 1.7 ran, and the bench failed as it must. The search of
+``bench/op_search.spice`` had never turned on gmin stepping. Before note
+1.7 such a point went on into ngspice's own transient operating point,
+which found it without a word in the log. The same deck solved at once with
+gmin stepping. Fix: the search's first step runs Newton, then gmin stepping,
+then source stepping (``optran 1 1 1 0 0 0``), and the nodesets follow the
+new working point (x 0.41 V, d1 0.39 V, tail 1.06 V at tt). The dip bench
+then settles in 6.7 us at slow_cold and 7.0 us at sf_cold with no point
+from the transient.
+
 2. Core and amplifier
 =====================
 

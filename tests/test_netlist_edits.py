@@ -71,7 +71,7 @@ def test_offset_source_finds_extracted_fingers_either_way_round():
 def test_op_search_steps_in_order(tmp_path, monkeypatch):
     from lbg import spice
     steps = [line for line in spice.op_search_commands() if line.strip().startswith("optran")]
-    assert [step.split()[1:4] for step in steps] == [["1", "0", "1"], ["0", "0", "1"], ["1", "0", "0"]]
+    assert [step.split()[1:4] for step in steps] == [["1", "1", "1"], ["0", "0", "1"], ["1", "0", "0"]]
     assert str(spice.NODESET) in spice.op_search_deck()
     empty = tmp_path / "op_search.spice"
     empty.write_text("* no search\n.control\nop\n.endc\n")

@@ -56,7 +56,7 @@ def test_garbled_count_fails():
 
 def test_search_never_arms_ngspice_own_transient():
     steps = [line.split() for line in spice.op_search_commands() if line.strip().startswith("optran")]
-    assert [step[1:4] for step in steps] == [["1", "0", "1"], ["0", "0", "1"], ["1", "0", "0"]]
+    assert [step[1:4] for step in steps] == [["1", "1", "1"], ["0", "0", "1"], ["1", "0", "0"]]
     assert all(step[4:] == ["0", "0", "0"] for step in steps)
 
 
