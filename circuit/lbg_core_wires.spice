@@ -12,26 +12,26 @@
 Cwire_core_tail_vss   xdut.tail     0             2175f
 Cwire_core_a_tail     xdut.xcore.a  xdut.tail     334f
 Cwire_core_b_tail     xdut.xcore.b  xdut.tail     334f
-Cwire_core_b_d1       xdut.xcore.b  xdut.xcore.d1 218f
+Cwire_core_b_d1       xdut.xcore.b  xdut.xcore.d1 219f
 Cwire_core_a_x        xdut.xcore.a  xdut.x        212f
-Cwire_core_c_vss      xdut.xcore.c  0             197f
+Cwire_core_c_vss      xdut.xcore.c  0             196f
 Cwire_core_tail_x     xdut.tail     xdut.x        105f
-Cwire_core_d1_tail    xdut.xcore.d1 xdut.tail     96f
-Cwire_core_a_vref     xdut.xcore.a  vref          74f
-Cwire_core_d1_x       xdut.xcore.d1 xdut.x        71f
+Cwire_core_d1_tail    xdut.xcore.d1 xdut.tail     97f
+Cwire_core_d1_x       xdut.xcore.d1 xdut.x        93f
+Cwire_core_d1_s3      xdut.xcore.d1 xdut.xcore.s3 84f
+Cwire_core_a_vref     xdut.xcore.a  vref          71f
 Cwire_core_d1_vss     xdut.xcore.d1 0             69f
-Cwire_core_b_vref     xdut.xcore.b  vref          65f
-Cwire_core_s3_vss     xdut.xcore.s3 0             56f
-Cwire_core_d1_s3      xdut.xcore.d1 xdut.xcore.s3 52f
-Cwire_core_d1_s4      xdut.xcore.d1 xdut.xcore.s4 50f
-Cwire_core_s4_vss     xdut.xcore.s4 0             50f
-Cwire_core_a_b        xdut.xcore.a  xdut.xcore.b  49f
-Cwire_core_b_x        xdut.xcore.b  xdut.x        47f
+Cwire_core_d1_s4      xdut.xcore.d1 xdut.xcore.s4 69f
+Cwire_core_b_vref     xdut.xcore.b  vref          64f
+Cwire_core_s3_vss     xdut.xcore.s3 0             48f
+Cwire_core_a_b        xdut.xcore.a  xdut.xcore.b  48f
+Cwire_core_b_x        xdut.xcore.b  xdut.x        46f
 Cwire_core_a_vss      xdut.xcore.a  0             44f
-Cwire_core_a_d1       xdut.xcore.a  xdut.xcore.d1 43f
-Cwire_core_vref_vss   vref          0             41f
-Cwire_core_b_vss      xdut.xcore.b  0             38f
-Cwire_core_s3_s4      xdut.xcore.s3 xdut.xcore.s4 34f
+Cwire_core_s3_s4      xdut.xcore.s3 xdut.xcore.s4 44f
+Cwire_core_a_d1       xdut.xcore.a  xdut.xcore.d1 42f
+Cwire_core_s4_vss     xdut.xcore.s4 0             40f
+Cwire_core_vref_vss   vref          0             37f
+Cwire_core_b_vss      xdut.xcore.b  0             37f
 
 * taps
 Cwire_core_tap0       xdut.tap0     0             4f

@@ -111,8 +111,14 @@ The reference is specified and characterised under the conditions below.
      - Set before or with the supply and held while the reference is in
        use. The testbenches drive each pin through 1 kOhm.
 
-The sign-off runs judge every figure at three corners of process, supply
-and temperature, listed below.
+The sign-off runs judge every figure at the corners of process, supply and
+temperature listed below. The rows that the specification measures on the
+schematic (TC after trim and trim step, the spread on the schematic,
+settling and supply current) and the project's rows of the same
+configuration are judged at all five. The rows on the extracted core are
+judged at tt, slow_cold and fast_hot. The crossings run of
+``doc/crossings.rst`` takes the shortest bench of each block to sf_cold,
+fs_hot and six more crossings of the ranges.
 
 .. list-table::
    :header-rows: 1
@@ -136,6 +142,16 @@ and temperature, listed below.
    * - fast_hot
      - ff
      - 1.98 V
+     - 125 C
+     - low
+   * - sf_cold
+     - sf
+     - 1.62 V
+     - -40 C
+     - high
+   * - fs_hot
+     - fs
+     - 1.62 V
      - 125 C
      - low
 
