@@ -10,26 +10,26 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lbg.measure import read_wrdata
-from lbg.spice import NODESET, corner_environment, op_search_commands, run_deck, transient_failure
+from bench import trim  # noqa: E402
+from lbg.measure import read_wrdata  # noqa: E402
+from lbg.spice import corner_environment, run_deck, transient_failure  # noqa: E402
 
-CIRCUIT = Path("circuit/lectern_bandgap.spice")
-CODE = 8
-# the trim search's 13 temperatures, 27 C among them
-TEMPS = np.array([-40.0, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125])
-VREF_RANGE = (1.1, 1.3)
-ITERATIONS = ".options itl1=200 itl2=100"
+CIRCUIT = trim.CIRCUIT
+CODE = trim.MIDDLE_CODE
+TEMPS = trim.TEMPS
+VREF_RANGE = trim.VREF_RANGE
 
 # nodes of the top instance xdut
-TOP = "xdut"
+TOP = trim.TOP
 VDD = "v(vdd)"
 VREF = "v(vref)"
 TAIL = f"v({TOP}.tail)"
 D1 = f"v({TOP}.xcore.d1)"
 X = f"v({TOP}.x)"
-TAP_END = f"v({TOP}.tap0)"
-TAP_END_RANGE = (0.5, 1.5)
+TAP_END = trim.TAP_END
+TAP_END_RANGE = trim.TAP_END_RANGE
 VECTORS = [VDD, VREF, TAIL, D1, X, TAP_END]
+SWEEP = f"code{CODE:02d}.dat"
 
 
 # ----------------------------------------------------------------------------
@@ -37,50 +37,11 @@ VECTORS = [VDD, VREF, TAIL, D1, X, TAP_END]
 # ----------------------------------------------------------------------------
 
 def deck(header, netlist, circuit, vdd):
-    pins = []
-    for bit in (3, 2, 1, 0):
-        level = vdd if (CODE >> bit) & 1 else 0
-        pins.append(f"vtrim{bit} level{bit} 0     {level}")
-        pins.append(f"rtrim{bit} level{bit} trim{bit} 1k")
-
-    return "\n".join([
-        f"lectern_bandgap headroom, code {CODE}",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{circuit}"',
-        f'.include "{NODESET}"',
-        "",
-        "* supply and load",
-        f"vsupply supply 0    {vdd}",
-        "rsupply supply vdd  1",
-        "cload   vref   0    5p",
-        "",
-        "* trim pins",
-        *pins,
-        "",
-        f"{TOP} vdd 0 vref trim3 trim2 trim1 trim0 lectern_bandgap",
-        "",
-        ITERATIONS,
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {' '.join(VECTORS)}",
-        "set appendwrite",
-        "",
-        "* one operating point a temperature",
-        f"foreach temperature {' '.join(f'{temp:g}' for temp in TEMPS)}",
-        "  option temp=$temperature",
-        *[f"  {line}" for line in op_search_commands()],
-        "  let op_temp = $temperature",
-        f"  wrdata headroom.dat op_temp {' '.join(VECTORS)}",
-        "  unset wr_vecnames",
-        "end",
-        ".endc",
-        ".end",
-        "",
-    ])
+    """The trim search's own sweep of code 8, with the pair's and the tail's
+    nodes saved."""
+    text = trim.deck(CODE, header, netlist, circuit, vdd, [name for name in VECTORS if name != VREF])
+    title, _, body = text.partition("\n")
+    return f"lectern_bandgap headroom, code {CODE}\n{body}"
 
 
 # ----------------------------------------------------------------------------
@@ -155,9 +116,9 @@ def main():
 
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     try:
-        (folder / "headroom.dat").unlink(missing_ok=True)
+        (folder / SWEEP).unlink(missing_ok=True)
         transient = run_deck(folder, "headroom", deck(header, netlist, circuit, vdd), searches=len(TEMPS))
-        results = figures(*read_sweep(folder / "headroom.dat")) if not transient else {}
+        results = figures(*read_sweep(folder / SWEEP)) if not transient else {}
     except (OSError, ValueError, RuntimeError) as error:
         sys.exit(f"headroom at corner {corner}: {error}")
 

@@ -12,7 +12,12 @@ Magic's technology file (RV7 to RV10). Once every locked row was met, the
 signed-off reference was read netlist by netlist and polygon by polygon
 and its benches were run again outside the configuration (RV11 to RV20).
 The plan for the second cut was then read against the model's offset terms
-and the last run's figures (RV21 to RV25). Each finding below changed the
+and the last run's figures (RV21 to RV25), and the plan for the third cut
+and the drawn IP against the netlists and the design notes (RV26 to RV30).
+The second cut was run again from a clean clone and outside the
+configurations, at more crossings and mismatch draws (RV31 to RV36), and
+the plan for running every bench at five corners was read against the
+benches and the design notes (RV37 to RV41). Each finding below changed the
 plan, and the fix column says where the circuit does not carry the fix
 yet. The last column names the bench or run that covers it, and says
 plainly where nothing covers it yet. Figures come from the sign-off runs

@@ -132,12 +132,19 @@ def test_deck_text():
     assert [line for line in lines if line.startswith(".include")] == [
         '.include "/h.spice"', '.include "/n.spice"', '.include "/c.spice"', f'.include "{spice.NODESET}"']
     temps = " ".join(f"{temp:g}" for temp in TEMPS)
-    vectors = "v(vdd) v(vref) v(xdut.tail) v(xdut.xcore.d1) v(xdut.x) v(xdut.tap0)"
-    for line in ["set num_threads=1", f"foreach temperature {temps}", "  option temp=$temperature", "  op",
-                 f"save {vectors}", f"  wrdata headroom.dat op_temp {vectors}",
+    vectors = "v(vref) v(vdd) v(xdut.tail) v(xdut.xcore.d1) v(xdut.x) v(xdut.tap0)"
+    for line in ["set num_threads=1", f"foreach temperature {temps}", "  option temp=$temperature",
+                 f"  wrdata code08.dat op_temp {vectors}",
                  "xdut vdd 0 vref trim3 trim2 trim1 trim0 lectern_bandgap", "vsupply supply 0    1.62"]:
         assert line in lines
+    assert sum(line.strip() == "op" for line in lines) >= 2
     assert text.rstrip().endswith(".end")
+
+
+def test_deck_is_the_trim_search_of_code_8():
+    body = headroom.deck("/h", "/n", "/c", 1.8).partition("\n")[2]
+    probes = [name for name in headroom.VECTORS if name != headroom.VREF]
+    assert body == headroom.trim.deck(8, "/h", "/n", "/c", 1.8, probes).partition("\n")[2]
 
 
 def test_deck_code_8():
@@ -186,7 +193,7 @@ def counts(transient=0):
 
 
 def test_main_prints_figures(corner, monkeypatch, capsys):
-    fake_ngspice(corner, monkeypatch, counts() + f"cp {CASES / 'headroom.dat'} headroom.dat\n")
+    fake_ngspice(corner, monkeypatch, counts() + f"cp {CASES / 'headroom.dat'} code08.dat\n")
     headroom.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["pair_least_v"]) == pytest.approx(0.137, rel=1e-5)
@@ -196,7 +203,7 @@ def test_main_prints_figures(corner, monkeypatch, capsys):
 
 
 def test_main_fails_on_a_transient_point(corner, monkeypatch, capsys):
-    fake_ngspice(corner, monkeypatch, counts(1) + f"cp {CASES / 'headroom.dat'} headroom.dat\n")
+    fake_ngspice(corner, monkeypatch, counts(1) + f"cp {CASES / 'headroom.dat'} code08.dat\n")
     with pytest.raises(SystemExit) as stop:
         headroom.main()
     assert stop.value.code not in (0, None)
@@ -204,10 +211,10 @@ def test_main_fails_on_a_transient_point(corner, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("script", ["exit 1\n", "exit 0\n", counts() + "exit 0\n",
-                                    counts() + f"cp {CASES / 'headroom_short.dat'} headroom.dat\n"])
+                                    counts() + f"cp {CASES / 'headroom_short.dat'} code08.dat\n"])
 def test_main_fails(corner, monkeypatch, capsys, script):
     # a sweep left by an earlier run must not be read again
-    (corner / "headroom.dat").write_text((CASES / "headroom.dat").read_text())
+    (corner / "code08.dat").write_text((CASES / "headroom.dat").read_text())
     fake_ngspice(corner, monkeypatch, script)
     with pytest.raises(SystemExit) as stop:
         headroom.main()

@@ -200,20 +200,24 @@ three corners (same run, extracted core unless marked).
 The noise bench groups its five largest contributors by schematic element,
 each string of units as one. On the extracted core the devices are grouped
 by kind and terminal nets and named after the schematic's elements. The
-table gives them at tt and 27 C (234.7 nV/rtHz in all) and at slow_cold and
-125 C (265.4 nV/rtHz, the worst), from the noise bench of this run on the
+table gives them at tt and 27 C (252.1 nV/rtHz in all) and at slow_cold and
+125 C (289.2 nV/rtHz, the worst), from the noise bench of this run on the
 extracted core.
 
 | Element | tt, 27 C (nV/rtHz) | Share | slow_cold, 125 C (nV/rtHz) | Share |
 |---|---|---|---|---|
-| R1, three strings | 128.6 | 30.0 % | 140.4 | 28.0 % |
-| M1 | 89.9 | 14.7 % | 105.9 | 15.9 % |
-| M2 | 89.8 | 14.6 % | 106.1 | 16.0 % |
-| R2b | 65.4 | 7.8 % | 71.6 | 7.3 % |
-| RS4, M4's degeneration | 62.8 | 7.2 % | 73.2 | 7.6 % |
+| R1, three strings | 129.0 | 26.2 % | 141.0 | 23.8 % |
+| M1 | 90.4 | 12.9 % | 107.1 | 13.7 % |
+| M2 | 90.3 | 12.8 % | 107.1 | 13.7 % |
+| RS4, M4's degeneration | 75.7 | 9.0 % | 84.5 | 8.5 % |
+| RS3, M3's degeneration | 74.0 | 8.6 % | 82.6 | 8.2 % |
 
-The placement netlist moves VREF by 0.12 mV against the same core without
-stress terms, and the extraction by -0.08 mV against the placement
+The mirror's degeneration is a third of its former value since the pair's
+headroom was restored at fs (design note 2.10), so its thermal noise
+reaches VREF with more gain than before, when R2b was the fourth largest.
+
+The placement netlist moves VREF by 0.23 mV against the same core without
+stress terms, and the extraction by -0.06 mV against the placement
 (placement bench at tt, same run).
 
 The datasheet's curves (VREF over temperature at five codes, the noise
@@ -223,24 +227,24 @@ the files of the same run.
 
 ### 3.4 The drawn core
 
-`make layout` draws the core in about 2 s, in a box of 186.7 by 308.8 um
-(57,655 um2). The resistor array is at the bottom, the pnp array and the
+`make layout` draws the core in about 2 s, in a box of 184.3 by 306.3 um
+(56,447 um2). The resistor array is at the bottom, the pnp array and the
 mirror with the two feed-forward MIMs above it, and the pair at the top,
 with the buses between them.
 
 | Block | Content | Order |
 |---|---|---|
-| Resistor array | 144 units of w 5.73, l 10 in 6 rows of 25, R1, R2a, R2b and the mirror's degeneration interdigitated, and the tap row; a p-tap ring around it | R1, RS3 and RS4 on one centroid; R2a and R2b 0.43 and 0.24 um off it in y |
+| Resistor array | 144 units of w 5.73, l 10 in 6 rows of 25, R1, R2a, R2b and the mirror's degeneration interdigitated, and the tap row; a p-tap ring around it | R1, RS3 and RS4 on one centroid; R2a and R2b 0.42 and 0.23 um off it in y |
 | pnp array | the kit's W0p68L0p68 cell, 3 by 3 cells of 5 by 5 devices (Q1 in the centre cell), in a ring of dummies, 17 by 17 cells | common centroid |
 | Pair | 80 fingers a side of w 25, l 4, in four rows, one dummy at each end, n-wells on tail inside a p-tap ring | ABBABAABBABAABBABAAB in units of two fingers, rows 1 and 2 mirrored |
-| Mirror | 16 fingers a device of w 20, l 4, eight strips in two rows, each strip in a p-tap ring | ABBA over BAAB |
+| Mirror | 32 fingers a device of w 20, l 2, eight strips of eight fingers in two rows, each strip in a p-tap ring | ABBA over BAAB |
 | MIMs | cap_mim_m3_1, vref on the shared bottom plate, a and b on the top plates | a and b drawn as mirror images |
 
 The lde bench prints alpha and the first and second moments along both
 axes of M1 against M2 and M3 against M4: every difference is zero.
 `signoff run signoff/lbg_core.toml` takes about 30 s: zero errors in the
-KLayout and Magic decks, an LVS match of 537 devices and 20 ports, and
-5660 fF of extracted wiring, with 2.2 % between the loop inputs a and b.
+KLayout and Magic decks, an LVS match of 571 devices and 20 ports, and
+5690 fF of extracted wiring, with 2.3 % between the loop inputs a and b.
 
 Where the specification's ranges cross beyond the three sign-off corners,
 `make crossings` runs each block's shortest bench once. It is not part of
