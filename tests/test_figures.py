@@ -218,6 +218,33 @@ def test_bench_logs_by_corner(tmp_path):
     assert figures.bench_logs(tmp_path, "main", "nosuch", ["tt"]) == {}
 
 
+def fake_runs(build, corners):
+    from types import SimpleNamespace
+    return {name: SimpleNamespace(name=name, build=build, schematic_cells=set(),
+                                  configuration=SimpleNamespace(corners=list(corners[name]), kind="models",
+                                                                drawn=False))
+            for name in figures.CONFIGURATIONS}
+
+
+def test_corners_of_every_configuration_in_order(tmp_path):
+    runs = fake_runs(tmp_path, {figures.MAIN: ["tt", "slow_cold"], figures.SCHEMATIC: ["tt", "fs_hot", "slow_cold"],
+                                figures.CORE: ["sf_cold", "tt"]})
+    assert figures.all_corners(runs) == ["tt", "slow_cold", "fs_hot", "sf_cold"]
+
+
+def test_other_figures_at_a_corner_the_configuration_does_not_run(tmp_path):
+    folder = tmp_path / figures.MAIN / "spec" / "dc"
+    for corner, volts in (("tt", 0.5), ("slow_cold", 0.8)):
+        (folder / corner).mkdir(parents=True)
+        (folder / corner / "command.log").write_text(f"vds_pair_b_v = {volts}\n")
+    runs = fake_runs(tmp_path, {figures.MAIN: ["tt", "slow_cold"], figures.SCHEMATIC: ["tt", "slow_cold", "fs_hot"],
+                                figures.CORE: ["tt"]})
+    rows = figures.other_figures(runs, ["tt", "slow_cold", "fs_hot"], leave_out=("loop", "psrr", "dip", "supply", "trim"))
+    cells = {label: cells for label, cells, _ in rows}
+    assert cells["Pair drain-source, M1 (node B) (V)"] == ["0.5", "0.8", "not run"]
+    assert cells["Pair drain-source, M2 (node A) (V)"] == ["not measured", "not measured", "not run"]
+
+
 def test_bench_logs_garbled_figure_fails(tmp_path):
     folder = tmp_path / "main" / "spec" / "dip" / "tt"
     folder.mkdir(parents=True)

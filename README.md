@@ -128,29 +128,29 @@ doc/figures.py wrote these figures from the sign-off run in build/signoff, whose
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Output noise density at 1 kHz, 5 pF load (noise_1k) | at most 400 nV/rtHz | 265.4 nV/rtHz | slow_cold, 125 C | extracted core, lectern_bandgap |
-| 1-sigma spread of Vref before trim, mismatch at typical (vref_sigma) | at most 6 mV | 2.092 mV | tt, sigma of 30 samples | extracted core, lectern_bandgap |
-| PSRR at 1 kHz (psrr_1k) | at least 45 dB | 57.11 dB | slow_cold | extracted core, lectern_bandgap |
-| Error loop phase margin with the 5 pF load (phase_margin) | at least 55 deg | 87.41 deg | fast_hot | extracted core, lectern_bandgap |
-| 0.1 to 10 Hz output noise, model estimate from .noise (noise_lf) | at most 20 uVrms | 4.851 uVrms, met (stretch) | fast_hot | model, lectern_bandgap |
-| 1-sigma spread of Vref before trim, stretch (vref_sigma_stretch) | at most 3 mV | 2.092 mV, met (stretch) | tt, sigma of 30 samples | extracted core, lectern_bandgap |
-| Vref at the middle trim code, typical (vref_typical) | 1.17 to 1.23 V | 1.2273 V | tt | extracted core, lectern_bandgap |
-| Vref at the middle trim code (vref_corners) | 1.14 to 1.26 V | 1.2273 V | tt | extracted core, lectern_bandgap |
-| Start-up from the zero-current state with the supply already up (restart) | at most 100 us | 11.25 us | slow_cold | extracted core, lectern_bandgap |
+| Output noise density at 1 kHz, 5 pF load (noise_1k) | at most 400 nV/rtHz | 289.2 nV/rtHz | slow_cold, 125 C | extracted core, lectern_bandgap |
+| 1-sigma spread of Vref before trim, mismatch at typical (vref_sigma) | at most 6 mV | 2.142 mV | tt, sigma of 30 samples | extracted core, lectern_bandgap |
+| PSRR at 1 kHz (psrr_1k) | at least 45 dB | 62.18 dB | fast_hot | extracted core, lectern_bandgap |
+| Error loop phase margin with the 5 pF load (phase_margin) | at least 55 deg | 89.58 deg | fast_hot | extracted core, lectern_bandgap |
+| 0.1 to 10 Hz output noise, model estimate from .noise (noise_lf) | at most 20 uVrms | 6.859 uVrms, met (stretch) | fast_hot | model, lectern_bandgap |
+| 1-sigma spread of Vref before trim, stretch (vref_sigma_stretch) | at most 3 mV | 2.142 mV, met (stretch) | tt, sigma of 30 samples | extracted core, lectern_bandgap |
+| Vref at the middle trim code, typical (vref_typical) | 1.17 to 1.23 V | 1.2277 V | tt | extracted core, lectern_bandgap |
+| Vref at the middle trim code (vref_corners) | 1.14 to 1.26 V | 1.2277 V | tt | extracted core, lectern_bandgap |
+| Start-up from the zero-current state with the supply already up (restart) | at most 100 us | 12.63 us | slow_cold | extracted core, lectern_bandgap |
 | Largest alpha difference between paired devices of the drawn core (lde_alpha) | at most 2 % | 0 % | tt | layout script, lectern_bandgap |
-| Vref with the placement netlist, SA and SB annotated, before routing (placement_vref) | 1.17 to 1.23 V | 1.2274 V | tt | placement netlist, lectern_bandgap |
-| Model against transistors, noise density at 1 kHz (model_noise) | at most 1.5 dB | 0.1671 dB | tt | model, lectern_bandgap |
+| Vref with the placement netlist, SA and SB annotated, before routing (placement_vref) | 1.17 to 1.23 V | 1.2277 V | tt | placement netlist, lectern_bandgap |
+| Model against transistors, noise density at 1 kHz (model_noise) | at most 1.5 dB | 0.1975 dB | tt | model, lectern_bandgap |
 | Trim yield, 1000 model samples (trim_yield) | no limit | 100 %, printed, no limit (stretch) | every corner | model, lectern_bandgap |
 | Self-checking bench of the trim decoder (logic_failures) | at most 0 | 0 | tt | logic bench, lectern_bandgap |
 | Unknown outputs after power-up in the reset test (logic_unknown) | at most 0 | 0 | tt | logic bench, lectern_bandgap |
 | Routing violations of the decoder's stock flow (flow_violations) | at most 0 | 0 | tt | flow, lectern_bandgap |
 | Worst setup slack, slow and fast Liberty, 5 % derate (flow_setup_slack) | at least 0 ns | 0.7332 ns | tt | flow, lectern_bandgap |
 | Worst hold slack, slow and fast Liberty, 5 % derate (flow_hold_slack) | at least 0 ns | 6.565 ns | tt | flow, lectern_bandgap |
-| Temperature coefficient after trim, box method, -40 to 125 C (tc_trimmed) | at most 50 ppm/C | 25.55 ppm/C | fast_hot | schematic, lectern_bandgap_schematic |
-| 1-sigma spread of Vref before trim, schematic core, mismatch at typical (vref_sigma_schematic) | at most 6 mV | 2.043 mV | tt, sigma of 30 samples | schematic, lectern_bandgap_schematic |
-| Settling to 1 % after the supply reaches its final value, 1 us and 1 ms ramps (settle) | at most 100 us | 11.66 us | slow_cold, 1 us ramp | schematic, lectern_bandgap_schematic |
-| Supply current (supply_current) | at most 50 uA | 32.49 uA | tt | schematic, lectern_bandgap_schematic |
-| Mean trim step over the 16 codes (trim_step) | 2.5 to 3.5 mV | 2.877 mV | slow_cold | schematic, lectern_bandgap_schematic |
+| Temperature coefficient after trim, box method, -40 to 125 C (tc_trimmed) | at most 50 ppm/C | 24.2 ppm/C | sf_cold | schematic, lectern_bandgap_schematic |
+| 1-sigma spread of Vref before trim, schematic core, mismatch at typical (vref_sigma_schematic) | at most 6 mV | 2.46 mV | tt, sigma of 30 samples | schematic, lectern_bandgap_schematic |
+| Settling to 1 % after the supply reaches its final value, 1 us and 1 ms ramps (settle) | at most 100 us | 14.63 us | sf_cold, 1 us ramp | schematic, lectern_bandgap_schematic |
+| Supply current (supply_current) | at most 50 uA | 32.5 uA | tt | schematic, lectern_bandgap_schematic |
+| Mean trim step over the 16 codes (trim_step) | 2.5 to 3.5 mV | 2.875 mV | slow_cold | schematic, lectern_bandgap_schematic |
 <!-- end of figures -->
 
 ### 3.3 Rows of the project's own
@@ -161,40 +161,42 @@ unless the table says otherwise.
 <!-- figures: own, written by doc/figures.py -->
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Settling with 1 mV of pair offset of either sign, 1 ms and 10 ms ramps and restart from 0.3 V with M6 on (settle_offset) | at most 100 us | 11.67 us | slow_cold | extracted core, lectern_bandgap |
-| Start-up from the zero-current state, every one of 30 mismatch samples (restart_mismatch) | at most 100 us | 8.827 us | tt, sample 27 | extracted core, lectern_bandgap |
-| Highest node over vdd in the first microsecond of the restart, a check of its initial state (restart_node_peak) | at most 50 mV | 2.057 mV | fast_hot | extracted core, lectern_bandgap |
+| Settling with 1 mV of pair offset of either sign, 1 ms and 10 ms ramps and restart from 0.3 V with M6 on (settle_offset) | at most 100 us | 13.1 us | slow_cold | extracted core, lectern_bandgap |
+| Start-up from the zero-current state, every one of 30 mismatch samples (restart_mismatch) | at most 100 us | 9.333 us | tt, sample 5 | extracted core, lectern_bandgap |
+| Highest node over vdd in the first microsecond of the restart, a check of its initial state (restart_node_peak) | at most 50 mV | 2.058 mV | fast_hot | extracted core, lectern_bandgap |
 | Start-up kick pulses in the restart from the zero-current state: exactly one (restart_kick_once) | exactly 1 | 1 | tt | extracted core, lectern_bandgap |
-| Best trim code, so mismatch of 3 sigma (about five codes) stays within the range (trim_centre) | 5 to 11 | 10 | slow_cold | schematic, lectern_bandgap_schematic |
-| Silicon centre code from the model, on the schematic (model_centre_code) | 5 to 11 | 9 | tt | model, lectern_bandgap_schematic |
-| Smallest of the 15 successive trim steps, VREF rising with the code (trim_step_least) | at least 2.5 mV | 2.644 mV | slow_cold | schematic, lectern_bandgap_schematic |
-| Largest of the 15 successive trim steps (trim_step_most) | at most 3.5 mV | 3.158 mV | slow_cold | schematic, lectern_bandgap_schematic |
+| Best trim code, so mismatch of 3 sigma (about five codes) stays within the range (trim_centre) | 5 to 11 | 7 | fast_hot | schematic, lectern_bandgap_schematic |
+| Silicon centre code from the model, on the schematic (model_centre_code) | 5 to 11 | 6 | fast_hot | model, lectern_bandgap_schematic |
+| Smallest of the 15 successive trim steps, VREF rising with the code (trim_step_least) | at least 2.5 mV | 2.649 mV | slow_cold | schematic, lectern_bandgap_schematic |
+| Largest of the 15 successive trim steps (trim_step_most) | at most 3.5 mV | 3.15 mV | fast_hot | schematic, lectern_bandgap_schematic |
 | Start-up kick pulses after a 1 us and a 1 ms supply ramp: exactly one (startup_kick_once) | exactly 1 | 1 | tt, 1 us ramp | schematic, lectern_bandgap_schematic |
-| 1-sigma spread of Vref before trim, schematic core, stretch (vref_sigma_stretch_schematic) | at most 3 mV | 2.043 mV, met (stretch) | tt, sigma of 30 samples | schematic, lectern_bandgap_schematic |
-| Settling to 1 % after a 10 us supply dip to 1.0 V (dip_settle) | at most 100 us | 6.822 us | slow_cold | schematic, lectern_bandgap_schematic |
-| PTAT drop across R1 on the core alone, vref held at 1.2274 V, code 8 (core_dvbe) | 45 to 96 mV | 91.66 mV | fast_hot | extracted core alone, lbg_core |
-| Extracted capacitance of the loop inputs a and b, difference over their mean (core_ab_match) | at most 5 % | 2.22 % | tt | extracted core alone, lbg_core |
-| Area of the drawn core's box (core_area) | at most 60000 um2 | 57655 um2 | the bounding box of lbg_core | drawn layout, lbg_core |
+| 1-sigma spread of Vref before trim, schematic core, stretch (vref_sigma_stretch_schematic) | at most 3 mV | 2.46 mV, met (stretch) | tt, sigma of 30 samples | schematic, lectern_bandgap_schematic |
+| Settling to 1 % after a 10 us supply dip to 1.0 V (dip_settle) | at most 100 us | 7.04 us | sf_cold | schematic, lectern_bandgap_schematic |
+| Least drain-source voltage of M1 and M2 over -40 to 125 C, code 8 (pair_headroom) | at least 0.2 V | 0.22606 V | fs_hot | schematic, lectern_bandgap_schematic |
+| Least drain-source voltage of the tail M5 over -40 to 125 C, code 8 (tail_headroom) | at least 0.15 V | 0.18881 V | sf_cold | schematic, lectern_bandgap_schematic |
+| PTAT drop across R1 on the core alone, vref held at 1.2274 V, code 8 (core_dvbe) | 45 to 96 mV | 91.64 mV | fast_hot | extracted core alone, lbg_core |
+| Extracted capacitance of the loop inputs a and b, difference over their mean (core_ab_match) | at most 5 % | 2.279 % | tt | extracted core alone, lbg_core |
+| Area of the drawn core's box (core_area) | at most 60000 um2 | 56447 um2 | the bounding box of lbg_core | drawn layout, lbg_core |
 <!-- end of figures -->
 
-The benches also print figures that no row holds, listed below for the
-three corners (same run, extracted core unless marked).
+The benches also print figures that no row holds, listed below at each
+corner where their configuration runs (same run).
 
 <!-- figures: other, written by doc/figures.py -->
-| Figure | tt | slow_cold | fast_hot | Source |
-|---|---|---|---|---|
-| Pair drain-source, M1 (node B) (V) | 0.5595 | 0.8327 | 0.2007 | extracted core, lectern_bandgap |
-| Pair drain-source, M2 (node A) (V) | 0.5363 | 0.7891 | 0.2073 | extracted core, lectern_bandgap |
-| Tail drain-source (V) | 0.7374 | 0.2415 | 1.335 | extracted core, lectern_bandgap |
-| First-stage output x (V) | 0.5263 | 0.5894 | 0.4374 | extracted core, lectern_bandgap |
-| Unity-gain frequency (kHz) | 118.8 | 79.12 | 157.8 | extracted core, lectern_bandgap |
-| Gain margin (dB) | 15.82 | 18.42 | 11.5 | extracted core, lectern_bandgap |
-| Loop gain at 1 kHz (dB) | 38.05 | 36.2 | 30.02 | extracted core, lectern_bandgap |
-| Worst PSRR from 10 Hz to 1 MHz (dB) | 17.12 | 15.39 | 16.75 | extracted core, lectern_bandgap |
-| Supply current, settled (uA) | 32.49 | 21.36 | 51.56 | schematic, lectern_bandgap_schematic |
-| Lowest VREF in a dip to 1.0 V (V) | 0.967 | 0.9359 | 0.9454 | schematic, lectern_bandgap_schematic |
-| Closed trim switch at -40 C, code 8 (Ohm) | 135.8 | 157 | 121.4 | schematic, lectern_bandgap_schematic |
-| Closed trim switch at 125 C, code 8 (Ohm) | 180.6 | 197.6 | 167.6 | schematic, lectern_bandgap_schematic |
+| Figure | tt | slow_cold | fast_hot | sf_cold | fs_hot | Source |
+|---|---|---|---|---|---|---|
+| Pair drain-source, M1 (node B) (V) | 0.6669 | 0.9226 | 0.3277 | not run | not run | extracted core, lectern_bandgap |
+| Pair drain-source, M2 (node A) (V) | 0.6536 | 0.9042 | 0.3245 | not run | not run | extracted core, lectern_bandgap |
+| Tail drain-source (V) | 0.738 | 0.2423 | 1.336 | not run | not run | extracted core, lectern_bandgap |
+| First-stage output x (V) | 0.4084 | 0.4735 | 0.3193 | not run | not run | extracted core, lectern_bandgap |
+| Unity-gain frequency (kHz) | 117 | 77.6 | 160.2 | not run | not run | extracted core, lectern_bandgap |
+| Gain margin (dB) | 17.63 | 19.23 | 13.3 | not run | not run | extracted core, lectern_bandgap |
+| Loop gain at 1 kHz (dB) | 36.12 | 35.09 | 32.05 | not run | not run | extracted core, lectern_bandgap |
+| Worst PSRR from 10 Hz to 1 MHz (dB) | 19.04 | 16.99 | 18.75 | not run | not run | extracted core, lectern_bandgap |
+| Supply current, settled (uA) | 32.5 | 21.33 | 51.67 | 22.65 | 47.23 | schematic, lectern_bandgap_schematic |
+| Lowest VREF in a dip to 1.0 V (V) | 0.9697 | 0.9421 | 0.9497 | 0.8666 | 0.9389 | schematic, lectern_bandgap_schematic |
+| Closed trim switch at -40 C, code 8 (Ohm) | 136 | 157.1 | 121.6 | 170.5 | 118.5 | schematic, lectern_bandgap_schematic |
+| Closed trim switch at 125 C, code 8 (Ohm) | 180.1 | 197.1 | 167.2 | 203.4 | 165.9 | schematic, lectern_bandgap_schematic |
 <!-- end of figures -->
 
 The noise bench groups its five largest contributors by schematic element,
