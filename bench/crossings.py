@@ -158,6 +158,12 @@ def failed(result):
 # Record
 # ----------------------------------------------------------------------------
 
+def rst_text(text):
+    """Plain text for a table cell: paths such as slow_cold_temp_-40.0 would
+    otherwise read as references."""
+    return re.sub(r"([\\*_`|])", r"\\\1", text)
+
+
 def row_text(name, verdict, detail, typical_only):
     text = f"{name} {verdict}: {detail}"
     if name in typical_only:
@@ -185,7 +191,8 @@ def record(results, corners, typical_only):
             if failed(result):
                 figures = f"run failed (exit {result['status']}); " + figures
             rows = "; ".join(row_text(*row, typical_only) for row in result["rows"]) or "none"
-            lines += [f"   * - {bench}", f"     - {result['source']}", f"     - {figures}", f"     - {rows}"]
+            lines += [f"   * - {bench}", f"     - {result['source']}", f"     - {rst_text(figures)}",
+                      f"     - {rst_text(rows)}"]
         lines += ["", "Commands:", ""]
         lines += [f"- ``{result['command']}``" for result in runs.values()]
         lines.append("")

@@ -77,7 +77,7 @@ starting them there gives a restart that settles in 8.7 us.
 
 M5 and M7 were first drawn as ten- and twenty-finger devices with
 sa = sb = 0.29 um against a one-finger diode in lbg_bias. The BSIM4 stress
-terms raised their |Vth| by about 70 mV, so M7 gave 5.7 uA instead of 20,
+terms raised their threshold by about 70 mV, so M7 gave 5.7 uA instead of 20,
 and the loop settled at VREF 0.70 V on 2 uA. Fix: M5 and M7 are separate
 one-finger copies of the diode's unit.
 
@@ -875,7 +875,7 @@ which still shows a miss of the 100 us limit. All 30 samples then fired
 once and settled in 4.4 to 5.0 us.
 
 3.11 Tap string at a false root after the decoder changed
---------------------------------------------------------
+---------------------------------------------------------
 
 Once lbg_trim's decoder came from the stock flow's netlist (37 cells, with
 input and output buffers, against 20 before), the restart at fast_hot cycled

@@ -452,3 +452,239 @@ The table gives the findings of the review of the plan for the second cut
        degeneration at more area for the same resistance.
      - Planned row supply_current_corners (50 uA at every corner, 23 uA at
        tt the target). Nothing covers it yet.
+
+5. Findings on the plan for the third cut and the drawn IP
+==========================================================
+
+The table gives the findings of the review of the plan for the third cut,
+the other blocks drawn and the macro (RV26 to RV30). None of them is built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - RV26
+     - A curvature correction made of PTAT quantities adds no constant
+       term, so removing a share k of VBE's bow lowers the flat VREF by
+       about k x 66 mV with a resistor TC, and by about twice that with a
+       VT ln T current, which would leave code 8 near 1.14 V at tt and
+       raise the loop's offset and noise gain from 9.4 to about 12.5.
+     - breaks vref_typical, spends the noise and spread budgets
+     - Not built yet. The plan corrects by resistor TC only (part of R2a
+       and R2b in res_high_po), with k of 0.75 to 0.8 and code 8 at the
+       best code at tt, at least 5 mV inside 1.17 V.
+     - Planned: vref_typical, vref_corners, noise_1k and
+       vref_sigma_stretch with the correction. Nothing covers it yet.
+   * - RV27
+     - The correction's slope of about 165 uV/K moves the best code by
+       about 17 codes, below code 0. Re-centring R2b/R1 shrinks the step
+       in proportion, and one code tilts VREF by 1.7 mV over the range at
+       slow_cold.
+     - breaks trim_centre and trim_step_least, makes the TC target
+       unreachable
+     - Not built yet. R2b/R1 is to be re-centred and the tap segments
+       lengthened by about 10 % in the same step, with the TC target
+       budgeted as the remaining bow plus half a code's tilt.
+     - Planned: trim_centre, trim_step_least, trim_step_most,
+       model_centre_code and a row tc_corrected at every corner and
+       crossing. Nothing covers it yet.
+   * - RV28
+     - At the grid's own unit, the 20 kOhm of res_high_po is about 35
+       units, five more columns of the resistor grid, and the core grows
+       to about 69,000 um2.
+     - breaks core_area
+     - Not built yet. About six narrow units in the grid's free column,
+       split between R2a and R2b in their ratio.
+     - Planned: core_area and vref_sigma_stretch on both netlists.
+       Nothing covers it yet.
+   * - RV29
+     - Magic writes no sa or sb, so an extracted lbg_amp beside a
+       schematic lbg_bias mirrors pbias with tens of mV of stress
+       difference, the split that left VREF at 0.70 V in design note 1.3.
+     - every row of lectern_bandgap once more blocks are drawn
+     - Not built yet. Every drawn block's extraction is to be annotated
+       with the stack generator's sa and sb, and lbg_amp and lbg_bias
+       keyed in one landing.
+     - Planned: the dc bench's branch currents against the schematic's.
+       Nothing covers it yet.
+   * - RV30
+     - The macro's met4 and met5 straps would cross the MIMs, Cc, the
+       reservoir and the decoder's own grid, shorting a supply to a loop
+       node or vdd to vss.
+     - LVS and DRC of the macro
+     - Not built yet. Straps are to be kept out of every capacitor area
+       and the decoder, dropping through via stacks outside them.
+     - Planned: DRC and LVS of the top cell. Nothing covers it yet.
+
+6. Findings on the second cut of the core
+=========================================
+
+The table gives the findings of the review of the second cut (RV31 to
+RV36), with the fix as built or planned and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - RV31
+     - At fs the input pair leaves saturation when hot (M1 and M2 0.105 and
+       0.117 V at 125 C, 1.8 V), VREF at code 8 falls 8 mV from 110 to
+       125 C, and tc_trimmed reads 67.5 ppm/C against the specification's
+       50. No configuration ran the fs corner.
+     - tc_trimmed unmet at a process corner
+     - The lock runs the schematic configuration at sf_cold and fs_hot as
+       well. M6 is nfet_01v8_lvt at l 1, which lowers x, and the mirror is
+       l 2 with 9.5 kOhm of degeneration, which lowers d1. The tail and the
+       pair's wells are unchanged (design notes 2.10 and 2.11).
+     - tc_trimmed at all five corners (24.1 ppm/C at fs_hot, 24.2
+       ppm/C worst); rows pair_headroom and tail_headroom at all five
+       corners.
+   * - RV32
+     - Transients stopped with 'timestep too small' early in a fast supply
+       ramp at cold corners (startup bench at sf_cold at 0.40 us, and at
+       ss, 1.62 V, -40 C with passives low at 0.50 us), so settling and
+       the kick count went unmeasured there.
+     - settle and startup_kick_once unmeasured at a crossing
+     - The integration failed, the kick did not oscillate: just before each
+       stop the run had jumped to a false solution of the kit's resistor
+       body. With the resistor model of RV35 both runs finish with the
+       benches' own options (design note 3.12). The datasheet gives the
+       options and the model an integrator's deck needs (section 10).
+     - startup at all five corners (settle, startup_kick_once); make
+       crossings, where every bench runs to a figure (doc/crossings.rst).
+   * - RV33
+     - tc_trimmed rose from 6.7 to 23 to 26 ppm/C with the larger pnp
+       cells, whose Q1 left the high-injection knee that had cancelled part
+       of VBE's bow.
+     - margin on tc_trimmed and vref_typical
+     - Not built yet. Curvature correction by resistor TC is planned
+       (RV26 to RV28).
+     - Planned row tc_corrected. Nothing covers it yet beyond tc_trimmed.
+   * - RV34
+     - The R1-open fault lands 2.2 mV outside core_dvbe's window at tt and
+       inside it at slow_cold, and VREF overshoots its final value by 171
+       to 213 mV on a supply ramp that stalls near 1 V.
+     - a fault caught by a hair; the overshoot of RV11
+     - Not built yet. The window is to be re-derived with the third cut's
+       resistors, and the overshoot is part of the output's second cut.
+     - core_dvbe as it stands. Nothing covers the stalled ramp yet.
+   * - RV35
+     - With the lock's new corners the schematic configuration did not run
+       (812 s): the trim search hung at sf_cold until the 600 s guard, the
+       startup bench stopped at 0.40 us, and the model bench landed on a
+       false operating point. Newton reached tens of volts across one
+       res_xhigh_po body, where the card's voltage coefficient turns the
+       value negative.
+     - rows unmeasured at a corner of the lock
+     - Every run simulates res_xhigh_po with ``lbg/res_xhigh_po.spice``, a
+       plain-resistor body with the card's value, process and mismatch
+       draws, substrate coefficient, TC and 4kTR, without the voltage
+       coefficient, placed ahead of the kit's models by ``lbg/resistor.py``
+       in the one function every run passes through (design note 1.6).
+     - Every bench at the five corners and at the crossings runs to a
+       figure with no operating point from the transient fallback;
+       tests/test_kit_resistor.py (RV40); tests/test_resistor_model.py.
+   * - RV36
+     - a and b are equal in total capacitance but not in make-up (buses of
+       83 and 131 um, 48.6 fF from a to b, the MIMs 12 um off the pair's
+       axis), metal over the matched gates differs, Q1's emitter tracks
+       drop about 20 uV before the sense point, and the README's R2a
+       centroid leaves out the tap row.
+     - unequal dynamics and coupling of the loop inputs; an unmodelled
+       sense drop
+     - Not built yet. a and b are to be routed as true mirror images and
+       sensed at their junctions, with the tap row in R2a's centroid.
+     - core_ab_match as it stands (the totals). Nothing covers the make-up
+       yet.
+
+7. Findings on the plan for every bench at five corners
+=======================================================
+
+The table gives the findings of the review of the plan for running every
+bench at five corners (RV37 to RV41), with the fix as built and what covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - RV37
+     - Only the extracted configuration's dc bench printed the pair's and
+       the tail's drain-source voltages, at tt, slow_cold and fast_hot, at
+       their own temperature. The failing points, fs at 125 C and sf at
+       -40 C, were never simulated, and the crossings held fs and sf only
+       at 1.8 V and 27 C.
+     - the headroom rows could not fail
+     - The headroom bench sweeps the trim search's 13 temperatures at code
+       8 in the schematic configuration at all five corners. The planted
+       fault m6_standard_threshold (M6 back to nfet_01v8) leaves M2 0.129 V
+       at fs_hot. The crossings gain fs and sf at 1.62 V and their
+       temperature ends, and noise at 125 C.
+     - pair_headroom (0.226 V least, fs_hot), tail_headroom
+       (0.189 V least, sf_cold), the fault caught; make crossings.
+   * - RV38
+     - x is M2's drain and M6's gate, so less drop in the mirror lifts only
+       M1. Wells at vdd leave the tail at 0.148 to 0.150 V at sf_cold and
+       tie about 11 pF a side of body capacitance to the supply, for
+       psrr_1k of about 40 dB.
+     - two of three levers fail a floor or a row
+     - Levers by device: M6 at lvt and l 1 for x, with its transconductance
+       rechecked (139 uS least at fs_hot, 127 uS at slow_cold, schematic);
+       the mirror at l 2 and 9.5 kOhm for d1; the tail unchanged (0.189 V
+       least at sf_cold); the wells on tail.
+     - pair_headroom, tail_headroom, psrr_1k (62.2 dB worst,
+       extracted core), phase_margin; the loop bench prints the gain margin
+       (13.3 dB worst, fast_hot, extracted core).
+   * - RV39
+     - The sf_cold hang was the search's last-resort transient, ngspice's
+       own transient operating point, which has no least time step inside
+       an ``op``. A model without the voltage coefficient alone might not
+       remove it, and one stall takes CI past 30 minutes.
+     - a bench still hangs; CI time
+     - Every run turns ngspice's own transient operating point off. The
+       search's last resort is an explicit transient of at most 1000
+       points of at most 0.1 us to 30 us, and every search prints
+       op_transient. Every bench prints the sum and fails with any (design
+       note 1.7). With the resistor model no point needed it.
+     - Every bench prints op_transient = 0 at all five corners and at the
+       crossings; tests/test_op_search.py reads known, missing and garbled
+       counts.
+   * - RV40
+     - A kit test that only states a difference cannot fail, a reference
+       from the card as ngspice runs it has no TC, and units with one end
+       at the substrate never test the substrate term.
+     - the resistor model unchecked
+     - tests/test_kit_resistor.py holds the model against the kit's body
+       with the old correction and against the card's equations: 2e-4 up
+       to 0.3 V across, 0.1 % at -40, 27 and 125 C at five process
+       corners, units 0, 0.7 and 1.3 V above the substrate, mismatch sigma
+       within 5 % over 2000 units, 4kTR within 0.1 dB. Patches with a
+       wrong tc1 and with the substrate term dropped must fail it.
+     - tests/test_kit_resistor.py (largest differences in design note
+       1.6).
+   * - RV41
+     - In weak inversion each half's current carries 1 - exp(-VDS/VT). At
+       125 C with 0.150 and 0.163 V across M1 and M2 the factors differ by
+       0.4 %, about 1.7 mV at VREF at the hot end, which a 0.15 V floor
+       would spend from the TC budget.
+     - a 0.15 V floor spends the TC budget
+     - The pair's floor is 0.2 V at every corner and temperature, gained
+       from x and d1. x and d1 sit within 4 mV of each other at 125 C at
+       every corner (design note 2.10).
+     - pair_headroom; tc_trimmed at fs_hot.

@@ -75,3 +75,9 @@ def test_slots_hold_a_two_process_bench_back():
     slots.take(2)
     assert slots.free == 0
     slots.give(2)
+
+
+def test_cell_text_escapes_what_restructuredtext_reads_as_markup():
+    text = "see build/crossings/slow_cold_temp_-40.0/command.log; gain*2 |x|"
+    assert crossings.rst_text(text) == r"see build/crossings/slow\_cold\_temp\_-40.0/command.log; gain\*2 \|x\|"
+    assert crossings.rst_text("psrr_1k met") != "psrr_1k met"
