@@ -1195,7 +1195,9 @@ runs smoothly from -432 uV at -40 C to 165 uV at 110 C and then jumps to
 RV31), and the cubic of the model cannot follow it within its 20 uV.
 The bench fails, as it must, and has no fix in the bench: the pair's
 headroom is mended in the circuit. The same run at sf_cold and tt passes
-(model bench, schematic).
+(model bench, schematic). With the headroom of note 2.10 the model bench
+runs at all five corners of the schematic configuration, and its centre
+code is 7 at fs_hot (sign-off run, schematic).
 
 7. Trim logic
 =============
