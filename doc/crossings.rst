@@ -116,6 +116,9 @@ table gives the benches and the rows they print.
    * - trim
      - ``bench/crossings_schematic.toml``
      - tc_trimmed, trim_step, trim_centre, trim_step_least, trim_step_most
+   * - headroom
+     - ``bench/crossings_schematic.toml``
+     - pair_headroom, tail_headroom
 
 ``bench/crossings.toml`` includes the sign-off configuration of the whole
 reference, so lbg_core is its annotated extraction there, as in sign-off.
@@ -143,10 +146,11 @@ and the results mark them as information.
 
 The table lists every failure that a crossings run met and its mend. The
 first runs, on the earlier netlists, are not recorded in section 3, which
-holds the run of 2026-12-26 on this netlist (``make crossings``, 38 min
-with two benches at a time). Every bench of that run printed
-``op_transient = 0``. Its failures and misses, which have no mend yet, are
-listed last.
+holds the run of 2026-12-26 on this netlist (``make crossings``, 53 min,
+partly beside a sign-off run, with two benches at a time). Every bench of
+that run ran to its figures and printed ``op_transient = 0``, and every
+row was met except supply_current at fast_hot_low_vdd, which the
+specification holds at tt alone.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +165,8 @@ listed last.
      - VREF ended at 1.76 V, above the supply. The start-up's divider node
        between two res_xhigh_po bodies had gone to 4736 V in the transient.
      - The start-up's resistors are res_high_po (design notes 3.9).
-     - Section 3: idd_ua 47.9 uA, VREF settled, every bench met.
+     - The next run, on the earlier netlist: 47.9 uA, VREF settled, every
+       bench met.
    * - fast_hot_low_vdd
      - trim
      - Code 14 lost its 27 C point. The first operating point there was a
@@ -179,31 +184,34 @@ listed last.
      - restart_node_peak was not measured: a node over vdd by 1.26 to
        1.47 mV looked to sign-off like a figure missing its unit's prefix.
      - The restart bench lists node_over_vdd_1us_mv in as_printed.
-     - Section 3, all six crossings: 1.26 to 2.69 mV, one kick, settled in
-       3.6 to 7.9 us, all rows met.
-   * - every crossing
+     - The next run, on the earlier netlist, all six crossings: 1.26 to
+       2.69 mV, one kick, settled in 3.6 to 7.9 us, all rows met.
+   * - every crossing (run on the netlist before note 2.10)
      - noise_cold, noise_hot
-     - The noise deck ran to its figure (``vref_noise_nv`` and
-       ``op_transient = 0`` in each run's ``command.log``), but
-       ``bench/noise_top.py`` stopped with "noise.cir holds no res_xhigh_po
-       correction": the contributor report still looks for the correction
-       that the resistor model replaced. Sign-off then records noise_1k as
-       not measured.
-     - None yet.
-     - The densities from the noise deck, in nV/rtHz at -40 and 125 C:
-       slow_cold 237.0 and 265.4, slow_cold_rc_low 208.3 and 240.2,
-       fast_hot_low_vdd 207.9 and 233.7, fast_hot_rc_high 234.6 and 257.0,
-       sf 222.9 and 249.4, fs 223.1 and 247.2, sf_cold_low_vdd 237.8 and
-       262.3, fs_hot_low_vdd 209.1 and 236.3.
-   * - fs, fs_hot_low_vdd
+     - The noise deck ran to its figure, but ``bench/noise_top.py`` stopped
+       with "noise.cir holds no res_xhigh_po correction": the contributor
+       report still looked for the correction that the resistor model
+       replaced, so noise_1k read as not measured.
+     - The report groups the model's body and heads with their unit
+       (design note 1.6).
+     - Section 3: noise_1k met at every crossing, 221.96 to 254.66 nV/rtHz
+       at -40 C and 258.72 to 289.18 nV/rtHz at 125 C (the worst at
+       slow_cold).
+   * - fs, fs_hot_low_vdd (run on the netlist before note 2.10)
      - trim
      - tc_trimmed missed: 68.9 and 68.4 ppm/C against 50. At fs the input
-       pair leaves saturation near 125 C and VREF droops there.
-     - None yet; the pair's headroom is the circuit's to mend.
-     - Every other row of the trim search met at both.
+       pair left saturation near 125 C and VREF drooped there.
+     - M6 at lvt and the mirror at l 2 with less degeneration (design notes
+       2.10 and 2.11).
+     - Section 3: 22.73 and 24.08 ppm/C, best code 8 at both; pair_headroom
+       0.221 and 0.226 V.
    * - fast_hot_low_vdd
      - supply
-     - supply_current at 50.05 uA, above the 50 uA that the specification
-       holds at typical and 27 C only; sign-off exits non-zero on it.
-     - None: the row is held at tt alone, and the figure is recorded.
+     - supply_current at 50.13 uA, above the 50 uA that the specification
+       holds at typical and 27 C only; ``signoff sim`` judges the row at the
+       crossing and exits non-zero, so the record marks the run as failed
+       although it printed its figure.
+     - None yet: the row is held at tt alone, and a current held to 50 uA
+       at every corner is a row of the output's second cut
+       (supply_current_corners, in ``signoff/pending``).
      - The run at tt: 32.5 uA (supply bench, schematic).

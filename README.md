@@ -248,11 +248,14 @@ axes of M1 against M2 and M3 against M4: every difference is zero.
 KLayout and Magic decks, an LVS match of 571 devices and 20 ports, and
 5690 fF of extracted wiring, with 2.3 % between the loop inputs a and b.
 
-Where the specification's ranges cross beyond the three sign-off corners,
-`make crossings` runs each block's shortest bench once. It is not part of
-CI. Its results, failures too, are in `doc/crossings.rst`. It was last run
-before the decoder came from the stock flow and before the second cut of
-the core, and has not been repeated with either.
+Where the specification's ranges cross beyond the sign-off corners,
+`make crossings` runs each block's shortest bench once at eight crossings,
+sf_cold and fs_hot among them, so the loop, PSRR and noise benches of the
+extracted core meet fs hot too. It is not part of CI. Its results, failures
+too, are in `doc/crossings.rst`. Its last run, on this revision's circuit,
+ran every bench to its figures with no operating point from the transient
+fallback and met every row except supply_current at ff, 1.62 V and 125 C
+(50.13 uA), a row that the specification holds at tt alone.
 
 The whole `.ci/run`, in a fresh clone with the four planted faults and an
 empty HOME, took 18 min 19 s on 8 cores, with figures identical to those of
