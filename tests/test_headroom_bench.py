@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from lbg import spice
+from tests.bench_environment import corner_environment, without_resistor_listing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "headroom"
@@ -160,20 +161,9 @@ def test_deck_code_8():
 
 @pytest.fixture
 def corner(tmp_path, monkeypatch):
-    for name in ["header.spice", "netlist.spice"]:
-        (tmp_path / name).write_text("* made up\n")
+    corner_environment(tmp_path, monkeypatch, "fs_hot", 1.62, 125)
     monkeypatch.setattr(headroom, "CIRCUIT", tmp_path / "header.spice")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
-    monkeypatch.setenv("SIGNOFF_CORNER", "fs_hot")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
-    monkeypatch.setenv("SIGNOFF_TEMP", "125")
-
-    # The stand-in simulator builds no circuit, so the resistor model's
-    # listing is left out.
-    monkeypatch.setattr(spice, "corrected_deck", lambda text, folder, stem: (text, []))
-    monkeypatch.setattr(spice, "verify", lambda folder, bodies, stem: None)
+    without_resistor_listing(spice, monkeypatch)
     return tmp_path
 
 

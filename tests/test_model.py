@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from model import lbg_model as model
+from tests.bench_environment import corner_environment
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "model"
@@ -602,14 +603,7 @@ def test_table_for_the_datasheet(tmp_path):
 @pytest.fixture
 def model_corner(tmp_path, monkeypatch):
     from lbg import spice
-    for name in ["header.spice", "netlist.spice"]:
-        (tmp_path / name).write_text("* made up\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
-    monkeypatch.setenv("SIGNOFF_CORNER", "sf_cold")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
-    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    corner_environment(tmp_path, monkeypatch, "sf_cold", 1.62, -40)
     monkeypatch.setattr(spice.shutil, "which", lambda name: "/bin/" + name)
     monkeypatch.setattr(bench, "TRANSIENT_POINTS", [])
 

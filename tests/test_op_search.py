@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from lbg import spice
+from tests.bench_environment import corner_environment, without_resistor_listing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "op_search"
@@ -90,18 +91,8 @@ def plain_bench(tmp_path, monkeypatch):
         monkeypatch.setenv("PATH", f"{bin_folder}:/usr/bin:/bin")
         return load_run_bench()
 
-    # The stand-in simulator builds no circuit, so the resistor model's
-    # listing is left out.
-    monkeypatch.setattr(spice, "corrected_deck", lambda text, folder, stem: (text, []))
-    monkeypatch.setattr(spice, "verify", lambda folder, bodies, stem: None)
-    for name in ["header.spice", "netlist.spice"]:
-        (tmp_path / name).write_text("* made up\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
-    monkeypatch.setenv("SIGNOFF_CORNER", "sf_cold")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
-    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    without_resistor_listing(spice, monkeypatch)
+    corner_environment(tmp_path, monkeypatch, "sf_cold", 1.62, -40)
     monkeypatch.setattr(spice.shutil, "which", lambda name: "/bin/" + name)
     return make
 

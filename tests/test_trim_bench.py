@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 from lbg import spice
 import pytest
+from tests.bench_environment import corner_environment
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "trim"
@@ -263,15 +264,8 @@ def test_run_code_failures(tmp_path, monkeypatch, script, error):
 
 @pytest.fixture
 def corner(tmp_path, monkeypatch):
-    for name in ["header.spice", "netlist.spice"]:
-        (tmp_path / name).write_text("* made up\n")
+    corner_environment(tmp_path, monkeypatch, "tt", 1.8, 27)
     monkeypatch.setattr(trim, "CIRCUIT", tmp_path / "header.spice")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setattr(spice.shutil, "which", lambda name: "/bin/" + name)
     return tmp_path
 
