@@ -257,9 +257,10 @@ ran every bench to its figures with no operating point from the transient
 fallback and met every row except supply_current at ff, 1.62 V and 125 C
 (50.13 uA), a row that the specification holds at tt alone.
 
-The whole `.ci/run`, in a fresh clone with the four planted faults and an
-empty HOME, took 18 min 19 s on 8 cores, with figures identical to those of
-`make signoff` above. Every configuration ended SIGNOFF PASS.
+The whole `.ci/run`, in a fresh clone with the five planted faults and an
+empty HOME, took 19 min 41 s on 8 cores, with figures identical to those of
+`make signoff` above. Every configuration ended SIGNOFF PASS, with the
+schematic configuration at its five corners.
 
 ### 3.5 Model
 
