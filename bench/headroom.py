@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bench import trim  # noqa: E402
 from lbg.measure import read_wrdata  # noqa: E402
-from lbg.spice import corner_environment, run_deck, transient_failure  # noqa: E402
+from lbg.spice import corner_environment, run_deck, report_transient  # noqa: E402
 
 CIRCUIT = trim.CIRCUIT
 CODE = trim.MIDDLE_CODE
@@ -124,9 +124,7 @@ def main():
 
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
-    print(f"op_transient = {transient}")
-    if transient:
-        sys.exit(transient_failure("headroom", corner, transient))
+    report_transient("headroom", corner, transient)
 
 
 if __name__ == "__main__":

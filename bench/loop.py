@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lbg.loop import margins, read_ac, return_ratio
-from lbg.spice import corner_environment, edit_once, op_search_deck, run_deck, transient_failure
+from lbg.spice import corner_environment, edit_once, op_search_deck, run_deck, report_transient
 
 CIRCUIT = Path(__file__).resolve().parents[1] / "circuit" / "lectern_bandgap.spice"
 FIXTURE = Path(__file__).resolve().parent / "fixture.spice"
@@ -79,8 +79,7 @@ def main():
             (folder / name).unlink(missing_ok=True)
         transient = run_deck(folder, "loop", deck(header, netlist, loop_top))
         if transient:
-            print(f"op_transient = {transient}")
-            sys.exit(transient_failure("loop", corner, transient))
+            report_transient("loop", corner, transient)
 
         freq, voltage_run = read_ac(folder / "loop_voltage.dat")
         freq_current, current_run = read_ac(folder / "loop_current.dat")

@@ -21,7 +21,7 @@ from lbg.measure import box_tc_ppm, read_wrdata  # noqa: E402
 from lbg.noise import read_densities  # noqa: E402
 from lbg.resistor import (KIT_BODY, KIT_FIXED_WIDTH, TC1, TC2, TNOM, CorrectionError, logical_lines,  # noqa: E402
                           subcircuits)
-from lbg.spice import corner_environment, edit_once, run_deck, transient_failure  # noqa: E402
+from lbg.spice import corner_environment, edit_once, run_deck, report_transient  # noqa: E402
 
 
 def _load(name, path):
@@ -1055,9 +1055,7 @@ def main():
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     transient = sum(TRANSIENT_POINTS)
-    print(f"op_transient = {transient}")
-    if transient:
-        sys.exit(transient_failure("model", corner, transient))
+    report_transient("model", corner, transient)
     if failure:
         sys.exit(failure)
 

@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lbg.measure import NotSettled, read_wrdata, settle_time
-from lbg.spice import corner_environment, run_deck, transient_failure
+from lbg.spice import corner_environment, run_deck, report_transient
 
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUIT = ROOT / "circuit" / "lectern_bandgap.spice"
@@ -126,9 +126,7 @@ def main():
     for name, settle in results:
         print(f"{name}_us = {settle * 1e6:.6g}")
         print(f"settle_us = {settle * 1e6:.6g}")
-    print(f"op_transient = {transient}")
-    if transient:
-        sys.exit(transient_failure("offset_start", corner, transient))
+    report_transient("offset_start", corner, transient)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from layout import lde  # noqa: E402
 from layout.stack import StackError  # noqa: E402
 from lbg.resistor import CorrectionError  # noqa: E402
-from lbg.spice import corner_environment, op_search_deck, run_deck, transient_failure  # noqa: E402
+from lbg.spice import corner_environment, op_search_deck, run_deck, report_transient  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUIT = ROOT / "circuit" / "lectern_bandgap.spice"
@@ -95,8 +95,7 @@ def main():
     except (OSError, ValueError, RuntimeError, StackError, CorrectionError) as error:
         sys.exit(f"placement at corner {corner}: {error}")
     if transient:
-        print(f"op_transient = {transient}")
-        sys.exit(transient_failure("placement", corner, transient))
+        report_transient("placement", corner, transient)
 
     print(f"vref_v = {results['placement']:.6g}")
     print(f"vref_stress_free_v = {results['stress_free']:.6g}")

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from lbg.resistor import CorrectionError  # noqa: E402
-from lbg.spice import SEARCH_COUNT, corner_environment, run_deck, transient_failure  # noqa: E402
+from lbg.spice import SEARCH_COUNT, corner_environment, run_deck, report_transient  # noqa: E402
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 INCLUDE = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?\s*$", flags=re.IGNORECASE)
@@ -74,9 +74,7 @@ def main():
 
     for line in found:
         print(line)
-    print(f"op_transient = {transient}")
-    if transient:
-        sys.exit(transient_failure(name, corner, transient))
+    report_transient(name, corner, transient)
     if errors:
         sys.exit(f"{name} at corner {corner}: " + "; ".join(errors))
 

@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lbg.measure import box_tc_ppm, read_wrdata, trim_steps
-from lbg.spice import NODESET, corner_environment, op_search_commands, run_deck, transient_failure
+from lbg.spice import NODESET, corner_environment, op_search_commands, run_deck, report_transient
 
 CIRCUIT = Path("circuit/lectern_bandgap.spice")
 # 15 C steps, with the typical corner's 27 C among them
@@ -243,9 +243,7 @@ def main():
 
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
-    print(f"op_transient = {transient}")
-    if transient:
-        sys.exit(transient_failure("trim", corner, transient))
+    report_transient("trim", corner, transient)
 
 
 if __name__ == "__main__":

@@ -121,6 +121,14 @@ def transient_failure(bench, corner, count):
             "so its figures are not taken")
 
 
+def report_transient(bench, corner, count):
+    """Print a bench's count of operating points from the transient fallback,
+    and stop the bench with a plain message where there is any."""
+    print(f"op_transient = {count}")
+    if count:
+        sys.exit(transient_failure(bench, corner, count))
+
+
 def edit_once(text, edits):
     """Apply (pattern, replacement) pairs to a netlist, each matching exactly once."""
     for pattern, replacement in edits:

@@ -124,3 +124,15 @@ def test_plain_bench_without_a_count_fails(plain_bench, monkeypatch, capsys):
         run_bench.main()
     assert "searches reported a count" in str(stop.value.code)
     assert capsys.readouterr().out == ""
+
+
+def test_report_of_no_transient_point_goes_on(capsys):
+    spice.report_transient("dip", "tt", 0)
+    assert capsys.readouterr().out == "op_transient = 0\n"
+
+
+def test_report_of_a_transient_point_stops_the_bench(capsys):
+    with pytest.raises(SystemExit) as stop:
+        spice.report_transient("dip", "sf_cold", 2)
+    assert "dip at corner sf_cold: 2 operating point(s)" in str(stop.value.code)
+    assert capsys.readouterr().out == "op_transient = 2\n"
