@@ -1119,6 +1119,27 @@ no corner. Fix: such a figure is read as holding at no corner, shown once
 for every corner column and judged against its limit. A place that names
 neither a corner nor a bounding box still fails.
 
+5.11 Datasheet figures at corners of one configuration only
+------------------------------------------------------------
+
+With sf_cold and fs_hot in the schematic configuration alone,
+``doc/figures.py`` stopped on the sign-off run with "'fs_hot' names no
+corner of tt, slow_cold, fast_hot": every table took the main
+configuration's three corners, and the schematic benches' run folders
+named two more. Fix: the row and figure tables take the corners of every
+configuration, the main one's first, and a cell at a corner that its
+configuration does not run reads "not run". The PSRR, model, dip and
+current tables keep the corners of the configuration that they read.
+
+5.12 Crossings cells read as references
+---------------------------------------
+
+The crossings record's cells quote run paths such as
+``slow_cold_temp_-40.0/command.log``, which reStructuredText reads as a
+reference to an unknown target, so the document did not build cleanly.
+Fix: ``bench/crossings.py`` escapes underscores, asterisks, bars and
+backquotes in every figure and row cell.
+
 6. Model
 ========
 
