@@ -258,7 +258,7 @@ fallback and met every row except supply_current at ff, 1.62 V and 125 C
 (50.13 uA), a row that the specification holds at tt alone.
 
 The whole `.ci/run`, in a fresh clone with the five planted faults and an
-empty HOME, took 19 min 41 s on 8 cores, with figures identical to those of
+empty HOME, took 19 min 29 s on 8 cores, with figures identical to those of
 `make signoff` above. Every configuration ended SIGNOFF PASS, with the
 schematic configuration at its five corners.
 
